@@ -1,0 +1,121 @@
+# Hoalif build
+
+CELLS = hoalif_input_quad hoalif_booster hoalif_load hoalif_offset_loop hoalif_bias
+BENCHES = ac noise offset wakeup supply powerdown stability
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+CONFIG = signoff/hoalif.toml
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM_DIR = build/xschem
+NETLISTS = $(CELLS:%=build/%.spice)
+SEQUENCER = build/hoalif_seq.vvp
+
+# Simulation, test and sign-off commands
+SIM = signoff sim $(CONFIG)
+SIM_FLAGS = --corner tt --samples 0
+CHECK = tclsh tests/measure_test.tcl
+SIGNOFF_RUN = signoff run $(CONFIG)
+
+# xschem keeps its state under HOME, so it gets its own HOME inside build/.
+# Only the last --tcl option is honoured, so every setting goes in one.
+# The TCP listener is disabled because parallel netlists would compete for its port.
+XSCHEM_TCL = set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}
+XSCHEM_HOME = $(CURDIR)/$(XSCHEM_DIR)/home
+
+SHELL = /bin/bash
+.SHELLFLAGS = -eu -o pipefail -c
+.SUFFIXES:
+.DELETE_ON_ERROR:
+.PHONY: all netlists rtl benches check signoff test vddsweep clean
+
+# Stop with a message when a tool is not on PATH
+require = @for tool in $(1); do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 127; }; \
+	done
+
+all: netlists rtl benches
+
+netlists: $(NETLISTS)
+
+rtl: $(SEQUENCER)
+
+build:
+	mkdir -p $@
+
+# Netlist one leaf cell
+$(NETLISTS): build/%.spice: cells/%.sch cells/%.sym | build
+	$(call require,xschem grep awk)
+	@test -f $(XSCHEMRC) || { echo "error: $(XSCHEMRC) not found (check PDK_ROOT and PDK)" >&2; exit 1; }
+	@rm -rf $@ $(XSCHEM_DIR)/$*
+	@mkdir -p $(XSCHEM_DIR)/$* $(XSCHEM_HOME)/.xschem
+	@echo "xschem: cells/$*.sch -> $@"
+	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' \
+	    -o $(XSCHEM_DIR)/$* -N $*.spice cells/$*.sch </dev/null >$(XSCHEM_DIR)/$*.log 2>&1 \
+	  || { cat $(XSCHEM_DIR)/$*.log >&2; echo "error: xschem failed on cells/$*.sch" >&2; exit 1; }
+
+# xschem exits 0 after a missing symbol, an unreadable line or an open net, so its log is read too
+	@if grep -E 'Error|not found|unable to open|SKIPPING|IS MISSING|open net' \
+	    $(XSCHEM_DIR)/$*.log $(XSCHEM_DIR)/$*/$*.spice >&2; then \
+	  echo "error: xschem reported problems in cells/$*.sch (log: $(XSCHEM_DIR)/$*.log)" >&2; exit 1; \
+	fi
+	@grep -q '^\.subckt $* ' $(XSCHEM_DIR)/$*/$*.spice \
+	  || { echo "error: xschem wrote no .subckt $* for cells/$*.sch" >&2; exit 1; }
+	@grep -q '^\.ends' $(XSCHEM_DIR)/$*/$*.spice \
+	  || { echo "error: the netlist of cells/$*.sch has no .ends" >&2; exit 1; }
+
+# Strip comments and blank lines
+	@awk '!/^\*/ && NF' $(XSCHEM_DIR)/$*/$*.spice > $@.tmp
+
+# Allow kit devices only
+	@if grep -v -E '^(\.subckt $* |\.ends$$|X[^ ]+ .* sky130_fd_pr__[a-z0-9_]+ |\+ )' $@.tmp >&2; then \
+	  rm -f $@.tmp; echo "error: cells/$*.sch holds lines other than kit devices (above)" >&2; exit 1; \
+	fi
+	@grep -q '^X' $@.tmp || { rm -f $@.tmp; echo "error: cells/$*.sch has no devices" >&2; exit 1; }
+
+# Every net carries a label, so an automatic name means a label missed its terminal
+	@if grep -w -E 'net[0-9]+' $@.tmp >&2; then \
+	  rm -f $@.tmp; echo "error: unlabelled net in cells/$*.sch (a label is off its terminal)" >&2; exit 1; \
+	fi
+	@mv $@.tmp $@
+
+# Compile the sequencer
+$(SEQUENCER): rtl/hoalif_seq.sv | build
+	$(call require,iverilog)
+	iverilog -g2012 -Wall -s hoalif_seq -o $@ rtl/hoalif_seq.sv
+
+# Run every bench at typical, stopping at the first failure
+benches: netlists rtl
+	$(call require,signoff ngspice tclsh)
+	@for bench in $(BENCHES); do \
+	  echo "== bench $$bench (tt) =="; \
+	  $(SIM) $$bench $(SIM_FLAGS) || { echo "error: bench $$bench failed" >&2; exit 1; }; \
+	done
+
+vddsweep: netlists rtl
+	$(call require,signoff ngspice)
+	$(SIM) vddsweep $(SIM_FLAGS)
+
+check:
+	$(call require,tclsh)
+	$(CHECK)
+
+signoff: netlists rtl
+	$(call require,signoff)
+	$(SIGNOFF_RUN)
+
+# Build, test the measurements and sign off. The pending rows are printed
+# even when sign-off fails, because they explain most of what failed.
+test: netlists rtl
+	$(call require,tclsh signoff)
+	$(CHECK)
+	@status=0; $(SIGNOFF_RUN) || status=$$?; \
+	echo; echo "== Pending rows (signoff/pending) =="; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(signoff/pending does not exist)"; fi; \
+	if [ $$status -ne 0 ]; then echo "error: signoff run exited with status $$status" >&2; fi; \
+	exit $$status
+
+clean:
+	rm -rf build

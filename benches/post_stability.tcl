@@ -1,0 +1,143 @@
+# Loop margins and kick responses
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set pi [expr {acos(-1)}]
+
+# Phase margin and unity-gain frequency of one return ratio
+proc loop_margin {path} {
+    set table [measure::read_wrdata $path]
+    measure::require_scale $table frequency
+    set frequency [measure::scale $table]
+    set ratio [measure::complex $table t]
+    set log_f [measure::log10_list $frequency]
+    set gain_db [measure::db_list [measure::magnitude $ratio]]
+    set phase [measure::phase_deg $ratio]
+
+    # Reject a return ratio of the wrong sign or too little gain
+    set start_phase [lindex $phase 0]
+    if {[lindex $gain_db 0] <= 0 || $start_phase <= -135 || $start_phase >= 45} {
+        error [format "%s: the return ratio is not positive and large at %g Hz (%.1f dB, %.1f deg)" \
+                $path [lindex $frequency 0] [lindex $gain_db 0] $start_phase]
+    }
+
+    set crossings [measure::crossings $log_f $gain_db 0.0 either]
+    if {[llength $crossings] == 0} {
+        error "$path: |t| never crosses 1"
+    }
+    set margin {}
+    foreach log_fu $crossings {
+        set crossing_margin [expr {180.0 + [measure::interp $log_f $phase $log_fu]}]
+        if {$margin eq "" || $crossing_margin < $margin} {
+            set margin $crossing_margin
+        }
+    }
+    return [list $margin [expr {10.0 ** [lindex $crossings 0]}]]
+}
+
+# Damping ratio and residual of one kick response
+proc kick_response {path reference_path} {
+    global pi
+    set reference [measure::read_reference $reference_path {t_kick t_end}]
+    set t_kick [dict get $reference t_kick]
+    set t_end [dict get $reference t_end]
+    if {$t_end <= $t_kick} {
+        error "$reference_path: t_end is not after t_kick"
+    }
+
+    set table [measure::read_wrdata $path]
+    measure::require_scale $table time
+    set time [measure::scale $table]
+    set x [measure::real $table x]
+    set check_time [expr {$t_end + 5e-6}]
+    if {$t_kick - 1e-6 < [lindex $time 0] || $check_time > [lindex $time end]} {
+        error "$path: the record must run from 1 us before t_kick to 5 us after t_end"
+    }
+    set operating_point [measure::mean $time $x [expr {$t_kick - 1e-6}] $t_kick]
+
+    # Take the deviation from the operating point after the pulse
+    lassign [measure::window $time $x $t_end [lindex $time end]] after_time after_x
+    set deviation [lmap value $after_x {expr {$value - $operating_point}}]
+    set largest 0.0
+    foreach value $deviation {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    if {$largest == 0} {
+        error "$path: x does not move after the kick"
+    }
+
+    # Ignore wiggles under 0.1 % of the largest excursion, which are solver noise
+    set lobes [measure::lobes $after_time $deviation [expr {1e-3 * $largest}]]
+    set overshoot 0
+    foreach lobe $lobes {
+        if {[lindex $lobe 0] != [lindex $lobes 0 0]} {
+            set overshoot 1
+        }
+    }
+
+    if {!$overshoot} {
+        set damping 1.0
+    } else {
+        # Skip a lobe whose peak is the sample at t_end, not a true extreme
+        set first 0
+        while {$first < [llength $lobes] && ![lindex $lobes $first 3]} {
+            incr first
+        }
+        set peak [lindex $lobes $first 2]
+        if {$first + 2 < [llength $lobes] && [lindex $lobes $first+2 3]} {
+            set decrement [expr {log(abs($peak / [lindex $lobes $first+2 2]))}]
+        } elseif {$first + 1 < [llength $lobes] && [lindex $lobes $first+1 3]} {
+            # A heavily damped response leaves one overshoot, so take the half-cycle decrement
+            set decrement [expr {2.0 * log(abs($peak / [lindex $lobes $first+1 2]))}]
+        } else {
+            error "$path: too few peaks after t_end to measure the damping"
+        }
+        set damping [expr {$decrement / sqrt(4.0 * $pi * $pi + $decrement * $decrement)}]
+    }
+
+    set residual [expr {abs([measure::interp $time $x $check_time] - $operating_point)}]
+    return [list $damping [expr {$residual * 1e3}]]
+}
+
+measure::run {
+    set directory [measure::env_text SIGNOFF_DIR]
+    set loop_files [lsort [glob -nocomplain -directory $directory loop_*.txt]]
+    set kick_files [lsort [glob -nocomplain -directory $directory kick_*.txt]]
+
+    # Require every kind of result
+    set kinds {boost 0 cm 0}
+    foreach path $loop_files {
+        set stem [file rootname [file tail $path]]
+        if {![regexp {^loop_(boost|cm)_[A-Za-z0-9_]+$} $stem -> kind]} {
+            error "$path: a loop file is named loop_boost_NAME.txt or loop_cm_NAME.txt"
+        }
+        dict incr kinds $kind
+    }
+    dict for {kind count} $kinds {
+        if {$count == 0} {
+            error "no loop_${kind}_*.txt in $directory"
+        }
+    }
+    if {[llength $kick_files] == 0} {
+        error "no kick_*.txt in $directory"
+    }
+
+    foreach path $loop_files {
+        set stem [file rootname [file tail $path]]
+        regexp {^loop_(boost|cm)_} $stem -> kind
+        lassign [loop_margin $path] margin unity
+        measure::figure ${kind}_pm_deg $margin
+        measure::figure ${stem}_pm_deg $margin
+        measure::figure ${stem}_fu_khz [expr {$unity / 1e3}]
+    }
+
+    foreach path $kick_files {
+        set stem [file rootname [file tail $path]]
+        if {![regexp {^kick_[A-Za-z0-9_]+$} $stem]} {
+            error "$path: bad kick file name"
+        }
+        lassign [kick_response $path [file rootname $path].ref] damping residual
+        measure::figure ${stem}_damping $damping
+        measure::figure ${stem}_residual_mv $residual
+    }
+}

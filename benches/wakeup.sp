@@ -1,0 +1,77 @@
+Hoalif wake-up through the sequencer
+.include ../spice/hoalif_channel.spice
+.include ../spice/hoalif_seq_drive.spice
+.include harness.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.option num_threads=1
+
+* channel woken by the sequencer
+VDD VDD 0 {vdd}
+VDVDD DVDD 0 {vdd}
+XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD hoalif_channel
+XFIX 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM hoalif_tb_fixture
+XSEQ DVDD 0 CLK RSTN WAKE EN HOLD READY hoalif_seq_drive
+VCLK CLK 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+VRSTN RSTN 0 pwl(0 0 0.3u 0 0.301u {vdd})
+VWAKE WAKE 0 pwl(0 0 2.2u 0 2.201u {vdd})
+
+* the bias generator's reference follows EN
+BIREF VDD IREF i = {5u} * max(0, min(1, (v(EN) - 0.3 * {vdd}) / (0.4 * {vdd})))
+RREF VDD IREF 10meg
+
+* wanted 2 MHz tone, 0.4 uA
+II IIN IIP dc 0 sin(0 0.4u 2meg 0 0 0)
+IQ IQN IQP dc 0 sin(0 0.4u 2meg 0 0 -90)
+
+* awake copy, its steady tone and common mode are the final values
+XREF VDD 0 RIP RIN RQP RQN ROIP ROIN ROQP ROQN RVCM RIREF REN RHOLD hoalif_channel
+XRFIX 0 RIP RIN RQP RQN ROIP ROIN ROQP ROQN RVCM hoalif_tb_fixture
+XRLOGIC DVDD 0 REN RHOLD hoalif_tb_static
+IRREF VDD RIREF 5u
+RRREF VDD RIREF 10meg
+IRI RIN RIP dc 0 sin(0 0.4u 2meg 0 0 0)
+IRQ RQN RQP dc 0 sin(0 0.4u 2meg 0 0 -90)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* wake from power-down, no initial conditions
+* The co-simulated sequencer runs once a session, so this deck runs no other analysis.
+save vdd oip oin oqp oqn roip roin roqp roqn wake ready hold en
++ @m.xdut.xcore.xquad.xmip.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xquad.xmin.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xquad.xmqp.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xquad.xmqn.msky130_fd_pr__nfet_01v8[id]
+tran 5n 45u
+let vdi = v(oip) - v(oin)
+let vcm = (v(oip) + v(oin) + v(oqp) + v(oqn)) / 4
+let vdr = v(roip) - v(roin)
+let vcmr = (v(roip) + v(roin) + v(roqp) + v(roqn)) / 4
+let wake = v(wake)
+let ready = v(ready)
+wrdata wakeup_tran.txt wake ready vdi vcm vdr vcmr
+let supply = v(vdd)[0]
+echo "vdd = $&supply" > wakeup_ref.txt
+echo "itone = 0.4e-6" >> wakeup_ref.txt
+echo "ftone = 2e6" >> wakeup_ref.txt
+
+* CG currents as HOLD releases
+let half_supply = v(vdd)[0] / 2
+meas tran t_release when v(hold) = $&half_supply fall = 1
+meas tran icg_ip find @m.xdut.xcore.xquad.xmip.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+meas tran icg_in find @m.xdut.xcore.xquad.xmin.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+meas tran icg_qp find @m.xdut.xcore.xquad.xmqp.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+meas tran icg_qn find @m.xdut.xcore.xquad.xmqn.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+let release_us = t_release * 1e6
+let icg_ip_ua = icg_ip * 1e6
+let icg_in_ua = icg_in * 1e6
+let icg_qp_ua = icg_qp * 1e6
+let icg_qn_ua = icg_qn * 1e6
+echo "hold_release_us = $&release_us"
+echo "icg_ip_ua = $&icg_ip_ua"
+echo "icg_in_ua = $&icg_in_ua"
+echo "icg_qp_ua = $&icg_qp_ua"
+echo "icg_qn_ua = $&icg_qn_ua"
+.endc
+.end

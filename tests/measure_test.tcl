@@ -1,0 +1,656 @@
+# Measurement library tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root benches measure.tcl]
+set cases [file join $root tests cases]
+set scratch /tmp/hoalif_measure_test_[pid]
+file delete -force $scratch
+file mkdir $scratch
+
+set pi [expr {acos(-1)}]
+set boltzmann 1.380649e-23
+set passed 0
+set failed 0
+
+# Record one check
+proc check {name ok {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok   $name"
+    } else {
+        incr failed
+        puts "FAIL $name $detail"
+    }
+}
+
+proc check_near {name value expected tolerance} {
+    if {![string is double -strict $value]} {
+        check $name 0 "(got '$value', expected $expected)"
+        return
+    }
+    check $name [expr {abs($value - $expected) <= $tolerance}] \
+            "(got $value, expected $expected +- $tolerance)"
+}
+
+proc check_error {name script} {
+    set code [catch {uplevel 1 $script} message]
+    check $name [expr {$code == 1}] "(no error, returned '$message')"
+}
+
+# Write a wrdata-style file, repeating a complex vector's name
+proc write_wrdata {path header rows} {
+    set channel [open $path w]
+    puts $channel " [join [lmap name $header {format %-15s $name}] { }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {format {% .8e} $value}] { }]"
+    }
+    close $channel
+}
+
+proc write_reference {path values} {
+    set channel [open $path w]
+    dict for {name value} $values {
+        puts $channel "$name = $value"
+    }
+    close $channel
+}
+
+proc new_folder {name} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    return $folder
+}
+
+proc copy_case {case folder name} {
+    global cases
+    file copy -force [file join $cases $case] [file join $folder $name]
+}
+
+# Run a post script as the sign-off tool does, in a clean environment
+proc run_post {script folder {settings {}} args} {
+    global root scratch
+    set environment [list PATH=$::env(PATH) SIGNOFF_DIR=$folder SIGNOFF_CORNER=tt \
+            SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27]
+    foreach setting $settings {
+        lappend environment $setting
+    }
+    set error_file [file join $scratch stderr.txt]
+    set code [catch {exec env -i {*}$environment [info nameofexecutable] \
+            [file join $root benches $script] {*}$args 2> $error_file} output options]
+    set status 0
+    if {$code} {
+        set status -1
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+            set status [lindex $error_code 2]
+        }
+    }
+    set channel [open $error_file r]
+    set errors [read $channel]
+    close $channel
+    set figures {}
+    set stray {}
+    foreach line [split $output \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            lappend figures $name $value
+        } elseif {$line ne ""} {
+            lappend stray $line
+        }
+    }
+    return [dict create status $status figures $figures stray $stray errors $errors]
+}
+
+proc values_named {result name} {
+    set values {}
+    foreach {figure value} [dict get $result figures] {
+        if {$figure eq $name} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# Check that a run passed and printed one figure of each name
+proc check_figures {label result expected} {
+    if {[dict get $result status] != 0 || [llength [dict get $result stray]] > 0} {
+        check "$label runs" 0 "(exit [dict get $result status]: [string trim [dict get $result errors]])"
+        return
+    }
+    check "$label runs" 1
+    foreach {name value tolerance} $expected {
+        set values [values_named $result $name]
+        if {[llength $values] != 1} {
+            check "$label $name" 0 "(printed [llength $values] times)"
+        } else {
+            check_near "$label $name" [lindex $values 0] $value $tolerance
+        }
+    }
+}
+
+proc check_failure {label result} {
+    set ok [expr {[dict get $result status] != 0 && [llength [dict get $result figures]] == 0
+            && [string trim [dict get $result errors]] ne ""}]
+    check "$label fails" $ok "(exit [dict get $result status], figures [dict get $result figures])"
+    if {$ok} {
+        puts "     [string trim [dict get $result errors]]"
+    }
+}
+
+# Logarithmic frequency grid, points per decade from start
+proc log_grid {start stop per_decade} {
+    set grid {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend grid [expr {$start * 10.0 ** ($k / double($per_decade))}]
+    }
+    return $grid
+}
+
+# Time grid with uneven steps, as a simulator gives
+proc uneven_grid {stop steps} {
+    set grid {}
+    set t 0.0
+    set k 0
+    set margin [expr {0.5 * [tcl::mathfunc::min {*}$steps]}]
+    while {$t < $stop - $margin} {
+        lappend grid $t
+        set t [expr {$t + [lindex $steps [expr {$k % [llength $steps]}]]}]
+        incr k
+    }
+    lappend grid $stop
+    return $grid
+}
+
+# Complex first-order band-pass, the channel's own shape
+proc complex_pole {f gain centre bandwidth} {
+    set x [expr {2.0 * ($f - $centre) / $bandwidth}]
+    set d [expr {1.0 + $x * $x}]
+    return [list [expr {$gain / $d}] [expr {-$gain * $x / $d}]]
+}
+
+# Real second-order band-pass
+proc band_pass {f gain centre q} {
+    set x [expr {$q * ($f / $centre - $centre / $f)}]
+    set d [expr {1.0 + $x * $x}]
+    return [list [expr {$gain / $d}] [expr {-$gain * $x / $d}]]
+}
+
+proc write_sweep {path grid script} {
+    set response [list f $script]
+    set rows {}
+    foreach f $grid {
+        lappend rows [list $f {*}[apply $response $f]]
+    }
+    write_wrdata $path {frequency vdi vdi} $rows
+}
+
+# Run every section, counting a crash as a failure
+if {[catch {
+    puts "== library"
+
+    set table [measure::read_wrdata [file join $cases wrdata_ngspice_ac.txt]]
+    check "ngspice AC names" [expr {[dict get $table names] eq {frequency v(b) vdi v(a)}}] ([dict get $table names])
+    check "ngspice AC kinds" [expr {[dict get $table kinds vdi] eq "complex" && [dict get $table kinds v(a)] eq "complex"}]
+    check_near "ngspice AC real part" [lindex [measure::complex $table v(b)] 0 0] 0.999960523 1e-12
+    check_near "ngspice AC imaginary part" [lindex [measure::complex $table v(b)] 0 1] -6.28293727e-03 1e-12
+    check_near "ngspice AC negative real part" [lindex [measure::complex $table vdi] 4 0] -1.56919786e-03 1e-12
+    check_near "ngspice AC scale" [lindex [measure::scale $table] 2] 2.51188643e+03 1e-6
+    check_error "complex read as real" {measure::real $table vdi}
+    check_error "missing vector" {measure::complex $table v(c)}
+
+    set table [measure::read_wrdata [file join $cases wrdata_ngspice_tran.txt]]
+    check "ngspice tran kinds" [expr {[dict get $table scale] eq "time" && [dict get $table kinds v(a)] eq "real"}]
+    check_near "ngspice tran negative value" [lindex [measure::real $table v(a)] 3] -1.02308391e-01 1e-12
+    check_error "tran read as AC" {measure::require_scale $table frequency}
+
+    foreach case {wrdata_header_only.txt wrdata_non_numeric.txt wrdata_nan.txt wrdata_short_row.txt} {
+        check_error "reader rejects $case" {measure::read_wrdata [file join $cases $case]}
+    }
+    check_error "reader rejects a missing file" {measure::read_wrdata [file join $scratch absent.txt]}
+    foreach text {0x10 nan inf 1e400 1,5 {}} {
+        check_error "number rejects '$text'" {measure::number $text test}
+    }
+    check_near "number takes 1.e-3" [measure::number 1.e-3 test] 1e-3 0
+
+    check_near "interp inside" [measure::interp {0 1 3} {0 2 -2} 2.0] 0.0 1e-12
+    check_near "interp first half" [measure::interp {0 1 3} {0 2 -2} 0.5] 1.0 1e-12
+    check_error "interp outside" {measure::interp {0 1 3} {0 2 -2} 3.5}
+
+    set xs {0 0.1 0.35 0.5 1.0}
+    set ys [lmap x $xs {expr {3.0 * $x + 1.0}}]
+    check_near "integral between samples" [measure::integrate $xs $ys 0.2 0.9] 1.855 1e-12
+    check_near "integral whole record" [measure::integrate $xs $ys 0 1.0] 2.5 1e-12
+    check_near "mean in one segment" [measure::mean $xs $ys 0.4 0.45] [expr {3.0 * 0.425 + 1.0}] 1e-12
+    check_error "integral past the record" {measure::integrate $xs $ys 0.2 1.1}
+    check_error "integral with limits swapped" {measure::integrate $xs $ys 0.9 0.2}
+
+    set xs {0 1 2 3 4}
+    set ys {0 2 0 2 0}
+    check "rising crossings" [expr {[measure::crossings $xs $ys 1.0 rising] eq {0.5 2.5}}]
+    check "falling crossings" [expr {[measure::crossings $xs $ys 1.0 falling] eq {1.5 3.5}}]
+    check "either crossings" [expr {[measure::crossings $xs $ys 1.0 either] eq {0.5 1.5 2.5 3.5}}]
+    check_near "first rising after 1" [measure::first_crossing $xs $ys 1.0 rising 1.0] 2.5 1e-12
+    check "no rising after 3" [expr {[measure::first_crossing $xs $ys 1.0 rising 3.0] eq ""}]
+
+    set vertex [measure::parabola_vertex 0.0 1.91 0.5 1.96 1.7 0.04]
+    check_near "parabola vertex x" [lindex $vertex 0] 0.3 1e-12
+    check_near "parabola vertex y" [lindex $vertex 1] 2.0 1e-12
+
+    set phases [measure::phase_deg {{1 0} {0 -1} {-0.9848 -0.1736} {-0.9848 0.1736} {0 1}}]
+    check_near "unwrap past -180" [lindex $phases 3] -190.0 0.01
+    check_near "unwrap to -270" [lindex $phases 4] -270.0 0.01
+
+    set ts [uneven_grid 0.5e-6 {2e-9 5e-9 3e-9 7e-9 4e-9}]
+    set ys [lmap t $ts {expr {0.1 + 0.25 * sin(2.0 * $pi * 2e6 * $t + 1.0)}}]
+    check_near "tone amplitude with DC" [measure::tone_amplitude $ts $ys 2e6 0.0 0.5e-6] 0.25 2.5e-4
+
+    set ts {}
+    set ys {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 1e-2}]
+        lappend ts $t
+        lappend ys [expr {exp(-0.2 * $t) * sin(2.0 * $pi * $t)}]
+    }
+    set lobes [measure::lobes $ts $ys 1e-3]
+    check "lobes alternate" [expr {[lindex $lobes 0 0] == 1 && [lindex $lobes 1 0] == -1 && [lindex $lobes 2 0] == 1}]
+    check_near "lobe peak ratio" [expr {log([lindex $lobes 0 2] / [lindex $lobes 2 2])}] 0.2 1e-4
+
+    set path [file join $scratch peak.txt]
+    write_sweep $path [log_grid 1e6 4e6 400] {complex_pole $f 2e5 2.05e6 1e6}
+    set table [measure::read_wrdata $path]
+    check_near "peak gain" [measure::peak_gain_db $table] [expr {20.0 * log10(2e5)}] 0.01
+    check_near "peak frequency" [lindex [measure::peak $table] 0] 2.05e6 200.0
+    write_sweep $path [log_grid 2.5e6 4e6 400] {complex_pole $f 2e5 2.05e6 1e6}
+    check_error "peak at the sweep start" {measure::peak_gain_db [measure::read_wrdata $path]}
+    write_sweep $path [log_grid 1e6 4e6 400] {complex_pole $f 2e5 2.05e6 1e3}
+    check_error "peak narrower than the grid" {measure::peak_gain_db [measure::read_wrdata $path]}
+
+    check_error "reference without ftone" {
+        measure::read_reference [file join $cases wakeup_ref_no_ftone.txt] {vdd itone ftone}
+    }
+    check_error "reference with a garbled line" {
+        measure::read_reference [file join $cases wakeup_ref_garbled.txt] {vdd}
+    }
+
+    puts "== post_ac"
+
+    set f_centre 2.0123e6
+    set gain 3e5
+    set grid [log_grid 1e5 1e7 200]
+    set folder [new_folder ac_complex]
+    write_sweep $folder/ac_wanted.txt $grid {complex_pole $f 3e5 2.0123e6 1e6}
+    write_sweep $folder/ac_image.txt $grid {complex_pole [expr {-$f}] 3e5 2.0123e6 1e6}
+    set irr [expr {10.0 * log10(1.0 + (4.0 * $f_centre / 1e6) ** 2)}]
+    check_figures "complex pole" [run_post post_ac.tcl $folder] [list \
+            fc_mhz 2.0123 2e-4 gain_dbohm [expr {20.0 * log10($gain)}] 0.01 \
+            irr_db $irr 0.01 bw_mhz 1.0 2e-3]
+
+    set folder [new_folder ac_real]
+    write_sweep $folder/ac_wanted.txt $grid {band_pass $f 1e5 1.8e6 3.0}
+    write_sweep $folder/ac_image.txt $grid {band_pass $f 2e5 1.1e6 2.0}
+    set x [expr {2.0 * (1.8 / 1.1 - 1.1 / 1.8)}]
+    check_figures "second-order band-pass" [run_post post_ac.tcl $folder] [list \
+            fc_mhz 1.8 2e-4 gain_dbohm 100.0 0.01 \
+            irr_db [expr {20.0 * log10(0.5 * sqrt(1.0 + $x * $x))}] 0.01 bw_mhz 0.6 2e-3]
+
+    set folder [new_folder ac_edge]
+    write_sweep $folder/ac_wanted.txt [log_grid 2.5e6 2.5e7 200] {complex_pole $f 3e5 2e6 1e6}
+    write_sweep $folder/ac_image.txt [log_grid 2.5e6 2.5e7 200] {complex_pole [expr {-$f}] 3e5 2e6 1e6}
+    check_failure "peak at the sweep start" [run_post post_ac.tcl $folder]
+
+    set folder [new_folder ac_narrow]
+    write_sweep $folder/ac_wanted.txt [log_grid 1.7e6 1.7e7 200] {complex_pole $f 3e5 2e6 1e6}
+    write_sweep $folder/ac_image.txt [log_grid 1.7e6 1.7e7 200] {complex_pole [expr {-$f}] 3e5 2e6 1e6}
+    check_failure "missing lower 3 dB point" [run_post post_ac.tcl $folder]
+
+    set folder [new_folder ac_coarse]
+    write_sweep $folder/ac_wanted.txt [log_grid 1e5 1e7 100] {complex_pole $f 3e5 2e6 1e6}
+    write_sweep $folder/ac_image.txt [log_grid 1e5 1e7 100] {complex_pole [expr {-$f}] 3e5 2e6 1e6}
+    check_failure "100 points a decade" [run_post post_ac.tcl $folder]
+
+    set folder [new_folder ac_sharp]
+    write_sweep $folder/ac_wanted.txt $grid {complex_pole $f 3e5 2e6 1e4}
+    write_sweep $folder/ac_image.txt $grid {complex_pole [expr {-$f}] 3e5 2e6 1e4}
+    check_failure "peak narrower than the grid" [run_post post_ac.tcl $folder]
+
+    set folder [new_folder ac_grids]
+    write_sweep $folder/ac_wanted.txt $grid {complex_pole $f 3e5 2e6 1e6}
+    write_sweep $folder/ac_image.txt [log_grid 1.01e5 1.01e7 200] {complex_pole [expr {-$f}] 3e5 2e6 1e6}
+    check_failure "different grids" [run_post post_ac.tcl $folder]
+
+    set folder [new_folder ac_real_vdi]
+    write_wrdata $folder/ac_wanted.txt {frequency vdi} [lmap f $grid {list $f 1.0}]
+    write_sweep $folder/ac_image.txt $grid {complex_pole [expr {-$f}] 3e5 2e6 1e6}
+    check_failure "real vdi" [run_post post_ac.tcl $folder]
+
+    set folder [new_folder ac_missing]
+    write_sweep $folder/ac_wanted.txt $grid {complex_pole $f 3e5 2e6 1e6}
+    check_failure "missing image sweep" [run_post post_ac.tcl $folder]
+    copy_case wrdata_header_only.txt $folder ac_image.txt
+    check_failure "image header only" [run_post post_ac.tcl $folder]
+    copy_case wrdata_non_numeric.txt $folder ac_image.txt
+    check_failure "image non-numeric" [run_post post_ac.tcl $folder]
+
+    puts "== post_noise"
+
+    # Write output noise a fixed factor above the sources' part, with Z_QI half of Z_II
+    proc write_noise {folder factor temperature onoise_grid} {
+        global boltzmann
+        set grid [log_grid 1e5 1e7 200]
+        write_sweep $folder/noise_zii.txt $grid {complex_pole $f 3e5 2e6 1e6}
+        write_sweep $folder/noise_zqi.txt $grid {
+            lassign [complex_pole $f 3e5 2e6 1e6] re im
+            list [expr {0.5 * $im}] [expr {-0.5 * $re}]
+        }
+        set density [expr {4.0 * $boltzmann * $temperature / 10e3}]
+        set rows {}
+        foreach f $onoise_grid {
+            lassign [complex_pole $f 3e5 2e6 1e6] re im
+            lappend rows [list $f [expr {sqrt($factor * $density * 1.25 * ($re * $re + $im * $im))}]]
+        }
+        write_wrdata $folder/noise_onoise.txt {frequency onoise_spectrum} $rows
+    }
+
+    set linear_grid {}
+    for {set k 0} {$k <= 400} {incr k} {
+        lappend linear_grid [expr {1e6 + $k * 5e3}]
+    }
+    set folder [new_folder noise]
+    write_noise $folder 3.9 300.15 $linear_grid
+    set source_power [expr {4.0 * $boltzmann * 300.15 / 10e3 * 1.25 * 9e10 * 0.5e6 * $pi / 2.0}]
+    check_figures "noise factor 3.9 at 27 C" [run_post post_noise.tcl $folder] [list \
+            nf_db [expr {10.0 * log10(3.9)}] 0.005 \
+            onoise_uv [expr {sqrt(3.9 * $source_power) * 1e6}] [expr {1e-3 * sqrt(3.9 * $source_power) * 1e6}]]
+    check_figures "same noise at 85 C" [run_post post_noise.tcl $folder {SIGNOFF_TEMP=85}] [list \
+            nf_db [expr {10.0 * log10(3.9 * 300.15 / 358.15)}] 0.005]
+    check_failure "no temperature" [run_post post_noise.tcl $folder {SIGNOFF_TEMP=}]
+
+    set folder [new_folder noise_low]
+    write_noise $folder 0.8 300.15 $linear_grid
+    check_failure "output below the sources" [run_post post_noise.tcl $folder]
+
+    set folder [new_folder noise_band]
+    write_noise $folder 3.9 300.15 [lrange $linear_grid 120 end]
+    check_failure "band not covered" [run_post post_noise.tcl $folder]
+
+    set folder [new_folder noise_missing]
+    write_noise $folder 3.9 300.15 $linear_grid
+    file delete $folder/noise_zqi.txt
+    check_failure "missing Q-path sweep" [run_post post_noise.tcl $folder]
+    write_noise $folder 3.9 300.15 $linear_grid
+    copy_case wrdata_nan.txt $folder noise_onoise.txt
+    check_failure "onoise with nan" [run_post post_noise.tcl $folder]
+
+    puts "== post_wakeup"
+
+    # Wake and ready ramp through VDD/2 at the given times
+    proc write_wakeup {folder stop wake_at ready_at amplitude_script cm_script {gain 3e5} {awake_script {expr {1.0}}}} {
+        global pi
+        set awake_of [list t $awake_script]
+        write_reference $folder/wakeup_ref.txt [dict create vdd 1.8 itone 1e-6 ftone 2e6]
+        set amplitude_of [list {t since} $amplitude_script]
+        set cm_of [list {t since} $cm_script]
+        set rows {}
+        foreach t [uneven_grid $stop {3e-9 8e-9 5e-9 11e-9 6e-9}] {
+            set wake [expr {min(1.8, max(0.0, 0.9 + 0.9 * ($t - $wake_at) / 1e-6))}]
+            set ready [expr {$t < 0.5e-6 ? 1.8 : min(1.8, max(0.0, 1.8 * ($t - $ready_at + 0.5e-6) / 1e-6))}]
+            set since [expr {$t - $wake_at}]
+            set amplitude [apply $amplitude_of $t $since]
+            set vdi [expr {4e-3 + $amplitude * sin(2.0 * $pi * 2e6 * $t + 0.7)}]
+            set vcm [apply $cm_of $t $since]
+            set vdr [expr {$gain * 1e-6 * [apply $awake_of $t] * sin(2.0 * $pi * 2e6 * $t + 1.3)}]
+            lappend rows [list $t $wake $ready $vdi $vcm $vdr 1.0]
+        }
+        write_wrdata $folder/wakeup_tran.txt {time wake ready vdi vcm vdr vcmr} $rows
+    }
+
+    set folder [new_folder wakeup_cm_last]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3}} {expr {$since < 12.25e-6 ? 1.6 : 1.003}}
+    check_figures "common mode settles last" [run_post post_wakeup.tcl $folder] {
+        t_wake_us 12.5 1e-6 t_ready_us 20.0 1e-3 ready_margin_us 7.5 1e-3
+        end_gain_err_db 0.0 0.02 end_cm_err_mv 3.0 0.05}
+
+    set folder [new_folder wakeup_tone_last]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 9.75e-6 ? 0.0 : 0.3}} {expr {$since < 5.25e-6 ? 1.6 : 0.996}}
+    check_figures "tone settles last" [run_post post_wakeup.tcl $folder] {
+        t_wake_us 10.0 1e-6 ready_margin_us 10.0 1e-3 end_cm_err_mv -4.0 0.05}
+
+    set folder [new_folder wakeup_smooth]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 0 ? 0.0 : 0.3 * (1.0 - exp(-$since / 2e-6))}} \
+            {expr {$since < 0 ? 1.6 : 1.0 + 0.6 * exp(-$since / 1.5e-6)}}
+    check_figures "exponential settling" [run_post post_wakeup.tcl $folder] {t_wake_us 6.0 1e-6}
+
+    set folder [new_folder wakeup_early_ready]
+    write_wakeup $folder 30e-6 2e-6 10e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3}} {expr {$since < 12.25e-6 ? 1.6 : 1.0}}
+    check_figures "ready before settling" [run_post post_wakeup.tcl $folder] {
+        t_wake_us 12.5 1e-6 t_ready_us 8.0 1e-3 ready_margin_us -4.5 1e-3}
+
+    set folder [new_folder wakeup_short_of_reference]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3 * 10.0 ** (-1.5 / 20.0)}} {expr {1.0}}
+    check_figures "never reaches the reference" [run_post post_wakeup.tcl $folder] {
+        t_wake_us 28.0 1e-6 ready_margin_us -8.0 1e-3 end_gain_err_db -1.5 0.02}
+
+    set folder [new_folder wakeup_own_reference]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3}} {expr {1.0}} 1.5e5
+    check_figures "reference gain, not the record's end" [run_post post_wakeup.tcl $folder] {
+        t_wake_us 28.0 1e-6 end_gain_err_db 6.0206 0.02}
+
+    check_failure "reference from another corner" [run_post post_wakeup.tcl $folder {SIGNOFF_VDD=1.62}]
+
+    set folder [new_folder wakeup_no_wake]
+    write_wakeup $folder 12e-6 1.0 8e-6 {expr {0.3}} {expr {1.0}}
+    check_failure "no wake edge" [run_post post_wakeup.tcl $folder]
+
+    set folder [new_folder wakeup_no_ready]
+    write_wakeup $folder 12e-6 2e-6 1.0 {expr {0.3}} {expr {1.0}}
+    check_failure "no ready rise" [run_post post_wakeup.tcl $folder]
+
+    set folder [new_folder wakeup_short]
+    write_wakeup $folder 2.3e-6 2e-6 2.1e-6 {expr {0.3}} {expr {1.0}}
+    check_failure "record shorter than a period" [run_post post_wakeup.tcl $folder]
+
+    set folder [new_folder wakeup_garbled]
+    write_wakeup $folder 12e-6 2e-6 8e-6 {expr {0.3}} {expr {1.0}}
+    copy_case wakeup_ref_no_ftone.txt $folder wakeup_ref.txt
+    check_failure "reference without ftone" [run_post post_wakeup.tcl $folder]
+
+    set folder [new_folder wakeup_awake_unsteady]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3}} {expr {1.0}} 3e5 \
+            {expr {1.0 - exp(-$t / 8e-6)}}
+    check_failure "awake copy still settling" [run_post post_wakeup.tcl $folder]
+    copy_case wakeup_ref_garbled.txt $folder wakeup_ref.txt
+    check_failure "garbled reference" [run_post post_wakeup.tcl $folder]
+    file delete $folder/wakeup_ref.txt
+    check_failure "missing reference" [run_post post_wakeup.tcl $folder]
+    write_reference $folder/wakeup_ref.txt {vdd 1.8 itone 1e-6 ftone 2e6 gain 3e5 vcm_op 1.0}
+    copy_case wrdata_time_header_only.txt $folder wakeup_tran.txt
+    check_failure "transient header only" [run_post post_wakeup.tcl $folder]
+
+    puts "== post_supply"
+
+    set folder [new_folder supply]
+    set rows {}
+    foreach t [uneven_grid 40e-6 {13e-9 29e-9 17e-9 41e-9}] {
+        set idd [expr {$t < 25e-6 ? 1e-3 : 150e-6 + 50e-6 * ($t - 25e-6) / 10e-6}]
+        lappend rows [list $t $idd 5e-6]
+    }
+    write_wrdata $folder/supply_tran.txt {time idd iref} $rows
+    check_figures "enabled window" [run_post post_supply.tcl $folder {} idd_ua 30 32] {idd_ua 185.0 1e-3}
+    check_figures "start-up window" [run_post post_supply.tcl $folder {} ipd_ua 0.5 1.7] {ipd_ua 1005.0 1e-3}
+    check_failure "window past the record" [run_post post_supply.tcl $folder {} idd_ua 39 41]
+    check_failure "empty window" [run_post post_supply.tcl $folder {} idd_ua 30 30]
+    check_failure "window reversed" [run_post post_supply.tcl $folder {} idd_ua 32 30]
+    check_failure "non-numeric limit" [run_post post_supply.tcl $folder {} idd_ua 3O 32]
+    check_failure "missing limit" [run_post post_supply.tcl $folder {} idd_ua 30]
+    copy_case wrdata_short_row.txt $folder supply_tran.txt
+    check_failure "truncated row" [run_post post_supply.tcl $folder {} idd_ua 0 0.01]
+    file delete $folder/supply_tran.txt
+    check_failure "missing record" [run_post post_supply.tcl $folder {} idd_ua 30 32]
+
+    puts "== post_stability"
+
+    # Return ratio given as magnitude and phase scripts of f
+    proc write_loop {path grid magnitude_script phase_script} {
+        global pi
+        set magnitude_of [list f $magnitude_script]
+        set phase_of [list f $phase_script]
+        set rows {}
+        foreach f $grid {
+            set magnitude [apply $magnitude_of $f]
+            set phase [expr {[apply $phase_of $f] * $pi / 180.0}]
+            lappend rows [list $f [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+        }
+        write_wrdata $path {frequency t t} $rows
+    }
+
+    # Two poles at 1 kHz and 10 MHz, DC gain 1e4
+    proc two_pole_loop {path {sign 1.0}} {
+        write_loop $path [log_grid 10 1e9 50] \
+                {expr {1e4 / hypot(1.0, $f / 1e3) / hypot(1.0, $f / 1e7)}} \
+                [list expr "-atan(\$f / 1e3) * 180.0 / acos(-1) - atan(\$f / 1e7) * 180.0 / acos(-1) + ($sign < 0 ? 180.0 : 0.0)"]
+    }
+
+    # Integrator at 80 kHz with a pole at 200 kHz
+    proc integrator_loop {path} {
+        write_loop $path [log_grid 10 1e8 50] \
+                {expr {8e4 / $f / hypot(1.0, $f / 2e5)}} \
+                {expr {-90.0 - atan($f / 2e5) * 180.0 / acos(-1)}}
+    }
+
+    # Damped ring after the pulse, starting as sin or cos at t_end, with a
+    # ripple on the operating point and another level before it
+    proc write_kick {folder stem damping natural amplitude shape {stop 9.05e-6}} {
+        global pi
+        set t_kick 3e-6
+        set t_end 3.05e-6
+        write_reference $folder/$stem.ref [dict create t_kick $t_kick t_end $t_end]
+        set decay [expr {$damping * 2.0 * $pi * $natural}]
+        set ring [expr {2.0 * $pi * $natural * sqrt(1.0 - $damping * $damping)}]
+        set rows {}
+        foreach t [uneven_grid $stop {2e-9 5e-9 3e-9 6e-9}] {
+            set since [expr {$t - $t_end}]
+            if {$t < 1.5e-6} {
+                set x 0.7
+            } elseif {$t < $t_kick} {
+                set x [expr {0.9 + 1e-3 * sin(2.0 * $pi * 1e7 * $t)}]
+            } elseif {$t < $t_end} {
+                set x [expr {$shape eq "cos" ? 0.9 + $amplitude * ($t - $t_kick) / ($t_end - $t_kick) : 0.9}]
+            } elseif {$shape eq "sin"} {
+                set x [expr {0.9 + $amplitude * exp(-$decay * $since) * sin($ring * $since)}]
+            } elseif {$shape eq "cos"} {
+                set x [expr {0.9 + $amplitude * exp(-$decay * $since) * cos($ring * $since)}]
+            } else {
+                set x [expr {0.9 + $amplitude * (exp(-$since / 1e-6) - exp(-$since / 0.2e-6))}]
+            }
+            lappend rows [list $t $x]
+        }
+        write_wrdata $folder/$stem.txt {time x} $rows
+    }
+
+    proc two_pole_margin {} {
+        set a [expr {1.0 / (1e3 * 1e3 * 1e7 * 1e7)}]
+        set b [expr {1.0 / (1e3 * 1e3) + 1.0 / (1e7 * 1e7)}]
+        set c [expr {1.0 - 1e8}]
+        set unity [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+        return [list [expr {180.0 - (atan($unity / 1e3) + atan($unity / 1e7)) * 180.0 / acos(-1)}] $unity]
+    }
+    lassign [two_pole_margin] two_pole_pm two_pole_fu
+    set integrator_fu [expr {sqrt((-1.0 + sqrt(1.0 + 4.0 * (8e4 / 2e5) ** 2)) / 2.0) * 2e5}]
+    set integrator_pm [expr {90.0 - atan($integrator_fu / 2e5) * 180.0 / $pi}]
+
+    set base [new_folder stability]
+    two_pole_loop $base/loop_boost_ip.txt
+    integrator_loop $base/loop_cm_ip.txt
+    write_kick $base kick_common 0.2 2e6 10e-3 sin
+    set result [run_post post_stability.tcl $base]
+    check_figures "two-pole and integrator loops" $result [list \
+            boost_pm_deg $two_pole_pm 0.1 loop_boost_ip_pm_deg $two_pole_pm 0.1 \
+            loop_boost_ip_fu_khz [expr {$two_pole_fu / 1e3}] [expr {2e-3 * $two_pole_fu / 1e3}] \
+            cm_pm_deg $integrator_pm 0.1 loop_cm_ip_fu_khz [expr {$integrator_fu / 1e3}] [expr {2e-3 * $integrator_fu / 1e3}] \
+            kick_common_damping 0.2 2e-3 kick_common_residual_mv 0.0 1e-3]
+
+    # Copy the passing folder for one change
+    proc stability_variant {name} {
+        global base
+        set folder [new_folder $name]
+        foreach file [glob -directory $base *] {
+            file copy $file $folder
+        }
+        return $folder
+    }
+
+    # Crossings at 1 and 3.16 MHz, with a phase dip centred on one of them
+    proc two_crossing_loop {path dip centre} {
+        write_loop $path [log_grid 1e4 1e7 100] \
+                {expr {10.0 ** ((log10($f) - 6.0) * (log10($f) - 6.5))}} \
+                [list expr "-90.0 - $dip * exp(-(((log10(\$f) - $centre) / 0.3) ** 2))"]
+    }
+
+    set folder [stability_variant stability_crossings]
+    two_crossing_loop $folder/loop_boost_first.txt 60.0 6.0
+    two_crossing_loop $folder/loop_boost_second.txt 70.0 6.5
+    write_kick $folder kick_ring 0.05 1e6 20e-3 cos
+    write_kick $folder kick_slow 0.0 0.0 50e-3 overdamped
+    write_kick $folder kick_heavy 0.8 2e6 10e-3 sin
+    set ring [expr {2.0 * $pi * 1e6 * sqrt(1.0 - 0.05 * 0.05)}]
+    set result [run_post post_stability.tcl $folder]
+    check_figures "two crossings" $result [list \
+            loop_boost_first_pm_deg 30.0 0.1 loop_boost_first_fu_khz 1000.0 1.0 \
+            loop_boost_second_pm_deg 20.0 0.1 loop_boost_second_fu_khz 1000.0 1.0 \
+            kick_ring_damping 0.05 1e-3 \
+            kick_ring_residual_mv [expr {20.0 * exp(-0.05 * 2.0 * $pi * 1e6 * 5e-6) * abs(cos($ring * 5e-6))}] 0.01 \
+            kick_slow_damping 1.0 0 kick_slow_residual_mv [expr {50.0 * (exp(-5.0) - exp(-25.0))}] 0.005 \
+            kick_heavy_damping 0.8 0.01]
+    set margins [lsort -real [values_named $result boost_pm_deg]]
+    check "every boost loop printed" [expr {[llength $margins] == 3}] ($margins)
+    check_near "lowest boost margin" [lindex $margins 0] 20.0 0.1
+
+    set folder [stability_variant stability_unstable]
+    set unity_ratio [expr {tan(200.0 / 3.0 * $pi / 180.0)}]
+    write_loop $folder/loop_boost_unstable.txt [log_grid 1e3 1e9 50] \
+            [list expr "(1.0 + $unity_ratio ** 2) ** 1.5 / (1.0 + (\$f / 1e6) ** 2) ** 1.5"] \
+            {expr {-3.0 * atan($f / 1e6) * 180.0 / acos(-1)}}
+    set result [run_post post_stability.tcl $folder]
+    check_figures "three poles past -180" $result [list \
+            loop_boost_unstable_pm_deg -20.0 0.1 loop_boost_unstable_fu_khz [expr {$unity_ratio * 1e3}] 3.0]
+
+    set folder [stability_variant stability_inverted]
+    two_pole_loop $folder/loop_boost_ip.txt -1.0
+    check_failure "inverted return ratio" [run_post post_stability.tcl $folder]
+
+    set folder [stability_variant stability_no_crossing]
+    write_loop $folder/loop_cm_flat.txt [log_grid 10 1e6 50] {expr {1e4 / hypot(1.0, $f / 1e3)}} \
+            {expr {-atan($f / 1e3) * 180.0 / acos(-1)}}
+    check_failure "loop without a crossing" [run_post post_stability.tcl $folder]
+
+    set folder [stability_variant stability_no_cm]
+    file delete $folder/loop_cm_ip.txt
+    check_failure "no offset loop" [run_post post_stability.tcl $folder]
+
+    set folder [stability_variant stability_no_kick]
+    file delete $folder/kick_common.txt $folder/kick_common.ref
+    check_failure "no kick" [run_post post_stability.tcl $folder]
+
+    set folder [stability_variant stability_no_ref]
+    file delete $folder/kick_common.ref
+    check_failure "kick without reference" [run_post post_stability.tcl $folder]
+    copy_case kick_ref_no_t_end.ref $folder kick_common.ref
+    check_failure "kick reference without t_end" [run_post post_stability.tcl $folder]
+
+    set folder [stability_variant stability_short_kick]
+    write_kick $folder kick_common 0.2 2e6 10e-3 sin 7.5e-6
+    check_failure "kick record short of t_end + 5 us" [run_post post_stability.tcl $folder]
+
+    set folder [stability_variant stability_garbled]
+    copy_case wrdata_header_only.txt $folder loop_cm_ip.txt
+    check_failure "loop header only" [run_post post_stability.tcl $folder]
+} message]} {
+    check "test script completes" 0 "($::errorInfo)"
+}
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
