@@ -2,7 +2,7 @@ Hoalif noise figure against the 10 kohm sources
 .include ../spice/hoalif_channel.spice
 .include harness.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option num_threads=1
+.option num_threads=1 gmin=1e-10
 
 VDD VDD 0 {vdd}
 VDVDD DVDD 0 {vdd}
@@ -17,6 +17,10 @@ IQ IQN IQP dc 0 ac 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* fall back on a 200 us pseudo-transient when Newton fails, long enough for
+* the offset loops to settle; ngspice's default 10 us stops short of them
+optran 1 1 1 50n 200u 0
 op
 
 * output noise of the differential I output

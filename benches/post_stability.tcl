@@ -25,9 +25,13 @@ proc loop_margin {path} {
     if {[llength $crossings] == 0} {
         error "$path: |t| never crosses 1"
     }
+    # Wrap each margin into (-180, 180], the angle between t and -1 at the
+    # crossing: a ring that is unstable open loop (a right-half-plane pole)
+    # unwraps its phase upward by whole turns, which are no margin.
     set margin {}
     foreach log_fu $crossings {
         set crossing_margin [expr {180.0 + [measure::interp $log_f $phase $log_fu]}]
+        set crossing_margin [expr {$crossing_margin - 360.0 * ceil(($crossing_margin - 180.0) / 360.0)}]
         if {$margin eq "" || $crossing_margin < $margin} {
             set margin $crossing_margin
         }

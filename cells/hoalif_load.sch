@@ -88,19 +88,19 @@ T {About 1.3 pF of gate oxide. It carries over 60 % of the
 output capacitance because its oxide has no corner in the kit.} 1500 -720 0 0 0.2 0.2 {}
 
 T {MIM trim} -60 -610 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -520 0 0 {name=CMIP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -520 0 0 {name=CMIP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -550 0 0 {name=l29 lab=OIP}
 C {devices/lab_pin.sym} 0 -490 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -520 0 0 {name=CMIN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -520 0 0 {name=CMIN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -550 0 0 {name=l31 lab=OIN}
 C {devices/lab_pin.sym} 400 -490 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -520 0 0 {name=CMQP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -520 0 0 {name=CMQP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -550 0 0 {name=l33 lab=OQP}
 C {devices/lab_pin.sym} 800 -490 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -520 0 0 {name=CMQN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -520 0 0 {name=CMQN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -550 0 0 {name=l35 lab=OQN}
 C {devices/lab_pin.sym} 1200 -490 0 0 {name=l36 lab=VSS}
-T {0.2 pF, the MIM part of the load.} 1500 -530 0 0 0.2 0.2 {}
+T {0.07 pF, the MIM trim of the load that sets f_c.} 1500 -530 0 0 0.2 0.2 {}
 
 T {Followers} -60 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=SWIP W=4 L=0.15 nf=1 mult=1
@@ -257,40 +257,41 @@ T {Sink switch, off while HOLD is high
 so that R_X carries no current.} 1500 120 0 0 0.2 0.2 {}
 
 T {Cross resistors, ring IP, QP, IN, QN} -60 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=1 L=80 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=1 L=62 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l101 lab=FIP}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l102 lab=SQP}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 360 0 0 {name=CXIP model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 360 0 0 {name=CXIP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 330 0 0 {name=l104 lab=FIP}
 C {devices/lab_pin.sym} 160 390 0 0 {name=l105 lab=SQP}
-C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=1 L=80 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=1 L=62 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l106 lab=FIN}
 C {devices/lab_pin.sym} 400 390 0 1 {name=l107 lab=SQN}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 360 0 0 {name=CXIN model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 360 0 0 {name=CXIN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 330 0 0 {name=l109 lab=FIN}
 C {devices/lab_pin.sym} 560 390 0 0 {name=l110 lab=SQN}
-C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=1 L=80 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=1 L=62 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l111 lab=FQP}
 C {devices/lab_pin.sym} 800 390 0 1 {name=l112 lab=SIN}
 C {devices/lab_pin.sym} 820 360 0 1 {name=l113 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 360 0 0 {name=CXQP model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 360 0 0 {name=CXQP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 330 0 0 {name=l114 lab=FQP}
 C {devices/lab_pin.sym} 960 390 0 0 {name=l115 lab=SIN}
-C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=1 L=80 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=1 L=62 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l116 lab=FQN}
 C {devices/lab_pin.sym} 1200 390 0 1 {name=l117 lab=SIP}
 C {devices/lab_pin.sym} 1220 360 0 1 {name=l118 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 360 0 0 {name=CXQN model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 360 0 0 {name=CXQN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 330 0 0 {name=l119 lab=FQN}
 C {devices/lab_pin.sym} 1360 390 0 0 {name=l120 lab=SIP}
-T {R_X, about 26 kohm. R_X' = a R_L / Q with Q = 4.} 1500 320 0 0 0.2 0.2 {}
-T {CX, 0.34 pF lead across R_X. It cancels the
+T {R_X, about 20 kohm, below a R_L / Q for Q = 4 because the
+boosters' finite gain at 2 MHz weakens the coupling.} 1500 320 0 0 0.2 0.2 {}
+T {CX, 1.06 pF lead across R_X. It cancels the
 phase lag of the booster at 2 MHz.} 1500 360 0 0 0.2 0.2 {}
 
 T {Follower mean divider} -60 570 0 0 0.3 0.3 {}

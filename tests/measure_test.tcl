@@ -617,6 +617,14 @@ if {[catch {
     check_figures "three poles past -180" $result [list \
             loop_boost_unstable_pm_deg -20.0 0.1 loop_boost_unstable_fu_khz [expr {$unity_ratio * 1e3}] 3.0]
 
+    # A loop that is unstable open loop gains phase with frequency
+    set folder [stability_variant stability_open_loop_unstable]
+    write_loop $folder/loop_boost_ring.txt [log_grid 1e3 1e9 50] \
+            {expr {1e3 / (1.0 + ($f / 1e5) ** 2) ** 0.5}} \
+            {expr {5.0 + 245.0 * (log10($f) - 3.0) / 3.0 * (log10($f) < 6.0) + 245.0 * (log10($f) >= 6.0)}}
+    set result [run_post post_stability.tcl $folder]
+    check_figures "phase past a whole turn wraps" $result [list loop_boost_ring_pm_deg 70.0 0.1]
+
     set folder [stability_variant stability_inverted]
     two_pole_loop $folder/loop_boost_ip.txt -1.0
     check_failure "inverted return ratio" [run_post post_stability.tcl $folder]
