@@ -4,6 +4,12 @@ Hoalif loop stability and kicks
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option num_threads=1 gmin=1e-10
 
+* start Newton near the working state, because the channel also has
+* latched solutions (outputs at a rail with the boosters out of range)
+.nodeset v(oip)=1.0 v(oin)=1.0 v(oqp)=1.0 v(oqn)=1.0
+.nodeset v(iip)=0.3 v(iin)=0.3 v(iqp)=0.3 v(iqn)=0.3 v(xdut.ref)=0.3
+.nodeset v(gip)=0.95 v(gin)=0.95 v(gqp)=0.95 v(gqn)=0.95
+
 VDD VDD 0 {vdd}
 VDVDD DVDD 0 {vdd}
 XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
@@ -13,33 +19,24 @@ XLOGIC DVDD 0 EN HOLD hoalif_tb_static
 IREFS VDD IREF 5u
 RREF VDD IREF 10meg
 
-* A break is closed until its inductor and injection capacitor are altered
-* to open it: then the inductor holds the DC point and the test source drives
-* the far side alone.
-.subckt loop_break A B T
-LBREAK A B 1p
-CINJ B T 1e-18
-.ends
-
-* booster loops, booster output to CG gate
-XKBIP BIP GIP TBIP loop_break
-XKBIN BIN GIN TBIN loop_break
-XKBQP BQP GQP TBQP loop_break
-XKBQN BQN GQN TBQN loop_break
-VTBIP TBIP 0 dc 0 ac 0
-VTBIN TBIN 0 dc 0 ac 0
-VTBQP TBQP 0 dc 0 ac 0
-VTBQN TBQN 0 dc 0 ac 0
-
-* offset loops, output to sense input
-XKEIP OIP EIP TEIP loop_break
-XKEIN OIN EIN TEIN loop_break
-XKEQP OQP EQP TEQP loop_break
-XKEQN OQN EQN TEQN loop_break
-VTEIP TEIP 0 dc 0 ac 0
-VTEIN TEIN 0 dc 0 ac 0
-VTEQP TEQP 0 dc 0 ac 0
-VTEQN TEQN 0 dc 0 ac 0
+* loop probes: a series voltage source and a shunt current source at each
+* break, both zero at DC, for the two-injection return ratio
+VPBIP GIP BIP dc 0 ac 0
+VPBIN GIN BIN dc 0 ac 0
+VPBQP GQP BQP dc 0 ac 0
+VPBQN GQN BQN dc 0 ac 0
+IPBIP 0 BIP dc 0 ac 0
+IPBIN 0 BIN dc 0 ac 0
+IPBQP 0 BQP dc 0 ac 0
+IPBQN 0 BQN dc 0 ac 0
+VPEIP EIP OIP dc 0 ac 0
+VPEIN EIN OIN dc 0 ac 0
+VPEQP EQP OQP dc 0 ac 0
+VPEQN EQN OQN dc 0 ac 0
+IPEIP 0 OIP dc 0 ac 0
+IPEIN 0 OIN dc 0 ac 0
+IPEQP 0 OQP dc 0 ac 0
+IPEQN 0 OQN dc 0 ac 0
 
 * 25 fC current kicks into the CG sources
 IKIP 0 IIP dc 0 pulse(0 0.5u 2u 1n 1n 50n 1)
@@ -79,59 +76,77 @@ echo "t_end = 2.052e-6" >> kick_iq.ref
 echo "t_kick = 2e-6" > kick_iq_source.ref
 echo "t_end = 2.052e-6" >> kick_iq_source.ref
 
+* Each return ratio comes from two runs at one break (or a group of breaks
+* driven together): the series source gives tv = -v(return)/v(forward), the
+* shunt source tc = i(return)/i(forward), and t = (tv tc - 1)/(tv + tc + 2).
+* A booster loop returns at its output B and goes forward into the CG gate G;
+* an offset loop returns at the channel output O and goes forward into E.
+
 * each booster loop alone
 foreach k ip in qp qn
-  alter l.xkb{$k}.lbreak = 1e6
-  alter c.xkb{$k}.cinj = 1
-  alter vtb{$k} ac = 1
+  alter vpb{$k} ac = 1
   ac dec 50 10k 1g
-  let t = -v(b{$k}) / v(g{$k})
+  set voltage_run = $curplot
+  let tv = -v(b{$k}) / v(g{$k})
+  alter vpb{$k} ac = 0
+  alter ipb{$k} ac = 1
+  ac dec 50 10k 1g
+  let tc = (1 + i(vpb{$k})) / (-i(vpb{$k}))
+  let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
+  alter ipb{$k} ac = 0
   wrdata loop_boost_{$k}.txt t
-  alter vtb{$k} ac = 0
-  alter c.xkb{$k}.cinj = 1e-18
-  alter l.xkb{$k}.lbreak = 1p
 end
 
-* both boosters of a path together
-foreach pair i q
-  alter l.xkb{$pair}p.lbreak = 1e6
-  alter l.xkb{$pair}n.lbreak = 1e6
-  alter c.xkb{$pair}p.cinj = 1
-  alter c.xkb{$pair}n.cinj = 1
-  alter vtb{$pair}p ac = 1
-  alter vtb{$pair}n ac = 1
+* both boosters of each path together
+foreach p i q
+  alter vpb{$p}p ac = 1
+  alter vpb{$p}n ac = 1
   ac dec 50 10k 1g
-  let t = -(v(b{$pair}p) + v(b{$pair}n)) / (v(g{$pair}p) + v(g{$pair}n))
-  wrdata loop_boost_{$pair}pair.txt t
-  alter vtb{$pair}p ac = 0
-  alter vtb{$pair}n ac = 0
-  alter c.xkb{$pair}p.cinj = 1e-18
-  alter c.xkb{$pair}n.cinj = 1e-18
-  alter l.xkb{$pair}p.lbreak = 1p
-  alter l.xkb{$pair}n.lbreak = 1p
+  set voltage_run = $curplot
+  let tv = -(v(b{$p}p) + v(b{$p}n)) / (v(g{$p}p) + v(g{$p}n))
+  alter vpb{$p}p ac = 0
+  alter vpb{$p}n ac = 0
+  alter ipb{$p}p ac = 1
+  alter ipb{$p}n ac = 1
+  ac dec 50 10k 1g
+  let ifwd = -(i(vpb{$p}p) + i(vpb{$p}n))
+  let tc = (2 - ifwd) / ifwd
+  let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
+  alter ipb{$p}p ac = 0
+  alter ipb{$p}n ac = 0
+  wrdata loop_boost_{$p}pair.txt t
 end
 
 * each offset loop alone, the others closed
 foreach k ip in qp qn
-  alter l.xke{$k}.lbreak = 1e6
-  alter c.xke{$k}.cinj = 1
-  alter vte{$k} ac = 1
+  alter vpe{$k} ac = 1
   ac dec 50 100 100meg
-  let t = -v(o{$k}) / v(e{$k})
+  set voltage_run = $curplot
+  let tv = -v(o{$k}) / v(e{$k})
+  alter vpe{$k} ac = 0
+  alter ipe{$k} ac = 1
+  ac dec 50 100 100meg
+  let tc = (1 + i(vpe{$k})) / (-i(vpe{$k}))
+  let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
+  alter ipe{$k} ac = 0
   wrdata loop_cm_{$k}.txt t
-  alter vte{$k} ac = 0
-  alter c.xke{$k}.cinj = 1e-18
-  alter l.xke{$k}.lbreak = 1p
 end
 
 * all four offset loops together, the common mode
 foreach k ip in qp qn
-  alter l.xke{$k}.lbreak = 1e6
-  alter c.xke{$k}.cinj = 1
-  alter vte{$k} ac = 1
+  alter vpe{$k} ac = 1
 end
 ac dec 50 100 100meg
-let t = -(v(oip) + v(oin) + v(oqp) + v(oqn)) / (v(eip) + v(ein) + v(eqp) + v(eqn))
+set voltage_run = $curplot
+let tv = -(v(oip) + v(oin) + v(oqp) + v(oqn)) / (v(eip) + v(ein) + v(eqp) + v(eqn))
+foreach k ip in qp qn
+  alter vpe{$k} ac = 0
+  alter ipe{$k} ac = 1
+end
+ac dec 50 100 100meg
+let ifwd = -(i(vpeip) + i(vpein) + i(vpeqp) + i(vpeqn))
+let tc = (4 - ifwd) / ifwd
+let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
 wrdata loop_cm_common.txt t
 .endc
 .end

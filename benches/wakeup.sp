@@ -5,19 +5,9 @@ Hoalif wake-up through the sequencer
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option num_threads=1
 
-* channel woken by the sequencer
-VDD VDD 0 {vdd}
-VDVDD DVDD 0 {vdd}
-XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD hoalif_channel
-XFIX 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM hoalif_tb_fixture
-XSEQ DVDD 0 CLK RSTN WAKE EN HOLD READY hoalif_seq_drive
-VCLK CLK 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-VRSTN RSTN 0 pwl(0 0 0.3u 0 0.301u {vdd})
-VWAKE WAKE 0 pwl(0 0 2.2u 0 2.201u {vdd})
-
-* the bias generator's reference follows EN
-BIREF VDD IREF i = {5u} * max(0, min(1, (v(EN) - 0.3 * {vdd}) / (0.4 * {vdd})))
-RREF VDD IREF 10meg
+* wake at 2.2 us, asleep again only after the record
+.param wake_rise = 2.2u wake_fall = 1
+.include sequenced.spice
 
 * wanted 2 MHz tone, 0.4 uA
 II IIN IIP dc 0 sin(0 0.4u 2meg 0 0 0)

@@ -52,7 +52,7 @@ low V_SG that the cold fs corner needs.
 Wells tied to the tail.} 680 -140 0 0 0.2 0.2 {}
 
 T {Mirror load} 100 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MD W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MD W=8 L=4 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 220 110 0 1 {name=l14 lab=DIO}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l15 lab=SD}
 N 220 140 300 140 {lab=VSS}
 C {devices/lab_pin.sym} 300 140 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 560 140 0 1 {name=MO W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 560 140 0 1 {name=MO W=8 L=4 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -82,8 +82,9 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l24 lab=SO}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 560 300 0 1 {name=l26 lab=VSS}
-T {About 20 kohm of degeneration,
-0.24 V at 12 uA.} 680 280 0 0 0.2 0.2 {}
+T {About 20 kohm of degeneration, 0.24 V at 12 uA. W = 8 keeps
+the diode low enough that the pair keeps its V_SD when REF falls
+far below S; at W = 4 the channel can hold its outputs low at 85 C.} 680 280 0 0 0.2 0.2 {}
 
 T {Compensation} 1040 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 2 0 {name=RZ W=1 L=45 model=res_high_po spiceprefix=X mult=1

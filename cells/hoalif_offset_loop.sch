@@ -22,13 +22,26 @@ C {devices/ipin.sym} -500 -220 0 0 {name=p12 lab=ENB}
 C {devices/opin.sym} -380 -400 0 0 {name=p13 lab=LP}
 C {devices/opin.sym} -380 -380 0 0 {name=p14 lab=SH}
 
+T {Mirror header} 140 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -480 0 0 {name=MEN W=2 L=0.15 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 -480 0 0 {name=l200 lab=ENB}
+C {devices/lab_pin.sym} 400 -510 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 400 -450 0 1 {name=l202 lab=MSRC}
+C {devices/lab_pin.sym} 400 -480 0 1 {name=l203 lab=VDD}
+T {Cuts the mirror off VDD while EN is low. With the shunt gate
+pulled down, both pairs would otherwise pass microamps from
+the mirror into the pull-down.} 480 -520 0 0 0.2 0.2 {}
+
 T {Mirror load} 140 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPD W=1 L=4 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l1 lab=DIO}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l2 lab=VDD}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l2 lab=MSRC}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l3 lab=DIO}
 N 220 -300 300 -300 {lab=VDD}
 C {devices/lab_pin.sym} 300 -300 0 1 {name=l4 lab=VDD}
@@ -37,7 +50,7 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=l5 lab=DIO}
-C {devices/lab_pin.sym} 540 -330 0 0 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 540 -330 0 0 {name=l6 lab=MSRC}
 C {devices/lab_pin.sym} 540 -270 0 0 {name=l7 lab=GATE}
 N 540 -300 460 -300 {lab=VDD}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l8 lab=VDD}
