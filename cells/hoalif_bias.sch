@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 4920 -190 0 1 {name=l88 lab=DPR}
 C {devices/lab_pin.sym} 4920 -130 0 1 {name=l89 lab=PRE}
 C {devices/lab_pin.sym} 4940 -160 0 1 {name=l90 lab=VSS}
 T {Replica R_L.} 5060 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 -20 0 0 {name=MSR W=4 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -20 0 0 {name=MSR W=32 L=2 nf=4 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}

@@ -170,7 +170,7 @@ T {Holds the shunt off while EN is low,
 whatever HOLD is.} 2160 80 0 0 0.2 0.2 {}
 
 T {Shunt with degeneration} 2440 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -100 0 0 {name=MSH W=4 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -100 0 0 {name=MSH W=32 L=2 nf=4 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -179,7 +179,8 @@ C {devices/lab_pin.sym} 2520 -130 0 1 {name=l52 lab=SH}
 C {devices/lab_pin.sym} 2520 -70 0 1 {name=l53 lab=SDEG}
 N 2520 -100 2600 -100 {lab=VSS}
 C {devices/lab_pin.sym} 2600 -100 0 1 {name=l54 lab=VSS}
-T {Shunt into the CG source.} 2680 -120 0 0 0.2 0.2 {}
+T {Shunt into the CG source. Wide, so that its V_dsat
+stays under the V_DS that R_deg leaves at 1.98 V.} 2680 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 60 2 0 {name=RDEG W=1 L=56 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l55 lab=SDEG}

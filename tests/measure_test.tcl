@@ -655,6 +655,252 @@ if {[catch {
     set folder [stability_variant stability_garbled]
     copy_case wrdata_header_only.txt $folder loop_cm_ip.txt
     check_failure "loop header only" [run_post post_stability.tcl $folder]
+
+    puts "== post_offset"
+
+    # Write the zero case and each leg and sign with its own gain shift and centre
+    proc write_offset {folder shifts} {
+        set grid [log_grid 1e6 4e6 400]
+        write_sweep $folder/offset_zero.txt $grid {complex_pole $f 3e5 2e6 1e6}
+        set k 0
+        foreach leg {ip in qp qn} {
+            foreach sign {pos neg} {
+                set gain [expr {3e5 * 10.0 ** ([lindex $shifts $k] / 20.0)}]
+                set centre [expr {2e6 + ($k - 3.5) * 8e3}]
+                write_sweep $folder/offset_${leg}_${sign}.txt $grid "complex_pole \$f $gain $centre 1e6"
+                incr k
+            }
+        }
+    }
+
+    # Check every case's figure and the shared one in the same order
+    proc check_offset {label result shifts} {
+        set expected {}
+        set k 0
+        foreach leg {ip in qp qn} {
+            foreach sign {pos neg} {
+                lappend expected offset_${leg}_${sign}_db [lindex $shifts $k] 1e-4
+                incr k
+            }
+        }
+        check_figures $label $result $expected
+        set printed [values_named $result gain_shift_db]
+        check "$label gain_shift_db once per case" [expr {[llength $printed] == 8}] ($printed)
+        foreach value $printed shift $shifts {
+            check_near "$label gain_shift_db $shift" $value $shift 1e-4
+        }
+        return $printed
+    }
+
+    # Pick the shift farthest from zero
+    proc worst_shift {values} {
+        set worst 0.0
+        foreach value $values {
+            if {abs($value) > abs($worst)} {
+                set worst $value
+            }
+        }
+        return $worst
+    }
+
+    set folder [new_folder offset]
+    set shifts {0.11 -0.23 0.37 -0.05 0.42 -0.31 0.19 -0.47}
+    write_offset $folder $shifts
+    check_offset "eight shifted cases" [run_post post_offset.tcl $folder] $shifts
+
+    set folder [new_folder offset_worst_first]
+    set shifts {-0.62 0.11 -0.23 0.37 -0.05 0.42 -0.31 0.19}
+    write_offset $folder $shifts
+    set printed [check_offset "worst shift in the first case" [run_post post_offset.tcl $folder] $shifts]
+    check_near "worst shift is the first case's" [worst_shift $printed] -0.62 1e-4
+
+    set folder [new_folder offset_worst_last]
+    set shifts {0.11 -0.23 0.37 -0.05 0.42 -0.31 0.19 0.58}
+    write_offset $folder $shifts
+    set printed [check_offset "worst shift in the last case" [run_post post_offset.tcl $folder] $shifts]
+    check_near "worst shift is the last case's" [worst_shift $printed] 0.58 1e-4
+
+    file delete $folder/offset_qn_neg.txt
+    check_failure "missing last case" [run_post post_offset.tcl $folder]
+    write_offset $folder $shifts
+    file delete $folder/offset_zero.txt
+    check_failure "missing zero case" [run_post post_offset.tcl $folder]
+    write_offset $folder $shifts
+    copy_case wrdata_non_numeric.txt $folder offset_in_pos.txt
+    check_failure "garbled case" [run_post post_offset.tcl $folder]
+    write_offset $folder $shifts
+    copy_case wrdata_header_only.txt $folder offset_zero.txt
+    check_failure "zero case header only" [run_post post_offset.tcl $folder]
+
+    puts "== post_settle"
+
+    # Damped ring, zero until release, that leaves a band for good at the given phase
+    proc ring {since frequency phase tolerance} {
+        global pi
+        if {$since <= 0} {
+            return 0.0
+        }
+        set omega [expr {2.0 * $pi * $frequency}]
+        set amplitude [expr {$tolerance * exp(0.5 * $phase) / abs(sin($phase))}]
+        return [expr {$amplitude * exp(-0.5 * $omega * $since) * sin($omega * $since)}]
+    }
+
+    # Peak of the first lobe, where tan(omega t) = 2
+    proc ring_peak {phase tolerance} {
+        set amplitude [expr {$tolerance * exp(0.5 * $phase) / abs(sin($phase))}]
+        return [expr {$amplitude * exp(-0.5 * atan(2.0)) * sin(atan(2.0))}]
+    }
+
+    # Columns as scripts of the time and of the time since release
+    proc write_settle {folder t_release vdi_script vdq_script vcm_script {stop 10e-6}} {
+        write_reference $folder/settle.ref [dict create t_release $t_release tolerance 2e-3]
+        set vdi_of [list {t since} $vdi_script]
+        set vdq_of [list {t since} $vdq_script]
+        set vcm_of [list {t since} $vcm_script]
+        set rows {}
+        foreach t [uneven_grid $stop {2e-9 5e-9 3e-9 7e-9 4e-9}] {
+            set since [expr {$t - $t_release}]
+            lappend rows [list $t [apply $vdi_of $t $since] [apply $vdq_of $t $since] [apply $vcm_of $t $since]]
+        }
+        write_wrdata $folder/settle_tran.txt {time vdi vdq vcm} $rows
+    }
+
+    set early_phase [expr {11.0 * $pi / 4.0}]
+    set late_phase [expr {17.0 * $pi / 6.0}]
+    set early_peak_mv [expr {[ring_peak $early_phase 2e-3] * 1e3}]
+    set late_peak_mv [expr {[ring_peak $late_phase 2e-3] * 1e3}]
+    set late_us [expr {$late_phase / (2.0 * $pi * 0.8e6) * 1e6}]
+    set cm_us [expr {0.5 * log(0.1 / 2e-3)}]
+
+    set folder [new_folder settle_vdq_last]
+    write_settle $folder 2.0013e-6 {expr {3e-3 + [ring $since 1e6 $::early_phase 2e-3]}} \
+            {expr {-1.5e-3 - [ring $since 0.8e6 $::late_phase 2e-3]}} {expr {1.0}}
+    check_figures "vdq settles last" [run_post post_settle.tcl $folder] [list \
+            settle_us $late_us 2e-4 vdi_final_mv 3.0 1e-4 vdq_final_mv -1.5 1e-4 vcm_final_v 1.0 1e-7 \
+            vdi_peak_mv $early_peak_mv [expr {1e-3 * $early_peak_mv}] \
+            vdq_peak_mv $late_peak_mv [expr {1e-3 * $late_peak_mv}]]
+
+    set folder [new_folder settle_vdi_last]
+    write_settle $folder 2.0013e-6 {expr {3e-3 - [ring $since 0.8e6 $::late_phase 2e-3]}} \
+            {expr {-1.5e-3 + [ring $since 1e6 $::early_phase 2e-3]}} {expr {1.0}}
+    check_figures "vdi settles last" [run_post post_settle.tcl $folder] [list \
+            settle_us $late_us 2e-4 \
+            vdi_peak_mv $late_peak_mv [expr {1e-3 * $late_peak_mv}] \
+            vdq_peak_mv $early_peak_mv [expr {1e-3 * $early_peak_mv}]]
+
+    set folder [new_folder settle_cm_last]
+    write_settle $folder 2.0013e-6 {expr {3e-3 + [ring $since 1e6 $::early_phase 2e-3]}} \
+            {expr {-1.5e-3 - [ring $since 0.8e6 $::late_phase 2e-3]}} \
+            {expr {$since < 0 ? 0.9 : 1.0 - 0.1 * exp(-$since / 0.5e-6)}}
+    check_figures "common mode settles last" [run_post post_settle.tcl $folder] [list \
+            settle_us $cm_us 2e-4 vcm_final_v 1.0 1e-7]
+
+    # A ripple inside half the band leaves the final values and the settle time alone
+    set folder [new_folder settle_ripple]
+    write_settle $folder 2.0013e-6 {expr {3e-3 + [ring $since 1e6 $::early_phase 2e-3] + 0.8e-3 * sin(2.0 * $::pi * 1e6 * $t)}} \
+            {expr {-1.5e-3 - [ring $since 0.8e6 $::late_phase 2e-3]}} {expr {1.0}}
+    check_figures "ripple inside half the band" [run_post post_settle.tcl $folder] [list \
+            settle_us $late_us 2e-4 vdi_final_mv 3.0 1e-3]
+
+    set folder [new_folder settle_quiet]
+    write_settle $folder 2.0013e-6 {expr {$t < 1e-6 ? 23e-3 - 20e-3 * $t / 1e-6 : 3e-3}} {expr {-1.5e-3}} \
+            {expr {$t < 1e-6 ? 0.9 + 0.1 * $t / 1e-6 : 1.0}}
+    check_figures "no movement after release" [run_post post_settle.tcl $folder] {
+        settle_us 0.0 0 vdi_peak_mv 0.0 1e-6 vdq_peak_mv 0.0 1e-6 vcm_final_v 1.0 1e-7}
+
+    set folder [new_folder settle_ripple_large]
+    write_settle $folder 2.0013e-6 {expr {3e-3 + 1.2e-3 * sin(2.0 * $::pi * 1e6 * $t)}} {expr {-1.5e-3}} {expr {1.0}}
+    check_failure "ripple beyond half the band" [run_post post_settle.tcl $folder]
+
+    set folder [new_folder settle_drift]
+    write_settle $folder 2.0013e-6 {expr {3e-3}} {expr {-1.5e-3}} \
+            {expr {$since < 0 ? 0.9 : 1.0 - 0.1 * exp(-$since / 3e-6)}}
+    check_failure "common mode still drifting" [run_post post_settle.tcl $folder]
+
+    set folder [new_folder settle_release]
+    write_settle $folder 10.5e-6 {expr {3e-3}} {expr {-1.5e-3}} {expr {1.0}}
+    check_failure "release after the record" [run_post post_settle.tcl $folder]
+    write_settle $folder -1e-6 {expr {3e-3}} {expr {-1.5e-3}} {expr {1.0}}
+    check_failure "release before the record" [run_post post_settle.tcl $folder]
+    write_settle $folder 8.5e-6 {expr {3e-3}} {expr {-1.5e-3}} {expr {1.0}}
+    check_failure "1.5 us after release" [run_post post_settle.tcl $folder]
+
+    set folder [new_folder settle_reference]
+    write_settle $folder 2.0013e-6 {expr {3e-3}} {expr {-1.5e-3}} {expr {1.0}}
+    write_reference $folder/settle.ref {t_release 2.0013e-6}
+    check_failure "reference without tolerance" [run_post post_settle.tcl $folder]
+    write_reference $folder/settle.ref {t_release 2.0013e-6 tolerance 0}
+    check_failure "zero tolerance" [run_post post_settle.tcl $folder]
+    copy_case wakeup_ref_garbled.txt $folder settle.ref
+    check_failure "garbled reference" [run_post post_settle.tcl $folder]
+    file delete $folder/settle.ref
+    check_failure "missing reference" [run_post post_settle.tcl $folder]
+
+    set folder [new_folder settle_record]
+    write_settle $folder 2.0013e-6 {expr {3e-3}} {expr {-1.5e-3}} {expr {1.0}}
+    write_wrdata $folder/settle_tran.txt {time vdi vcm} {{0 0 1} {1e-5 0 1}}
+    check_failure "transient without vdq" [run_post post_settle.tcl $folder]
+    copy_case wrdata_short_row.txt $folder settle_tran.txt
+    check_failure "truncated transient" [run_post post_settle.tcl $folder]
+    file delete $folder/settle_tran.txt
+    check_failure "missing transient" [run_post post_settle.tcl $folder]
+
+    puts "== post_margin"
+
+    # Margin columns as scripts of the sweep value v
+    proc write_margins {path scale_name columns} {
+        set header [list $scale_name]
+        set scripts {}
+        foreach {name script} $columns {
+            lappend header $name
+            lappend scripts [list v $script]
+        }
+        set rows {}
+        for {set k 0} {$k <= 18} {incr k} {
+            set v [expr {1.62 + 0.02 * $k}]
+            lappend rows [list $v {*}[lmap script $scripts {apply $script $v}]]
+        }
+        write_wrdata $path $header $rows
+    }
+
+    set folder [new_folder margin]
+    write_margins $folder/margin_sweep.txt v-sweep {
+        tail__ip {expr {0.05 + 0.5 * ($v - 1.62)}}
+        tail__in {expr {0.08 + 0.4 * ($v - 1.62)}}
+        pair__ipref {expr {0.3 - 0.6 * ($v - 1.62)}}
+        pair__ipsrc {expr {0.25 - 0.5 * ($v - 1.62)}}
+    }
+    check_figures "tail worst at the bottom, pair at the top" [run_post post_margin.tcl $folder] {
+        tail_margin_mv 50.0 1e-6 tail_margin_at 1.62 1e-6
+        pair_margin_mv 70.0 1e-6 pair_margin_at 1.98 1e-6}
+
+    write_margins $folder/margin_sweep.txt vdd {
+        pair__ipsrc {expr {0.07 + 0.5 * ($v - 1.62)}}
+        pair__ipref {expr {0.08 + 0.4 * ($v - 1.62)}}
+        tail__in {expr {0.3 - 0.6 * ($v - 1.62)}}
+        tail__ip {expr {0.23 - 0.5 * ($v - 1.62)}}
+        shunt__qp {expr {0.02 + 3.0 * ($v - 1.76) ** 2}}
+        shunt__qn {expr {-0.015 + 3.0 * ($v - 1.76) ** 2}}
+    }
+    check_figures "tail worst at the top, pair at the bottom" [run_post post_margin.tcl $folder] {
+        pair_margin_mv 70.0 1e-6 pair_margin_at 1.62 1e-6
+        tail_margin_mv 50.0 1e-6 tail_margin_at 1.98 1e-6
+        shunt_margin_mv -15.0 1e-6 shunt_margin_at 1.76 1e-6}
+
+    write_margins $folder/margin_sweep.txt v-sweep {tail_ip {expr {0.1}} vdd {expr {1.8}}}
+    check_failure "no GROUP__DEVICE column" [run_post post_margin.tcl $folder]
+    write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} vdd {expr {1.8}}}
+    check_failure "stray column" [run_post post_margin.tcl $folder]
+    write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} __in {expr {0.1}}}
+    check_failure "empty group" [run_post post_margin.tcl $folder]
+    write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} tail__ {expr {0.1}}}
+    check_failure "empty device" [run_post post_margin.tcl $folder]
+    write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} tail__ip {expr {0.1}}}
+    check_failure "repeated column read as complex" [run_post post_margin.tcl $folder]
+    copy_case margin_sweep_garbled.txt $folder margin_sweep.txt
+    check_failure "garbled margin" [run_post post_margin.tcl $folder]
+    file delete $folder/margin_sweep.txt
+    check_failure "missing sweep" [run_post post_margin.tcl $folder]
 } message]} {
     check "test script completes" 0 "($::errorInfo)"
 }
