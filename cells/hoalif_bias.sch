@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 2940 -330 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 2940 -270 0 0 {name=l55 lab=NBO}
 N 2940 -300 2860 -300 {lab=VDD}
 C {devices/lab_pin.sym} 2860 -300 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2960 -160 0 1 {name=MO0 W=2.1 L=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2960 -160 0 1 {name=MO0 W=2.5 L=20 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -237,8 +237,18 @@ N 4260 -20 4340 -20 {lab=VSS}
 C {devices/lab_pin.sym} 4340 -20 0 1 {name=l83 lab=VSS}
 T {12.5 kohm and the delta sink
 replicate the delta shift of the divider.} 4400 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 120 0 0 {name=SVR W=1 L=0.15 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 120 0 0 {name=l400 lab=ENB}
+C {devices/lab_pin.sym} 4260 90 0 1 {name=l401 lab=VREP}
+C {devices/lab_pin.sym} 4260 150 0 1 {name=l402 lab=VSS}
+N 4260 120 4340 120 {lab=VSS}
+C {devices/lab_pin.sym} 4340 120 0 1 {name=l403 lab=VSS}
+T {Holds the replica at VSS while EN is low.} 4400 110 0 0 0.2 0.2 {}
 
-T {Hold preset, replica load into a diode replica shunt} 4840 -460 0 0 0.3 0.3 {}
+T {Hold preset, replica load into a replica shunt held at VCM} 4840 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 -300 0 0 {name=SPR W=2 L=0.15 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -252,7 +262,7 @@ T {Preset replica supply switch.} 5060 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4920 -160 2 0 {name=RLR W=1 L=468 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 4920 -190 0 1 {name=l88 lab=DPR}
-C {devices/lab_pin.sym} 4920 -130 0 1 {name=l89 lab=PRE}
+C {devices/lab_pin.sym} 4920 -130 0 1 {name=l89 lab=XR}
 C {devices/lab_pin.sym} 4940 -160 0 1 {name=l90 lab=VSS}
 T {Replica R_L.} 5060 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 -20 0 0 {name=MSR W=32 L=2 nf=4 mult=1
@@ -260,7 +270,7 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4880 -20 0 0 {name=l91 lab=PRE}
-C {devices/lab_pin.sym} 4920 -50 0 1 {name=l92 lab=PRE}
+C {devices/lab_pin.sym} 4920 -50 0 1 {name=l92 lab=XR}
 C {devices/lab_pin.sym} 4920 10 0 1 {name=l93 lab=SRD}
 N 4920 -20 5000 -20 {lab=VSS}
 C {devices/lab_pin.sym} 5000 -20 0 1 {name=l94 lab=VSS}
@@ -269,6 +279,98 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 4920 90 0 1 {name=l95 lab=SRD}
 C {devices/lab_pin.sym} 4920 150 0 1 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 4940 120 0 1 {name=l97 lab=VSS}
-T {Diode replica of the shunt and its
-degeneration. Its gate voltage
-is the HOLD preset.} 5060 0 0 0 0.2 0.2 {}
+T {Replica of the shunt and its degeneration.
+The OTA sets its gate, the HOLD preset, so that
+its drain XR sits at VCM: the replica R_L then
+carries (VDD - VCM) / R_L at every corner.} 5060 0 0 0 0.2 0.2 {}
+
+T {Preset OTA} 5640 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -20 0 0 {name=MOA W=2 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5680 -20 0 0 {name=l500 lab=XR}
+C {devices/lab_pin.sym} 5720 -50 0 1 {name=l501 lab=OAD}
+C {devices/lab_pin.sym} 5720 10 0 1 {name=l502 lab=OAT}
+C {devices/lab_pin.sym} 5720 -20 0 1 {name=l503 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -20 0 1 {name=MOB W=2 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 -20 0 1 {name=l504 lab=VCM}
+C {devices/lab_pin.sym} 5980 -50 0 0 {name=l505 lab=PRE}
+C {devices/lab_pin.sym} 5980 10 0 0 {name=l506 lab=OAT}
+C {devices/lab_pin.sym} 5980 -20 0 0 {name=l507 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5840 120 0 0 {name=MOT W=1 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5820 120 0 0 {name=l508 lab=NB}
+C {devices/lab_pin.sym} 5860 90 0 1 {name=l509 lab=OAT}
+C {devices/lab_pin.sym} 5860 150 0 1 {name=l510 lab=VSS}
+C {devices/lab_pin.sym} 5860 120 0 1 {name=l511 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 -300 0 0 {name=MOP W=2 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5680 -300 0 0 {name=l512 lab=OAD}
+C {devices/lab_pin.sym} 5720 -330 0 1 {name=l513 lab=VDD}
+C {devices/lab_pin.sym} 5720 -270 0 1 {name=l514 lab=OAD}
+C {devices/lab_pin.sym} 5720 -300 0 1 {name=l515 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 -300 0 1 {name=MOQ W=2 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 -300 0 1 {name=l516 lab=OAD}
+C {devices/lab_pin.sym} 5980 -330 0 0 {name=l517 lab=VDD}
+C {devices/lab_pin.sym} 5980 -270 0 0 {name=l518 lab=PRE}
+C {devices/lab_pin.sym} 5980 -300 0 0 {name=l519 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 300 0 0 {name=SPD W=1 L=0.15 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5680 300 0 0 {name=l540 lab=ENB}
+C {devices/lab_pin.sym} 5720 270 0 1 {name=l541 lab=PRE}
+C {devices/lab_pin.sym} 5720 330 0 1 {name=l542 lab=VSS}
+C {devices/lab_pin.sym} 5720 300 0 1 {name=l543 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 300 0 0 {name=SXR W=1 L=0.15 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5980 300 0 0 {name=l544 lab=ENB}
+C {devices/lab_pin.sym} 6020 270 0 1 {name=l545 lab=XR}
+C {devices/lab_pin.sym} 6020 330 0 1 {name=l546 lab=VSS}
+C {devices/lab_pin.sym} 6020 300 0 1 {name=l547 lab=VSS}
+T {Hold PRE and XR at VSS while EN is low.} 6100 290 0 0 0.2 0.2 {}
+T {0.5 uA five-transistor OTA. PRE rises while XR is
+above VCM; the replica gate and, during HOLD, the
+loop capacitors set its dominant pole.} 6100 -120 0 0 0.2 0.2 {}
+
+T {Delta current of R_X} 6440 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6500 120 0 0 {name=MDX W=3.125 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6480 120 0 0 {name=l520 lab=NB}
+C {devices/lab_pin.sym} 6520 90 0 1 {name=l521 lab=DXP}
+C {devices/lab_pin.sym} 6520 150 0 1 {name=l522 lab=VSS}
+C {devices/lab_pin.sym} 6520 120 0 1 {name=l523 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -300 0 0 {name=MDY W=4 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6480 -300 0 0 {name=l524 lab=DXP}
+C {devices/lab_pin.sym} 6520 -330 0 1 {name=l525 lab=VDD}
+C {devices/lab_pin.sym} 6520 -270 0 1 {name=l526 lab=DXP}
+C {devices/lab_pin.sym} 6520 -300 0 1 {name=l527 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 -300 0 1 {name=MDZ W=4 L=2 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 -300 0 1 {name=l528 lab=DXP}
+C {devices/lab_pin.sym} 6780 -330 0 0 {name=l529 lab=VDD}
+C {devices/lab_pin.sym} 6780 -270 0 0 {name=l530 lab=XR}
+C {devices/lab_pin.sym} 6780 -300 0 0 {name=l531 lab=VDD}
+T {Adds delta / R_X (about 1.56 uA, 0.625 of the delta sink,
+the ratio of 12.5 kohm to R_X) to the replica shunt. The
+real shunt takes it on as the followers switch on.} 6900 -120 0 0 0.2 0.2 {}

@@ -21,6 +21,7 @@ C {devices/ipin.sym} -600 -740 0 0 {name=p11 lab=VREP}
 C {devices/ipin.sym} -600 -720 0 0 {name=p12 lab=HOLD}
 C {devices/ipin.sym} -600 -700 0 0 {name=p13 lab=HOLDB}
 C {devices/ipin.sym} -600 -680 0 0 {name=p14 lab=NB}
+C {devices/ipin.sym} -600 -660 0 0 {name=p16 lab=ENB}
 C {devices/opin.sym} -480 -740 0 0 {name=p15 lab=REF}
 
 T {Load resistors} -60 -1000 0 0 0.3 0.3 {}
@@ -103,12 +104,23 @@ C {devices/lab_pin.sym} 1200 -490 0 0 {name=l36 lab=VSS}
 T {0.07 pF, the MIM trim of the load that sets f_c.} 1500 -530 0 0 0.2 0.2 {}
 
 T {Followers} -60 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -320 0 0 {name=SEN W=16 L=0.15 nf=2 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -420 -320 0 0 {name=l310 lab=ENB}
+C {devices/lab_pin.sym} -380 -350 0 1 {name=l311 lab=VDD}
+C {devices/lab_pin.sym} -380 -290 0 1 {name=l312 lab=FSUP}
+N -380 -320 -300 -320 {lab=VDD}
+C {devices/lab_pin.sym} -300 -320 0 1 {name=l313 lab=VDD}
+T {Follower supply, off while EN is low, so that
+no follower feeds the mean pull-down.} -560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=SWIP W=4 L=0.15 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l37 lab=HOLD}
-C {devices/lab_pin.sym} 20 -350 0 1 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 20 -350 0 1 {name=l38 lab=FSUP}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l39 lab=DFIP}
 N 20 -320 100 -320 {lab=VDD}
 C {devices/lab_pin.sym} 100 -320 0 1 {name=l40 lab=VDD}
@@ -117,7 +129,7 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -320 0 0 {name=l41 lab=HOLD}
-C {devices/lab_pin.sym} 420 -350 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 420 -350 0 1 {name=l42 lab=FSUP}
 C {devices/lab_pin.sym} 420 -290 0 1 {name=l43 lab=DFIN}
 N 420 -320 500 -320 {lab=VDD}
 C {devices/lab_pin.sym} 500 -320 0 1 {name=l44 lab=VDD}
@@ -126,7 +138,7 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -320 0 0 {name=l45 lab=HOLD}
-C {devices/lab_pin.sym} 820 -350 0 1 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 820 -350 0 1 {name=l46 lab=FSUP}
 C {devices/lab_pin.sym} 820 -290 0 1 {name=l47 lab=DFQP}
 N 820 -320 900 -320 {lab=VDD}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l48 lab=VDD}
@@ -135,7 +147,7 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -320 0 0 {name=l49 lab=HOLD}
-C {devices/lab_pin.sym} 1220 -350 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 1220 -350 0 1 {name=l50 lab=FSUP}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=l51 lab=DFQN}
 N 1220 -320 1300 -320 {lab=VDD}
 C {devices/lab_pin.sym} 1300 -320 0 1 {name=l52 lab=VDD}
@@ -363,3 +375,17 @@ N 1220 900 1300 900 {lab=VSS}
 C {devices/lab_pin.sym} 1300 900 0 1 {name=l148 lab=VSS}
 T {The divider mean while running,
 the bias replica while HOLD is high.} 1500 880 0 0 0.2 0.2 {}
+
+T {Power-down} 740 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MOFF W=1 L=0.15 nf=1 mult=1
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l300 lab=ENB}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l301 lab=MEAN}
+C {devices/lab_pin.sym} 820 1130 0 1 {name=l302 lab=VSS}
+N 820 1100 900 1100 {lab=VSS}
+C {devices/lab_pin.sym} 900 1100 0 1 {name=l303 lab=VSS}
+T {Holds the follower mean, and through the divider and R_X
+every follower output and CG source, at VSS while EN is low.
+Left floating, they made the operating point diverge at ss and 85 C.} 1000 1080 0 0 0.2 0.2 {}

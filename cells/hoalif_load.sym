@@ -56,5 +56,8 @@ T {HOLDB} -75 56 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=NB dir=in}
 L 4 -100 80 -80 80 {}
 T {NB} -75 76 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=ENB dir=in}
+L 4 -100 100 -80 100 {}
+T {ENB} -75 96 0 0 0.2 0.2 {}
 T {@symname} -70 -185 0 0 0.3 0.3 {}
 T {@name} 85 -140 0 0 0.2 0.2 {}

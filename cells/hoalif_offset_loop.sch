@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 540 -130 0 0 {name=l14 lab=GATE}
 C {devices/lab_pin.sym} 540 -70 0 0 {name=l15 lab=TL1}
 N 540 -100 460 -100 {lab=VSS}
 C {devices/lab_pin.sym} 460 -100 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 380 60 0 0 {name=MT1 W=0.42 L=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 380 60 0 0 {name=MT1 W=0.5 L=20 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -84,8 +84,9 @@ C {devices/lab_pin.sym} 400 30 0 1 {name=l18 lab=TL1}
 C {devices/lab_pin.sym} 400 90 0 1 {name=l19 lab=VSS}
 N 400 60 480 60 {lab=VSS}
 C {devices/lab_pin.sym} 480 60 0 1 {name=l20 lab=VSS}
-T {Main tail, mirrored at the current
-density of the bias diode.} 560 40 0 0 0.2 0.2 {}
+T {Main tail, mirrored at the current density of the
+bias diode. W = 0.5, not 0.42: the kit's 0.42 by 20 um
+nfet gives NaN at zero V_DS at ss and 85 C.} 560 40 0 0 0.2 0.2 {}
 T {About 20 nA a side in weak inversion
 for about 0.5 uS.} 140 140 0 0 0.2 0.2 {}
 
@@ -108,7 +109,7 @@ C {devices/lab_pin.sym} 1240 -130 0 0 {name=l26 lab=GATE}
 C {devices/lab_pin.sym} 1240 -70 0 0 {name=l27 lab=TL2}
 N 1240 -100 1160 -100 {lab=VSS}
 C {devices/lab_pin.sym} 1160 -100 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MT2A W=0.42 L=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MT2A W=0.5 L=20 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -117,7 +118,7 @@ C {devices/lab_pin.sym} 1020 30 0 1 {name=l30 lab=TL2}
 C {devices/lab_pin.sym} 1020 90 0 1 {name=l31 lab=VSS}
 N 1020 60 1100 60 {lab=VSS}
 C {devices/lab_pin.sym} 1100 60 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 60 0 0 {name=MT2B W=0.42 L=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 60 0 0 {name=MT2B W=0.5 L=20 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}

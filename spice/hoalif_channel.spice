@@ -16,7 +16,7 @@ XBQP VDD VSS REF IQP BQP PB ENB hoalif_booster
 XBQN VDD VSS REF IQN BQN PB ENB hoalif_booster
 
 * complex load
-XLOAD VDD VSS OIP OIN OQP OQN IIP IIN IQP IQN REF VREP HOLD HOLDB NB hoalif_load
+XLOAD VDD VSS OIP OIN OQP OQN IIP IIN IQP IQN REF VREP HOLD HOLDB NB ENB hoalif_load
 
 * offset loops, rotation from the other path's low-passed outputs
 XOIP VDD VSS EIP OIP VCM LQP LQN LIP IIP NBO PRE HOLD HOLDB ENB hoalif_offset_loop
