@@ -1,7 +1,7 @@
 # Hoalif build
 
 CELLS = hoalif_input_quad hoalif_booster hoalif_load hoalif_offset_loop hoalif_bias
-BENCHES = ac noise offset wakeup supply powerdown stability
+BENCHES = ac noise offset wakeup supply powerdown stability offsetstep boostnoise vddsweep
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -29,7 +29,7 @@ SHELL = /bin/bash
 .SHELLFLAGS = -eu -o pipefail -c
 .SUFFIXES:
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl benches check signoff test vddsweep clean
+.PHONY: all netlists rtl benches check signoff test vddsweep plots clean
 
 # Stop with a message when a tool is not on PATH
 require = @for tool in $(1); do \
@@ -97,6 +97,11 @@ benches: netlists rtl
 vddsweep: netlists rtl
 	$(call require,signoff ngspice)
 	$(SIM) vddsweep $(SIM_FLAGS)
+
+# Redraw the committed plots from the typical ac run of `make`
+plots:
+	$(call require,tclsh gnuplot)
+	tclsh doc/plots/plot_ac.tcl build/signoff/hoalif.sim.ac/spec/ac/tt doc/plots/ac_response.png
 
 check:
 	$(call require,tclsh)

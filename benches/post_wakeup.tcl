@@ -6,10 +6,11 @@ set gain_tolerance_db 1.0
 set cm_tolerance 10e-3
 set reference_periods 4
 set steady_tolerance_db 0.05
+set working_window 50e-3
 
 measure::run {
     # Read the corner's supply and the tone
-    set reference [measure::read_reference [measure::data_path wakeup_ref.txt] {vdd itone ftone}]
+    set reference [measure::read_reference [measure::data_path wakeup_ref.txt] {vdd itone ftone vcm}]
     foreach name {vdd itone ftone} {
         set $name [dict get $reference $name]
         if {[set $name] <= 0} {
@@ -48,8 +49,10 @@ measure::run {
     if {abs(20.0 * log10($expected_amplitude / $earlier_amplitude)) > $steady_tolerance_db} {
         error "the awake copy's tone is not steady"
     }
-    if {$vcm_op <= 0 || $vcm_op >= $vdd} {
-        error "the awake copy's common mode $vcm_op lies outside the supply"
+    set vcm_reference [dict get $reference vcm]
+    if {abs($vcm_op - $vcm_reference) > $working_window} {
+        error [format "the awake copy's common mode %.3f V is not at VCM = %.3f V, so it is not at its working point" \
+                $vcm_op $vcm_reference]
     }
 
     # Find the wake edge and the ready rise after it

@@ -13,7 +13,7 @@ Hoalif loop stability and kicks
 VDD VDD 0 {vdd}
 VDVDD DVDD 0 {vdd}
 XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
-+ GIP GIN GQP GQN BIP BIN BQP BQN EIP EIN EQP EQN hoalif_core
++ GIP GIN GQP GQN BIP BIN BQP BQN EIP EIN EQP EQN hoalif_channel_open
 XFIX 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM hoalif_tb_fixture
 XLOGIC DVDD 0 EN HOLD hoalif_tb_static
 IREFS VDD IREF 5u

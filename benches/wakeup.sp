@@ -14,6 +14,11 @@ II IIN IIP dc 0 sin(0 0.4u 2meg 0 0 0)
 IQ IQN IQP dc 0 sin(0 0.4u 2meg 0 0 -90)
 
 * awake copy, its steady tone and common mode are the final values
+* Its operating point starts near the working state, because the channel
+* also has latched solutions.
+.nodeset v(roip)=1.0 v(roin)=1.0 v(roqp)=1.0 v(roqn)=1.0
+.nodeset v(rip)=0.3 v(rin)=0.3 v(rqp)=0.3 v(rqn)=0.3 v(xref.xcore.ref)=0.3
+.nodeset v(xref.gip)=0.95 v(xref.gin)=0.95 v(xref.gqp)=0.95 v(xref.gqn)=0.95
 XREF VDD 0 RIP RIN RQP RQN ROIP ROIN ROQP ROQN RVCM RIREF REN RHOLD hoalif_channel
 XRFIX 0 RIP RIN RQP RQN ROIP ROIN ROQP ROQN RVCM hoalif_tb_fixture
 XRLOGIC DVDD 0 REN RHOLD hoalif_tb_static
@@ -45,6 +50,7 @@ let supply = v(vdd)[0]
 echo "vdd = $&supply" > wakeup_ref.txt
 echo "itone = 0.4e-6" >> wakeup_ref.txt
 echo "ftone = 2e6" >> wakeup_ref.txt
+echo "vcm = 1.0" >> wakeup_ref.txt
 
 * CG currents as HOLD releases
 let half_supply = v(vdd)[0] / 2

@@ -1,9 +1,9 @@
 * Hoalif channel
 
-* The core keeps each booster output apart from its CG gate and each offset
+* The open channel keeps each booster output apart from its CG gate and each offset
 * loop's sense input apart from its output, so that the stability testbench
 * can break one loop at a time. hoalif_channel closes all of them.
-.subckt hoalif_core VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
+.subckt hoalif_channel_open VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
 + GIP GIN GQP GQN BIP BIN BQP BQN EIP EIN EQP EQN
 
 * input devices
@@ -45,5 +45,5 @@ CWPRE PRE VSS 50f
 
 .subckt hoalif_channel VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
 XCORE VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
-+ GIP GIN GQP GQN GIP GIN GQP GQN OIP OIN OQP OQN hoalif_core
++ GIP GIN GQP GQN GIP GIN GQP GQN OIP OIN OQP OQN hoalif_channel_open
 .ends

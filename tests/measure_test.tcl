@@ -387,10 +387,10 @@ if {[catch {
     puts "== post_wakeup"
 
     # Wake and ready ramp through VDD/2 at the given times
-    proc write_wakeup {folder stop wake_at ready_at amplitude_script cm_script {gain 3e5} {awake_script {expr {1.0}}}} {
+    proc write_wakeup {folder stop wake_at ready_at amplitude_script cm_script {gain 3e5} {awake_script {expr {1.0}}} {vcm 1.0}} {
         global pi
         set awake_of [list t $awake_script]
-        write_reference $folder/wakeup_ref.txt [dict create vdd 1.8 itone 1e-6 ftone 2e6]
+        write_reference $folder/wakeup_ref.txt [dict create vdd 1.8 itone 1e-6 ftone 2e6 vcm $vcm]
         set amplitude_of [list {t since} $amplitude_script]
         set cm_of [list {t since} $cm_script]
         set rows {}
@@ -456,6 +456,14 @@ if {[catch {
     write_wakeup $folder 12e-6 2e-6 8e-6 {expr {0.3}} {expr {1.0}}
     copy_case wakeup_ref_no_ftone.txt $folder wakeup_ref.txt
     check_failure "reference without ftone" [run_post post_wakeup.tcl $folder]
+
+    # An awake copy stuck away from VCM gives no final values
+    set folder [new_folder wakeup_awake_latched]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3}} {expr {1.0}} 3e5 {expr {1.0}} 1.06
+    check_failure "awake copy away from VCM" [run_post post_wakeup.tcl $folder]
+    set folder [new_folder wakeup_awake_near]
+    write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3}} {expr {1.0}} 3e5 {expr {1.0}} 0.96
+    check_figures "awake copy 40 mV from VCM" [run_post post_wakeup.tcl $folder] {t_wake_us 5.5 1e-6}
 
     set folder [new_folder wakeup_awake_unsteady]
     write_wakeup $folder 30e-6 2e-6 22e-6 {expr {$since < 5.25e-6 ? 0.0 : 0.3}} {expr {1.0}} 3e5 \
