@@ -47,29 +47,30 @@ This release is the first cut at transistor level, designed and checked at the t
 
 ## Results
 
-All figures are from the schematic netlists with the kit's models; nothing is drawn or extracted yet. Each comes from `signoff sim signoff/hoalif.toml BENCH --corner tt --samples 0`, with the bench named in the table, run on the committed sources. The sign-off run in CI repeats them and adds the other corners and mismatch.
+All figures are from the schematic netlists with the kit's models; nothing is drawn or extracted yet. They come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`), at the typical corner, on the committed sources. The other corners of that run are in `signoff/pending`, row by row.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
-| Centre frequency | 1.5 to 2.5 MHz | 1.96 MHz | ac |
-| Image rejection | ≥ 14 dB | 17.8 dB | ac |
+| Centre frequency | 1.5 to 2.5 MHz | 1.95 MHz | ac |
+| Image rejection | ≥ 14 dB | 17.8 dB (17.6 to 18.0 over 20 mismatch samples) | ac |
 | Centre gain | ≥ 100 dBΩ | 107.5 dBΩ | ac |
 | -3 dB bandwidth (own row) | 0.7 to 1.4 MHz | 0.96 MHz | ac |
-| Noise figure, 1.5 to 2.5 MHz | ≤ 7 dB (stretch 5 dB) | 6.06 dB | noise |
+| Noise figure, 1.5 to 2.5 MHz | ≤ 7 dB (stretch 5 dB) | 6.05 dB | noise |
 | Gain shift, 5 mV on one leg | ±0.5 dB | 0.0004 dB at worst | offset |
 | Wake-up time | ≤ 25 µs | 13 µs | wakeup |
-| Ready after wake (own row) | ≤ 25 µs, after settling | 19.3 µs, 6.3 µs after | wakeup |
-| Supply current | ≤ 200 µA | 180 µA | supply |
+| Ready after wake (own rows) | ≤ 25 µs, after settling | 19.3 µs, 6.3 µs after | wakeup |
+| Supply current | ≤ 200 µA | 181.6 µA | supply |
 | Power-down current at 85 °C | ≤ 1 µA | 0.22 µA | powerdown |
-| Booster phase margin, worst break | ≥ 45 degrees | 42 degrees (both boosters of a path) | stability |
-| Offset-loop phase margin, worst break | ≥ 45 degrees | 82 degrees (all four together) | stability |
-| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.70 and 0.85 | stability |
+| Booster phase margin, worst break | ≥ 45 degrees | 41.4 degrees (both boosters of a path), 64.0 (one) | stability |
+| Offset-loop phase margin, worst break | ≥ 45 degrees | 76.3 degrees (all four together) | stability |
+| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.65 and 0.85 | stability |
+| Settling after HOLD's release with 5 mV on one leg (own row) | ≤ 10 µs | 6.0 µs | offsetstep |
 
 ![Wanted and image transimpedance at tt](doc/plots/ac_response.png)
 
 The plot is the ac bench at tt on the schematic, drawn by `make plots` (which needs gnuplot) from that run.
 
-Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet. That list gives each one with its best figure and the reason.
+Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet. That list gives each one with its best figures and the reason. The booster margin with both boosters of a path broken misses 45 degrees even at tt, and at ss_cold the channel does not operate at all.
 
 ## Using it
 
