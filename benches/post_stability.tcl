@@ -4,12 +4,52 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set pi [expr {acos(-1)}]
 
+# Return ratio from the two injections at one break
+#
+# The series voltage source gives tv = -vret/vfwd and the shunt current
+# source tc = iret/ifwd; t = (tv tc - 1)/(tv + tc + 2) holds for any load
+# on either side of the break.
+proc return_ratio {table} {
+    set ratio {}
+    foreach vret [measure::complex $table vret] vfwd [measure::complex $table vfwd] \
+            iret [measure::complex $table iret] ifwd [measure::complex $table ifwd] {
+        set tv [complex_divide [complex_scale $vret -1.0] $vfwd]
+        set tc [complex_divide $iret $ifwd]
+        lassign [complex_multiply $tv $tc] pr pi
+        lassign $tv vr vi
+        lassign $tc cr ci
+        lappend ratio [complex_divide [list [expr {$pr - 1.0}] $pi] \
+                [list [expr {$vr + $cr + 2.0}] [expr {$vi + $ci}]]]
+    }
+    return $ratio
+}
+
+proc complex_scale {a k} {
+    return [list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]]
+}
+
+proc complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a zero injection response"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
 # Phase margin and unity-gain frequency of one return ratio
 proc loop_margin {path} {
     set table [measure::read_wrdata $path]
     measure::require_scale $table frequency
     set frequency [measure::scale $table]
-    set ratio [measure::complex $table t]
+    set ratio [return_ratio $table]
     set log_f [measure::log10_list $frequency]
     set gain_db [measure::db_list [measure::magnitude $ratio]]
     set phase [measure::phase_deg $ratio]

@@ -76,10 +76,10 @@ echo "t_end = 2.052e-6" >> kick_iq.ref
 echo "t_kick = 2e-6" > kick_iq_source.ref
 echo "t_end = 2.052e-6" >> kick_iq_source.ref
 
-* Each return ratio comes from two runs at one break (or a group of breaks
-* driven together): the series source gives tv = -v(return)/v(forward), the
-* shunt source tc = i(return)/i(forward), and t = (tv tc - 1)/(tv + tc + 2).
-* A booster loop returns at its output B and goes forward into the CG gate G;
+* Each break is measured twice: the series source drives it while the
+* return and forward voltages are taken, then the shunt source drives it while
+* the currents into each side are taken. The post script combines them. A
+* booster loop returns at its output B and goes forward into the CG gate G;
 * an offset loop returns at the channel output O and goes forward into E.
 
 * each booster loop alone
@@ -87,14 +87,17 @@ foreach k ip in qp qn
   alter vpb{$k} ac = 1
   ac dec 50 10k 1g
   set voltage_run = $curplot
-  let tv = -v(b{$k}) / v(g{$k})
+  let vret = v(b{$k})
+  let vfwd = v(g{$k})
   alter vpb{$k} ac = 0
   alter ipb{$k} ac = 1
   ac dec 50 10k 1g
-  let tc = (1 + i(vpb{$k})) / (-i(vpb{$k}))
-  let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
+  let vret = {$voltage_run}.vret
+  let vfwd = {$voltage_run}.vfwd
+  let ifwd = -i(vpb{$k})
+  let iret = 1 - ifwd
   alter ipb{$k} ac = 0
-  wrdata loop_boost_{$k}.txt t
+  wrdata loop_boost_{$k}.txt vret vfwd iret ifwd
 end
 
 * both boosters of each path together
@@ -103,18 +106,20 @@ foreach p i q
   alter vpb{$p}n ac = 1
   ac dec 50 10k 1g
   set voltage_run = $curplot
-  let tv = -(v(b{$p}p) + v(b{$p}n)) / (v(g{$p}p) + v(g{$p}n))
+  let vret = v(b{$p}p) + v(b{$p}n)
+  let vfwd = v(g{$p}p) + v(g{$p}n)
   alter vpb{$p}p ac = 0
   alter vpb{$p}n ac = 0
   alter ipb{$p}p ac = 1
   alter ipb{$p}n ac = 1
   ac dec 50 10k 1g
+  let vret = {$voltage_run}.vret
+  let vfwd = {$voltage_run}.vfwd
   let ifwd = -(i(vpb{$p}p) + i(vpb{$p}n))
-  let tc = (2 - ifwd) / ifwd
-  let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
+  let iret = 2 - ifwd
   alter ipb{$p}p ac = 0
   alter ipb{$p}n ac = 0
-  wrdata loop_boost_{$p}pair.txt t
+  wrdata loop_boost_{$p}pair.txt vret vfwd iret ifwd
 end
 
 * each offset loop alone, the others closed
@@ -122,14 +127,17 @@ foreach k ip in qp qn
   alter vpe{$k} ac = 1
   ac dec 50 100 100meg
   set voltage_run = $curplot
-  let tv = -v(o{$k}) / v(e{$k})
+  let vret = v(o{$k})
+  let vfwd = v(e{$k})
   alter vpe{$k} ac = 0
   alter ipe{$k} ac = 1
   ac dec 50 100 100meg
-  let tc = (1 + i(vpe{$k})) / (-i(vpe{$k}))
-  let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
+  let vret = {$voltage_run}.vret
+  let vfwd = {$voltage_run}.vfwd
+  let ifwd = -i(vpe{$k})
+  let iret = 1 - ifwd
   alter ipe{$k} ac = 0
-  wrdata loop_cm_{$k}.txt t
+  wrdata loop_cm_{$k}.txt vret vfwd iret ifwd
 end
 
 * all four offset loops together, the common mode
@@ -138,15 +146,17 @@ foreach k ip in qp qn
 end
 ac dec 50 100 100meg
 set voltage_run = $curplot
-let tv = -(v(oip) + v(oin) + v(oqp) + v(oqn)) / (v(eip) + v(ein) + v(eqp) + v(eqn))
+let vret = v(oip) + v(oin) + v(oqp) + v(oqn)
+let vfwd = v(eip) + v(ein) + v(eqp) + v(eqn)
 foreach k ip in qp qn
   alter vpe{$k} ac = 0
   alter ipe{$k} ac = 1
 end
 ac dec 50 100 100meg
+let vret = {$voltage_run}.vret
+let vfwd = {$voltage_run}.vfwd
 let ifwd = -(i(vpeip) + i(vpein) + i(vpeqp) + i(vpeqn))
-let tc = (4 - ifwd) / ifwd
-let t = ({$voltage_run}.tv * tc - 1) / ({$voltage_run}.tv + tc + 2)
-wrdata loop_cm_common.txt t
+let iret = 4 - ifwd
+wrdata loop_cm_common.txt vret vfwd iret ifwd
 .endc
 .end

@@ -501,6 +501,9 @@ if {[catch {
     puts "== post_stability"
 
     # Return ratio given as magnitude and phase scripts of f
+    # Two-injection record of a return ratio t, as a transconductor g
+    # with 2 ohm of output impedance driving a 3 ohm load would give it:
+    # t = g (2 || 3), tv = 2 g + 2/3 and tc = 1.5 + 3 g.
     proc write_loop {path grid magnitude_script phase_script} {
         global pi
         set magnitude_of [list f $magnitude_script]
@@ -509,9 +512,15 @@ if {[catch {
         foreach f $grid {
             set magnitude [apply $magnitude_of $f]
             set phase [expr {[apply $phase_of $f] * $pi / 180.0}]
-            lappend rows [list $f [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+            set gr [expr {$magnitude * cos($phase) / 1.2}]
+            set gi [expr {$magnitude * sin($phase) / 1.2}]
+            set tvr [expr {2.0 * $gr + 2.0 / 3.0}]
+            set tvi [expr {2.0 * $gi}]
+            set tcr [expr {1.5 + 3.0 * $gr}]
+            set tci [expr {3.0 * $gi}]
+            lappend rows [list $f [expr {-$tvr}] [expr {-$tvi}] 1.0 0.0 $tcr $tci 1.0 0.0]
         }
-        write_wrdata $path {frequency t t} $rows
+        write_wrdata $path {frequency vret vret vfwd vfwd iret iret ifwd ifwd} $rows
     }
 
     # Two poles at 1 kHz and 10 MHz, DC gain 1e4

@@ -30,7 +30,7 @@ Several runs reported a channel whose outputs sat at 1.12 V or at a rail. Three 
 
 ## Loop breaks with large L and C failed
 
-The first stability bench broke each loop with a 1 MH inductor and a 1 F injection capacitor. Whenever the operating point fell back on the pseudo-transient, the 1 F capacitor held the CG gate at 0 V, and every return ratio came out near 0.003. The bench now uses two injections at each break, a series voltage source and a shunt current source that are both zero at DC, and combines them as t = (tv tc - 1)/(tv + tc + 2).
+The first stability bench broke each loop with a 1 MH inductor and a 1 F injection capacitor. Whenever the operating point fell back on the pseudo-transient, the 1 F capacitor held the CG gate at 0 V, and every return ratio came out near 0.003. The bench now uses two injections at each break, a series voltage source and a shunt current source that are both zero at DC. It writes the voltages and currents of both runs, and the stability post combines them as t = (tv tc - 1)/(tv + tc + 2), which its tests check on a loaded loop of known return ratio.
 
 ## Phase margins above 360 degrees
 
