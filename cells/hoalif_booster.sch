@@ -93,12 +93,13 @@ C {devices/lab_pin.sym} 1100 -30 0 1 {name=l27 lab=OUT}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l28 lab=CZ}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l29 lab=VSS}
 T {About 15 kohm, a lead zero
-near 2.8 MHz with CC.} 1200 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 140 0 0 {name=CC model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+near 2.2 MHz with CC.} 1200 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 140 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 110 0 0 {name=l30 lab=CZ}
 C {devices/lab_pin.sym} 1100 170 0 0 {name=l31 lab=VSS}
-T {About 3.9 pF. With 1 to 2 pF the common mode
-of the four boosters rings near 6 MHz.} 1200 120 0 0 0.2 0.2 {}
+T {About 5 pF. With 1 to 2 pF the common mode of the four
+boosters rings near 6 MHz, and below 5 pF two boosters of
+a path broken together keep less than 45 degrees.} 1200 120 0 0 0.2 0.2 {}
 
 T {Power-down} 1440 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1

@@ -269,7 +269,7 @@ T {Sink switch, off while HOLD is high
 so that R_X carries no current.} 1500 120 0 0 0.2 0.2 {}
 
 T {Cross resistors, ring IP, QP, IN, QN} -60 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=1 L=62 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=1 L=58 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l101 lab=FIP}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l102 lab=SQP}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 20 360 0 1 {name=l103 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 360 0 0 {name=CXIP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 330 0 0 {name=l104 lab=FIP}
 C {devices/lab_pin.sym} 160 390 0 0 {name=l105 lab=SQP}
-C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=1 L=62 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=1 L=58 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l106 lab=FIN}
 C {devices/lab_pin.sym} 400 390 0 1 {name=l107 lab=SQN}
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 420 360 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 360 0 0 {name=CXIN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 330 0 0 {name=l109 lab=FIN}
 C {devices/lab_pin.sym} 560 390 0 0 {name=l110 lab=SQN}
-C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=1 L=62 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=1 L=58 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l111 lab=FQP}
 C {devices/lab_pin.sym} 800 390 0 1 {name=l112 lab=SIN}
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 820 360 0 1 {name=l113 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 360 0 0 {name=CXQP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 330 0 0 {name=l114 lab=FQP}
 C {devices/lab_pin.sym} 960 390 0 0 {name=l115 lab=SIN}
-C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=1 L=62 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=1 L=58 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l116 lab=FQN}
 C {devices/lab_pin.sym} 1200 390 0 1 {name=l117 lab=SIP}
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 1220 360 0 1 {name=l118 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 360 0 0 {name=CXQN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 330 0 0 {name=l119 lab=FQN}
 C {devices/lab_pin.sym} 1360 390 0 0 {name=l120 lab=SIP}
-T {R_X, about 20 kohm, below a R_L / Q for Q = 4 because the
+T {R_X, about 18.8 kohm, below a R_L / Q for Q = 4 because the
 boosters' finite gain at 2 MHz weakens the coupling.} 1500 320 0 0 0.2 0.2 {}
 T {CX, 1.06 pF lead across R_X. It cancels the
 phase lag of the booster at 2 MHz.} 1500 360 0 0 0.2 0.2 {}
