@@ -21,17 +21,17 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With followers, every link of the ring is positive for the common mode, so the outputs latch within a microsecond.
      - Serious
      - All four boosters take their reference from the mean of the follower outputs less δ.
-     - ``stability`` kicks: the common kick returns with a damping of 0.65 and 0.22 mV left after 5 µs, the I-against-Q kick with 0.85 and 0.04 mV. ``wakeup`` reaches its final values.
+     - ``stability`` kicks: the common kick returns with a damping of 0.64 and 0.21 mV left after 5 µs, the I-against-Q kick with 0.85 and 0.03 mV. ``wakeup`` reaches its final values.
    * - D3
      - Poly resistance and MIM together spread R·C by 1.80 against the window's 1.67.
      - Serious
      - The nfet_01v8 gate capacitor carries about 1.3 pF of each output's capacitance, with source, drain and body at VSS.
-     - ``ac``: 1.95 MHz. At ss_hot 1.37 MHz and at ff_cold 2.67 MHz, both outside the window (pending).
+     - ``ac``: 1.94 MHz. At ss_hot 1.33 MHz and at ff_cold 2.70 MHz, both outside the window (pending).
    * - D4
      - At 16 µA the boosters alone give an F - 1 of 3.0.
      - Serious
      - 24 µA boosters with long, degenerated mirror loads.
-     - ``boostnoise``: 13.4 nV/√Hz at 2 MHz, above the plan's 10 nV/√Hz. ``noise``: 6.05 dB.
+     - ``boostnoise``: 13.6 nV/√Hz at 2 MHz, above the plan's 10 nV/√Hz. ``noise``: 6.03 dB.
    * - D5
      - A preset fixed by IREF leaves 0.3 V to settle and misses 25 µs.
      - Serious
@@ -41,27 +41,27 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A plain transconductor makes the offset loop several MHz wide.
      - Serious
      - About 0.5 µS from pairs at 20 nA a side.
-     - ``stability``: the four offset loops broken together cross at 75 kHz with 76 degrees.
+     - ``stability``: the four offset loops broken together cross at 76 kHz with 78 degrees.
    * - D7
      - Per-output integrators see a 76 degree rotated plant and ring slowly.
      - Serious
      - A second pair senses Q times the other path's output, low-passed at 300 kHz (R2).
-     - ``offsetstep``: settled within 5 mV 6.0 µs after release. ``stability``: each offset loop broken alone reads 159 degrees, where the other three hold its DC gain near 1.
+     - ``offsetstep``: settled within 5 mV 6.2 µs after release. ``stability``: each offset loop broken alone reads 160 degrees, where the other three hold its DC gain near 1.
    * - D8
      - No CG-source level satisfies both the shunt and the booster at the cold corners.
      - Serious
      - δ near 30 mV, a degenerated weak-inversion shunt, a 300 µm pair with its well on the tail and a wide tail.
-     - ``vddsweep`` over 1.62 to 1.98 V: least margins of 63 mV (shunt), 178 mV (pair) and 298 mV (tail). The cold corners miss (pending).
+     - ``vddsweep`` over 1.62 to 1.98 V: least margins of 61 mV (shunt), 177 mV (pair) and 299 mV (tail). The cold corners and the pair at ss_hot miss (pending).
    * - D9
      - At wake-up the follower mean puts the boosters' reference out of range and stalls the start.
      - Serious
      - While HOLD is high the followers are off and the boosters take a bias replica.
-     - ``wakeup`` from EN low: CG currents of 5.9 to 6.6 µA at HOLD's release.
+     - ``wakeup`` from EN low: CG currents of 6.0 to 6.6 µA at HOLD's release.
    * - D10
      - The boosters' common mode is weakly damped and a single break hides it.
      - Serious
-     - 3.9 pF with a 15 kΩ lead resistor, found by kicking the common mode. The first cut with 1 pF oscillated.
-     - ``stability``: 41.4 degrees with both boosters of a path broken, under the 45 degree row, and 64 degrees for one. Common kick damping 0.65.
+     - 5 pF with a 15 kΩ lead resistor, found by kicking the common mode and breaking both boosters of a path. The first cut with 1 pF oscillated.
+     - ``stability``: 49.8 degrees with both boosters of a path broken and 74 degrees for one. Common kick damping 0.64.
    * - D11
      - The follower sink and the CG leave saturation below VCM - 0.2 V.
      - Minor
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - Booster lag narrows the bandwidth and no row measures it.
      - Serious
      - MIM leads across R_X, and the project's ``bandwidth`` row.
-     - ``ac``: 0.96 MHz. At ss_hot 0.49 MHz and at ff_cold 1.61 MHz (pending).
+     - ``ac``: 0.98 MHz. At ss_hot 0.53 MHz and at ff_cold 1.59 MHz (pending).
    * - R4
      - Nothing checks that ready rises after the channel has settled.
      - Serious

@@ -26,7 +26,7 @@ This release is the first cut at transistor level, designed and checked at the t
 | Block | Source | Contents |
 |---|---|---|
 | Input quad | `cells/hoalif_input_quad.sch` | four nfet_01v8 CG devices, 20/1 µm |
-| Booster (x4) | `cells/hoalif_booster.sch` | 300/1 µm pfet pair with its well on the tail, degenerated nfet mirror, 3.9 pF compensation with a lead resistor |
+| Booster (x4) | `cells/hoalif_booster.sch` | 300/1 µm pfet pair with its well on the tail, degenerated nfet mirror, 5 pF compensation with a lead resistor |
 | Complex load | `cells/hoalif_load.sch` | 150 kΩ R_L, MOS and MIM load capacitors, followers with drain and sink switches, R_X with lead capacitors, the follower-mean divider with its δ sink and HOLD selector |
 | Offset loop (x4) | `cells/hoalif_offset_loop.sch` | 20 nA transconductor with a rotation pair, 3.9 pF loop capacitor, HOLD preset, degenerated shunt, 300 kHz low-pass of its own output |
 | Bias | `cells/hoalif_bias.sch` | IREF mirrors, the HOLD reference replica, the preset replica with its OTA, EN and HOLD inverters, power-down switches |
@@ -51,26 +51,26 @@ All figures are from the schematic netlists with the kit's models; nothing is dr
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
-| Centre frequency | 1.5 to 2.5 MHz | 1.95 MHz | ac |
+| Centre frequency | 1.5 to 2.5 MHz | 1.94 MHz | ac |
 | Image rejection | ≥ 14 dB | 17.8 dB (17.6 to 18.0 over 20 mismatch samples) | ac |
-| Centre gain | ≥ 100 dBΩ | 107.5 dBΩ | ac |
-| -3 dB bandwidth (own row) | 0.7 to 1.4 MHz | 0.96 MHz | ac |
-| Noise figure, 1.5 to 2.5 MHz | ≤ 7 dB (stretch 5 dB) | 6.05 dB | noise |
+| Centre gain | ≥ 100 dBΩ | 107.1 dBΩ | ac |
+| -3 dB bandwidth (own row) | 0.7 to 1.4 MHz | 0.98 MHz | ac |
+| Noise figure, 1.5 to 2.5 MHz | ≤ 7 dB (stretch 5 dB) | 6.03 dB | noise |
 | Gain shift, 5 mV on one leg | ±0.5 dB | 0.0004 dB at worst | offset |
 | Wake-up time | ≤ 25 µs | 13 µs | wakeup |
 | Ready after wake (own rows) | ≤ 25 µs, after settling | 19.3 µs, 6.3 µs after | wakeup |
-| Supply current | ≤ 200 µA | 181.6 µA | supply |
+| Supply current | ≤ 200 µA | 182.0 µA | supply |
 | Power-down current at 85 °C | ≤ 1 µA | 0.22 µA | powerdown |
-| Booster phase margin, worst break | ≥ 45 degrees | 41.4 degrees (both boosters of a path), 64.0 (one) | stability |
-| Offset-loop phase margin, worst break | ≥ 45 degrees | 76.3 degrees (all four together) | stability |
-| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.65 and 0.85 | stability |
-| Settling after HOLD's release with 5 mV on one leg (own row) | ≤ 10 µs | 6.0 µs | offsetstep |
+| Booster phase margin, worst break | ≥ 45 degrees | 49.8 degrees (both boosters of a path), 74.4 (one) | stability |
+| Offset-loop phase margin, worst break | ≥ 45 degrees | 77.6 degrees (all four together) | stability |
+| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.64 and 0.85 | stability |
+| Settling after HOLD's release with 5 mV on one leg (own row) | ≤ 10 µs | 6.2 µs | offsetstep |
 
 ![Wanted and image transimpedance at tt](doc/plots/ac_response.png)
 
 The plot is the ac bench at tt on the schematic, drawn by `make plots` (which needs gnuplot) from that run.
 
-Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet. That list gives each one with its best figures and the reason. The booster margin with both boosters of a path broken misses 45 degrees even at tt, and at ss_cold the channel does not operate at all.
+Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet. That list gives each one with its best figures and the reason. At ss_cold the channel does not operate at all, and at ss_hot and ff_cold the centre frequency and bandwidth leave their windows.
 
 ## Using it
 

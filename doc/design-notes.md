@@ -12,13 +12,15 @@ A MIM capacitor across each R_X adds the matching lead, because both the lag and
 
 The first booster (W = 8, L = 4 mirror, no degeneration) gave a noise figure of 8.5 dB at tt. Each mirror device contributed more than either input device, because the kit's nfet thermal noise model at that bias is about four times the pair's per unit of gm.
 
-Degenerating the mirror with about 20 kΩ brought the noise figure to 5.8 dB. The mirror width was later set to 8 µm (see the latched state below). The noise bench now reads 6.06 dB at tt, and the booster's own input noise is 13.4 nV/√Hz at 2 MHz (boostnoise bench).
+Degenerating the mirror with about 20 kΩ brought the noise figure to 5.8 dB. The mirror width was later set to 8 µm (see the latched state below). The noise bench now reads 6.03 dB at tt, and the booster's own input noise is 13.6 nV/√Hz at 2 MHz (boostnoise bench).
 
 ## The booster common mode rang at 6 to 7 MHz
 
 With 1 pF of compensation and a 10 kΩ lead resistor, a 25 fC kick into all four CG sources grew into a 7.4 MHz oscillation (stability bench, tt, run under the sign-off tool's HSPICE compatibility mode). In the common mode the 10 kΩ sources carry no current, so the CG-source pole sits near 6 to 8 MHz, set by the mixer's 2 pF and the lead capacitors across R_X. A sweep of compensation against lead resistance gave a stable window of only 7.5 to 10 kΩ at 1.5 to 2 pF.
 
-The fix is 3.9 pF with about 15 kΩ, which leaves the common-mode kick with a damping of 0.70. The larger capacitor lowers the boosters' gain at 2 MHz, so the lead capacitors grew to 1.06 pF, R_X fell to about 20 kΩ and the MIM trim of the load to 0.07 pF, which put the peak back at 1.96 MHz with 0.96 MHz of bandwidth.
+The first fix was 3.9 pF with about 15 kΩ, which left the common-mode kick with a damping of 0.70. The larger capacitor lowers the boosters' gain at 2 MHz, so the lead capacitors grew to 1.06 pF, R_X fell to about 20 kΩ and the MIM trim of the load to 0.07 pF, which put the peak back at 1.96 MHz with 0.96 MHz of bandwidth.
+
+The stability bench then read 41.4 degrees with both boosters of a path broken together, under the 45 degree row. A sweep of compensation, lead resistance and lead capacitance (stability and ac benches, tt) showed that only more compensation raises that margin without narrowing the filter. At 5 pF the margin is 49.8 degrees, and R_X of about 18.8 kΩ puts the peak at 1.94 MHz with 0.98 MHz of bandwidth.
 
 ## The operating point was unreliable
 
@@ -34,7 +36,7 @@ The first stability bench broke each loop with a 1 MH inductor and a 1 F injecti
 
 ## Phase margins above 360 degrees
 
-The single-booster and path-pair breaks are unstable open loop, because opening a booster undoes the common-mode neutralisation of the ring. Their unwrapped phase climbs by a whole turn before the unity-gain crossing, and the first stability post printed margins of 431 and 409 degrees. Margins are now wrapped into (-180, 180] degrees, which gives 64 and 42 degrees at tt. The kicks remain the test of closed-loop stability.
+The single-booster and path-pair breaks are unstable open loop, because opening a booster undoes the common-mode neutralisation of the ring. Their unwrapped phase climbs by a whole turn before the unity-gain crossing, and the first stability post printed margins of 431 and 409 degrees. Margins are now wrapped into (-180, 180] degrees, which gave 64 and 42 degrees at tt with 3.9 pF of compensation. The kicks remain the test of closed-loop stability.
 
 ## Power-down current of 35 µA
 
@@ -51,7 +53,7 @@ The wake-up, supply and power-down benches start from EN low. At ss_hot their op
 
 The first preset fed a replica R_L straight into a diode-connected replica shunt. Its gate then sat well below VCM, so the replica current was too large, and the wider shunt made it worse. At ss_hot the outputs fell to 0.74 V during HOLD and latched near 0.14 V when HOLD was released. The wake-up bench printed t_wake_us = 42.8 and end_cm_err_mv = -636, and failed as it should.
 
-A 0.5 µA OTA now holds the replica shunt's drain at VCM, so the replica R_L carries (VDD - VCM)/R_L at every corner. A mirror adds δ/R_X, which the real shunt takes on when the followers switch on. The wake-up time is 13 µs at tt and 16 µs at ss_hot.
+A 0.5 µA OTA now holds the replica shunt's drain at VCM, so the replica R_L carries (VDD - VCM)/R_L at every corner. A mirror adds δ/R_X, which the real shunt takes on when the followers switch on. The wake-up time is 13 µs at tt and 16.5 µs at ss_hot.
 
 ## A latched state with the outputs low
 
@@ -61,7 +63,7 @@ A latched state with the outputs at VDD remains at -40 °C. There the follower m
 
 ## The shunt left saturation at 1.98 V
 
-The supply sweep gave a shunt margin (V_DS - V_dsat) of -36 mV at 1.98 V and tt with a 4 by 2 µm shunt. The shunt current rises with VDD, so its degeneration takes more of the CG source voltage. A 32 by 2 µm shunt works in weak inversion and the margin is 63 mV (vddsweep bench, tt).
+The supply sweep gave a shunt margin (V_DS - V_dsat) of -36 mV at 1.98 V and tt with a 4 by 2 µm shunt. The shunt current rises with VDD, so its degeneration takes more of the CG source voltage. A 32 by 2 µm shunt works in weak inversion and the margin is 61 mV (vddsweep bench, tt).
 
 ## Analyses after the co-simulated sequencer
 
@@ -70,3 +72,9 @@ Icarus runs once per ngspice session. Any analysis after the first one found the
 ## Offset cases after an alter
 
 In the offset bench, an operating point solved right after another case's alter sometimes failed to converge. Each case now sets its offset by `alterparam` and starts from a fresh parse (`reset`).
+
+## The channel does not operate at ss_cold (open)
+
+At ss_cold (ss, 1.62 V, -40 °C) the outputs stay at VDD, during HOLD as well as after it. The CG currents at HOLD's release are 0.18 to 0.28 µA against 6 µA at tt (wakeup bench, ss_cold), and the always-awake copy in the same deck sits at VDD too. Until the wake-up measurement checked that copy against VCM, this run reported a wake-up time of 9 µs. The supply sweep at ss_cold and ff_cold shows the booster tails out of saturation from 1.70 V, where the sweep falls into the latched state.
+
+The cause is not found yet. Two suspects have not been checked by a run: the booster tail and pair need more than 1.62 V at -40 °C on the slow corner, and the preset OTA's PMOS mirror leaves its input pair in triode at 1.62 V and -40 °C. The corner work starts here, and every row at ss_cold stands in `signoff/pending` until then.
