@@ -4,19 +4,9 @@ Hoalif centre gain with 5 mV in series with one source leg
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option num_threads=1 gmin=1e-10
 
-* start Newton near the working state, because the channel also has
-* latched solutions (outputs at a rail with the boosters out of range)
-.nodeset v(oip)=1.0 v(oin)=1.0 v(oqp)=1.0 v(oqn)=1.0
-.nodeset v(iip)=0.3 v(iin)=0.3 v(iqp)=0.3 v(iqn)=0.3 v(xdut.xcore.ref)=0.3
-.nodeset v(xdut.gip)=0.95 v(xdut.gin)=0.95 v(xdut.gqp)=0.95 v(xdut.gqn)=0.95
-
-VDD VDD 0 {vdd}
-VDVDD DVDD 0 {vdd}
-XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD hoalif_channel
+* awake channel and its fixture
+.include awake.spice
 XFIX 0 NIP NIN NQP NQN OIP OIN OQP OQN VCM hoalif_tb_fixture
-XLOGIC DVDD 0 EN HOLD hoalif_tb_static
-IREFS VDD IREF 5u
-RREF VDD IREF 10meg
 II NIN NIP dc 0 ac 1 0
 IQ NQN NQP dc 0 ac 1 -90
 

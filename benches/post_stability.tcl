@@ -15,10 +15,10 @@ proc return_ratio {table} {
             iret [measure::complex $table iret] ifwd [measure::complex $table ifwd] {
         set tv [complex_divide [complex_scale $vret -1.0] $vfwd]
         set tc [complex_divide $iret $ifwd]
-        lassign [complex_multiply $tv $tc] pr pi
+        lassign [complex_multiply $tv $tc] product_re product_im
         lassign $tv vr vi
         lassign $tc cr ci
-        lappend ratio [complex_divide [list [expr {$pr - 1.0}] $pi] \
+        lappend ratio [complex_divide [list [expr {$product_re - 1.0}] $product_im] \
                 [list [expr {$vr + $cr + 2.0}] [expr {$vi + $ci}]]]
     }
     return $ratio
