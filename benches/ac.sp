@@ -4,8 +4,9 @@ Hoalif AC response: centre frequency, gain, image rejection
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option num_threads=1 gmin=1e-10
 
-* awake channel and its fixture
-.include awake.spice
+* channel woken through HOLD, and its fixture
+XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD hoalif_channel
+.include woken.spice
 XFIX 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM hoalif_tb_fixture
 
 * quadrature Norton drive, 1 A so that the output reads in ohm
@@ -15,12 +16,6 @@ IQ IQN IQP dc 0 ac 1 -90
 .control
 set wr_singlescale
 set wr_vecnames
-
-* fall back on a 200 us pseudo-transient when Newton fails, long enough for
-* the offset loops to settle; ngspice's default 10 us stops short of them
-optran 1 1 1 50n 200u 0
-op
-echo "vcm_op = $&v(oip)"
 
 * wanted sequence
 ac dec 400 100k 20meg

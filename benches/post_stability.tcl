@@ -76,7 +76,27 @@ proc loop_margin {path} {
             set margin $crossing_margin
         }
     }
-    return [list $margin [expr {10.0 ** [lindex $crossings 0]}]]
+    return [list $margin [expr {10.0 ** [lindex $crossings 0]}] [encirclements $path $ratio]]
+}
+
+# Counter-clockwise turns of 1 + t around the origin, over the whole jw axis
+#
+# The closed loop is stable when this count equals the number of right-half-plane
+# poles of the open loop. The negative frequencies mirror the positive ones, so
+# the count is twice the phase travelled from DC, where t is taken as real and
+# positive, to the top of the sweep, where t must have died away.
+proc encirclements {path ratio} {
+    lassign [lindex $ratio end] last_re last_im
+    if {hypot($last_re, $last_im) > 0.1} {
+        error "$path: |t| is still [format %.3g [expr {hypot($last_re, $last_im)}]] at the top of the sweep"
+    }
+    set one_plus {}
+    foreach pair $ratio {
+        lassign $pair re im
+        lappend one_plus [list [expr {1.0 + $re}] $im]
+    }
+    set phase [measure::phase_deg $one_plus]
+    return [expr {round(2.0 * [lindex $phase end] / 360.0)}]
 }
 
 # Damping ratio and residual of one kick response
@@ -133,14 +153,18 @@ proc kick_response {path reference_path} {
         } elseif {$first + 1 < [llength $lobes] && [lindex $lobes $first+1 3]} {
             # A heavily damped response leaves one overshoot, so take the half-cycle decrement
             set decrement [expr {2.0 * log(abs($peak / [lindex $lobes $first+1 2]))}]
+        } elseif {$first == 1 && [llength $lobes] == 2} {
+            # A well-damped response falls from its value at t_end and overshoots
+            # once, so compare that overshoot with the value at t_end
+            set decrement [expr {2.0 * log(abs([lindex $lobes 0 2] / [lindex $lobes 1 2]))}]
         } else {
-            error "$path: too few peaks after t_end to measure the damping"
+            error "$path: the overshoot after t_end has no peak within the record"
         }
         set damping [expr {$decrement / sqrt(4.0 * $pi * $pi + $decrement * $decrement)}]
     }
 
     set residual [expr {abs([measure::interp $time $x $check_time] - $operating_point)}]
-    return [list $damping [expr {$residual * 1e3}]]
+    return [list $damping [expr {$residual * 1e3}] [expr {$largest * 1e3}]]
 }
 
 measure::run {
@@ -169,10 +193,11 @@ measure::run {
     foreach path $loop_files {
         set stem [file rootname [file tail $path]]
         regexp {^loop_(boost|cm)_} $stem -> kind
-        lassign [loop_margin $path] margin unity
+        lassign [loop_margin $path] margin unity turns
         measure::figure ${kind}_pm_deg $margin
         measure::figure ${stem}_pm_deg $margin
         measure::figure ${stem}_fu_khz [expr {$unity / 1e3}]
+        measure::figure ${stem}_encirclements $turns
     }
 
     foreach path $kick_files {
@@ -180,8 +205,9 @@ measure::run {
         if {![regexp {^kick_[A-Za-z0-9_]+$} $stem]} {
             error "$path: bad kick file name"
         }
-        lassign [kick_response $path [file rootname $path].ref] damping residual
+        lassign [kick_response $path [file rootname $path].ref] damping residual peak
         measure::figure ${stem}_damping $damping
         measure::figure ${stem}_residual_mv $residual
+        measure::figure ${stem}_peak_mv $peak
     }
 }

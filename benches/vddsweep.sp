@@ -4,14 +4,14 @@ Hoalif saturation margins over the supply range
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option num_threads=1 gmin=1e-10
 
-* awake channel and its fixture
-.include awake.spice
+* channel woken through HOLD, and its fixture
+XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD hoalif_channel
+.include woken.spice
 XFIX 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM hoalif_tb_fixture
 
 .control
 set wr_singlescale
 set wr_vecnames
-optran 1 1 1 50n 200u 0
 
 * save V_DS and V_dsat of every shunt, booster pair device and tail
 foreach k ip in qp qn

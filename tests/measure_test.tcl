@@ -587,7 +587,9 @@ if {[catch {
             boost_pm_deg $two_pole_pm 0.1 loop_boost_ip_pm_deg $two_pole_pm 0.1 \
             loop_boost_ip_fu_khz [expr {$two_pole_fu / 1e3}] [expr {2e-3 * $two_pole_fu / 1e3}] \
             cm_pm_deg $integrator_pm 0.1 loop_cm_ip_fu_khz [expr {$integrator_fu / 1e3}] [expr {2e-3 * $integrator_fu / 1e3}] \
-            kick_common_damping 0.2 2e-3 kick_common_residual_mv 0.0 1e-3]
+            loop_boost_ip_encirclements 0 0 loop_cm_ip_encirclements 0 0 \
+            kick_common_damping 0.2 2e-3 kick_common_residual_mv 0.0 1e-3 \
+            kick_common_peak_mv [expr {10.0 * exp(-0.2 * atan(sqrt(1.0 - 0.04) / 0.2) / sqrt(1.0 - 0.04)) * sqrt(1.0 - 0.04)}] 0.01]
 
     # Copy the passing folder for one change
     proc stability_variant {name} {
@@ -601,8 +603,8 @@ if {[catch {
 
     # Crossings at 1 and 3.16 MHz, with a phase dip centred on one of them
     proc two_crossing_loop {path dip centre} {
-        write_loop $path [log_grid 1e4 1e7 100] \
-                {expr {10.0 ** ((log10($f) - 6.0) * (log10($f) - 6.5))}} \
+        write_loop $path [log_grid 1e4 1e8 100] \
+                {expr {10.0 ** ((log10($f) - 6.0) * (log10($f) - 6.5)) * exp(-(($f / 3e7) ** 4))}} \
                 [list expr "-90.0 - $dip * exp(-(((log10(\$f) - $centre) / 0.3) ** 2))"]
     }
 
@@ -632,7 +634,34 @@ if {[catch {
             {expr {-3.0 * atan($f / 1e6) * 180.0 / acos(-1)}}
     set result [run_post post_stability.tcl $folder]
     check_figures "three poles past -180" $result [list \
-            loop_boost_unstable_pm_deg -20.0 0.1 loop_boost_unstable_fu_khz [expr {$unity_ratio * 1e3}] 3.0]
+            loop_boost_unstable_pm_deg -20.0 0.1 loop_boost_unstable_fu_khz [expr {$unity_ratio * 1e3}] 3.0 \
+            loop_boost_unstable_encirclements -2 0]
+
+    # A right-half-plane pole pair at 1 MHz that a zero at 1 MHz closes stably:
+    # t = 10 (1 + s/w0) / ((s/w0)^2 - 0.6 s/w0 + 1) / (1 + s/100 w0), whose
+    # closed-loop poles lie at -1.36, -9.08 and -89.0 MHz
+    set folder [stability_variant stability_open_loop_pole_pair]
+    write_loop $folder/loop_boost_pair.txt [log_grid 1e3 1e9 100] \
+            {expr {10.0 * hypot(1.0, $f / 1e6) / hypot(1.0 - ($f / 1e6) ** 2, 0.6 * $f / 1e6) / hypot(1.0, $f / 1e8)}} \
+            {expr {(atan($f / 1e6) - atan2(-0.6 * $f / 1e6, 1.0 - ($f / 1e6) ** 2) - atan($f / 1e8)) * 180.0 / acos(-1)}}
+    set result [run_post post_stability.tcl $folder]
+    check_figures "open-loop pole pair counted" $result [list loop_boost_pair_encirclements 2 0]
+
+    set folder [stability_variant stability_no_roll_off]
+    write_loop $folder/loop_boost_flat.txt [log_grid 1e3 1e6 50] \
+            {expr {1e3 / hypot(1.0, $f / 1e3)}} {expr {-atan($f / 1e3) * 180.0 / acos(-1)}}
+    check_failure "return ratio not died away at the top of the sweep" [run_post post_stability.tcl $folder]
+
+    # A well-damped kick that starts at its largest value and overshoots once
+    set folder [stability_variant stability_single_overshoot]
+    write_kick $folder kick_common 0.85 2e6 10e-3 cos
+    set ratio [expr {0.85 / sqrt(1.0 - 0.85 * 0.85)}]
+    set overshoot_phase [expr {$pi - atan($ratio)}]
+    set overshoot [expr {exp(-$ratio * $overshoot_phase) * abs(cos($overshoot_phase))}]
+    set half_decrement [expr {-log($overshoot)}]
+    set result [run_post post_stability.tcl $folder]
+    check_figures "single overshoot" $result [list \
+            kick_common_damping [expr {$half_decrement / sqrt($pi * $pi + $half_decrement * $half_decrement)}] 0.01]
 
     # A loop that is unstable open loop gains phase with frequency
     set folder [stability_variant stability_open_loop_unstable]

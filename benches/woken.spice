@@ -1,0 +1,72 @@
+* Hoalif channel woken from power-down through HOLD
+
+* The channel also has latched DC states, so the operating point of an
+* AC-type bench is started from the end of a wake-up transient: each node
+* below is seeded from that transient, then EN is held high and HOLD low.
+.param asleep = 1
+.param seed0 = 0 seed1 = 0 seed2 = 0 seed3 = 0 seed4 = 0 seed5 = 0 seed6 = 0 seed7 = 0 seed8 = 0
++ seed9 = 0 seed10 = 0 seed11 = 0 seed12 = 0 seed13 = 0 seed14 = 0 seed15 = 0 seed16 = 0 seed17 = 0
++ seed18 = 0 seed19 = 0 seed20 = 0 seed21 = 0 seed22 = 0 seed23 = 0 seed24 = 0 seed25 = 0 seed26 = 0
++ seed27 = 0 seed28 = 0 seed29 = 0 seed30 = 0 seed31 = 0 seed32 = 0 seed33 = 0 seed34 = 0 seed35 = 0
++ seed36 = 0 seed37 = 0 seed38 = 0
+.nodeset v(oip) = {seed0} v(oin) = {seed1} v(oqp) = {seed2} v(oqn) = {seed3} v(iip) = {seed4}
++ v(iin) = {seed5} v(iqp) = {seed6} v(iqn) = {seed7} v(xdut.gip) = {seed8} v(xdut.gin) = {seed9}
++ v(xdut.gqp) = {seed10} v(xdut.gqn) = {seed11} v(xdut.xcore.ref) = {seed12}
++ v(xdut.xcore.pb) = {seed13} v(xdut.xcore.nb) = {seed14} v(xdut.xcore.nbo) = {seed15}
++ v(xdut.xcore.pre) = {seed16} v(xdut.xcore.vrep) = {seed17} v(xdut.xcore.lip) = {seed18}
++ v(xdut.xcore.lin) = {seed19} v(xdut.xcore.lqp) = {seed20} v(xdut.xcore.lqn) = {seed21}
++ v(xdut.xcore.xoip.gate) = {seed22} v(xdut.xcore.xoin.gate) = {seed23}
++ v(xdut.xcore.xoqp.gate) = {seed24} v(xdut.xcore.xoqn.gate) = {seed25}
++ v(xdut.xcore.xload.fip) = {seed26} v(xdut.xcore.xload.fin) = {seed27}
++ v(xdut.xcore.xload.fqp) = {seed28} v(xdut.xcore.xload.fqn) = {seed29}
++ v(xdut.xcore.xload.mean) = {seed30} v(xdut.xcore.xbip.tail) = {seed31}
++ v(xdut.xcore.xbin.tail) = {seed32} v(xdut.xcore.xbqp.tail) = {seed33}
++ v(xdut.xcore.xbqn.tail) = {seed34} v(xdut.xcore.xbip.dio) = {seed35}
++ v(xdut.xcore.xbin.dio) = {seed36} v(xdut.xcore.xbqp.dio) = {seed37}
++ v(xdut.xcore.xbqn.dio) = {seed38}
+
+* supplies, EN and HOLD through kit buffers, reference current
+VDD VDD 0 {vdd}
+VDVDD DVDD 0 {vdd}
+VENI ENI 0 pwl(0 {vdd * (1 - asleep)} 1u {vdd * (1 - asleep)} 1.001u {vdd})
+VHOLDI HOLDI 0 pwl(0 {vdd * asleep} 7u {vdd * asleep} 7.001u 0)
+XBEN ENI 0 0 DVDD DVDD EN sky130_fd_sc_hd__buf_2
+XBHOLD HOLDI 0 0 DVDD DVDD HOLD sky130_fd_sc_hd__buf_2
+IREFS VDD IREF 5u
+RREF VDD IREF 10meg
+
+.control
+* wake the channel as the sequencer does: EN at 1 us, HOLD released at 7 us
+tran 20n 40u
+
+* seed the operating point from the woken state
+let index = 0
+foreach node oip oin oqp oqn iip iin iqp iqn xdut.gip xdut.gin xdut.gqp xdut.gqn xdut.xcore.ref xdut.xcore.pb xdut.xcore.nb xdut.xcore.nbo xdut.xcore.pre xdut.xcore.vrep xdut.xcore.lip xdut.xcore.lin xdut.xcore.lqp xdut.xcore.lqn xdut.xcore.xoip.gate xdut.xcore.xoin.gate xdut.xcore.xoqp.gate xdut.xcore.xoqn.gate xdut.xcore.xload.fip xdut.xcore.xload.fin xdut.xcore.xload.fqp xdut.xcore.xload.fqn xdut.xcore.xload.mean xdut.xcore.xbip.tail xdut.xcore.xbin.tail xdut.xcore.xbqp.tail xdut.xcore.xbqn.tail xdut.xcore.xbip.dio xdut.xcore.xbin.dio xdut.xcore.xbqp.dio xdut.xcore.xbqn.dio
+  let final = v($node)[length(v($node)) - 1]
+  set seed = "seed$&index"
+  alterparam $seed = $&final
+  let index = index + 1
+end
+alterparam asleep = 0
+reset
+
+* fall back on a 200 us pseudo-transient when Newton fails, long enough for
+* the offset loops to settle; ngspice's default 10 us stops short of them
+optran 1 1 1 50n 200u 0
+op
+
+* print the outputs against VCM and the CG currents, which are the R_L currents
+let deviation = vector(4)
+let deviation[0] = v(oip) - v(vcm)
+let deviation[1] = v(oin) - v(vcm)
+let deviation[2] = v(oqp) - v(vcm)
+let deviation[3] = v(oqn) - v(vcm)
+let op_cm = (v(oip) + v(oin) + v(oqp) + v(oqn)) / 4
+let op_worst_mv = 1e3 * vecmax(abs(deviation))
+echo "vcm_op = $&op_cm"
+echo "op_worst_mv = $&op_worst_mv"
+foreach k ip in qp qn
+  let current = 1e6 * @r.xdut.xcore.xload.xrl{$k}.rbody[i]
+  echo "icg_{$k}_ua = $&current"
+end
+.endc
