@@ -29,7 +29,7 @@ SHELL = /bin/bash
 .SHELLFLAGS = -eu -o pipefail -c
 .SUFFIXES:
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl benches check signoff test vddsweep plots clean
+.PHONY: all netlists rtl benches check signoff test vddsweep crossings plots clean
 
 # Stop with a message when a tool is not on PATH
 require = @for tool in $(1); do \
@@ -97,6 +97,15 @@ benches: netlists rtl
 vddsweep: netlists rtl
 	$(call require,signoff ngspice)
 	$(SIM) vddsweep $(SIM_FLAGS)
+
+# Run each block's shortest bench at the crossings of the supply, temperature
+# and process ranges, outside CI
+CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,sf_cold_low_supply,fs_cold_low_supply,tt_cold_low_supply,ss_hot_low_passives,ff_cold_high_passives
+
+crossings: netlists rtl
+	$(call require,signoff ngspice)
+	signoff sim crossings/hoalif_crossings.toml ac stability wakeup vddsweep \
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 
 # Redraw the committed plots from the typical ac run of `make`
 plots:

@@ -1,20 +1,5 @@
-// Hoalif wake-up sequencer.
-//
-// wake is asynchronous and passes a two-flop synchroniser (sync1, sync2).
-// All outputs are flip-flops, so they do not glitch.  One clock later than
-// the synchroniser (2 to 3 clocks after an asynchronous wake edge):
-//   - synchronised wake rises: en and hold go high together, the count
-//     restarts from zero;
-//   - N_HOLD clocks later hold is released (goes low);
-//   - N_SETTLE clocks after that ready goes high;
-//   - synchronised wake falls: en and ready go low, hold goes high and
-//     stays high while asleep.
-// A new wake always restarts the count from zero.
-// Reset (rst_n low, asynchronous) gives en = 0, hold = 1, ready = 0.
-//
-// Timing is in clock counts (1 MHz clock: 1 count = 1 us).  N_SETTLE is to
-// be set from the slowest corner.  N_HOLD must be at least 1.
-//
+// Hoalif wake-up sequencer
+
 // The timescale is needed by ngspice's Icarus co-simulation (d_cosim with
 // ivlng), which takes its tick from the time unit.
 `timescale 1ns / 1ps
