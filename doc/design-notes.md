@@ -78,3 +78,17 @@ In the offset bench, an operating point solved right after another case's alter 
 At ss_cold (ss, 1.62 V, -40 °C) the outputs stay at VDD, during HOLD as well as after it. The CG currents at HOLD's release are 0.18 to 0.28 µA against 6 µA at tt (wakeup bench, ss_cold), and the always-awake copy in the same deck sits at VDD too. Until the wake-up measurement checked that copy against VCM, this run reported a wake-up time of 9 µs. The supply sweep at ss_cold and ff_cold shows the booster tails out of saturation from 1.70 V, where the sweep falls into the latched state.
 
 The cause is not found yet. Two suspects have not been checked by a run: the booster tail and pair need more than 1.62 V at -40 °C on the slow corner, and the preset OTA's PMOS mirror leaves its input pair in triode at 1.62 V and -40 °C. The corner work starts here, and every row at ss_cold stands in `signoff/pending` until then.
+
+## Node sets tuned at tt hid the latched states
+
+The AC-type benches started Newton from `.nodeset` values chosen at tt. At ss_cold the noise bench still landed in the latched state with the outputs at VDD and printed 49.8 dB as a noise figure, and only the ac bench checked its operating point, on OIP alone. A DC operating point in ngspice ignores the state that a preceding transient left behind (a bistable test deck returned to its metastable point after a transient had settled it), and `reset` does not reread an included file.
+
+Each AC-type bench now includes `benches/woken.spice`, which wakes the channel from EN low through a 6 µs HOLD in a 40 µs transient, copies the end values of 39 nodes into parameters by `alterparam`, holds EN high and HOLD low, and solves the operating point after `reset` with those parameters as node sets. It prints the output common mode, the largest distance of any output from VCM (`op_worst_mv`) and the four CG currents, read from the R_L currents. The project's `operating_point_*` rows hold every output within 20 mV of VCM in the ac, noise, offset, stability and vddsweep benches. A node set on a node that no longer exists is silently ignored by ngspice, so the list must follow the cells.
+
+## `make` stopped at the stability bench
+
+`signoff sim` refused `kick_iq_residual_mv` (0.035 mV against a 2 mV row) as seeming to lack its unit's prefix, so the stability bench exited non-zero and `make` failed on a fresh clone. The bench now lists the residuals of its kicks in `as_printed`.
+
+## A well-damped kick stopped the stability post
+
+A kick whose response falls from its value at the pulse's end and overshoots once left too few lobes for the decrement, and the post stopped with an error. A better-damped channel therefore failed where it improved. The post now compares that single overshoot with the value at the pulse's end, and its tests hold a damped cosine at a damping of 0.85 and an overdamped response.
