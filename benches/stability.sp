@@ -48,19 +48,26 @@ set wr_vecnames
 * Kick each of the four ring modes, small and large: the common mode, the I
 * pair against the Q pair, and the wanted and image sequences, where the Q
 * kick follows the I kick by a quarter of 2 MHz with either sign. A kick lasts
-* 50 ns from 2 us; the large one swings the outputs by about 0.2 V.
+* 50 ns from 2 us; the large one swings the outputs by about 0.2 V, except in
+* the image sequence, which the filter rejects.
 * Control-language vectors do not outlive a plot, so the settings are strings.
 foreach size 1 2
-  if $size = 1
-    set plus = 0.5u
-    set minus = -0.5u
-    set suffix = ""
-  else
-    set plus = 10u
-    set minus = -10u
-    set suffix = "_large"
-  end
   foreach mode 1 2 3 4
+    if $size = 1
+      set plus = 0.5u
+      set minus = -0.5u
+      set suffix = ""
+    else
+      set plus = 10u
+      set minus = -10u
+      set suffix = "_large"
+    end
+    if $size = 2
+      if $mode = 2
+        set plus = 15u
+        set minus = -15u
+      end
+    end
     set a_in = $plus
     set a_qp = $plus
     set a_qn = $plus
