@@ -13,6 +13,13 @@ XSCHEM_DIR = build/xschem
 NETLISTS = $(CELLS:%=build/%.spice)
 SEQUENCER = build/hoalif_seq.vvp
 
+# Drawn core
+LAYOUT_CELLS = hoalif_input_quad hoalif_booster hoalif_offset_loop hoalif_core
+LAYOUT = $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYER_COLOURS = $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+LAYOUT_PLOT = doc/plots/layout.png
+
 # Simulation, test and sign-off commands
 SIM = signoff sim $(CONFIG)
 SIM_FLAGS = --corner tt --samples 0
@@ -29,14 +36,14 @@ SHELL = /bin/bash
 .SHELLFLAGS = -eu -o pipefail -c
 .SUFFIXES:
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl benches check signoff test vddsweep plots clean
+.PHONY: all netlists rtl layout layout-plot benches check signoff test vddsweep plots clean
 
 # Stop with a message when a tool is not on PATH
 require = @for tool in $(1); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 127; }; \
 	done
 
-all: netlists rtl benches
+all: netlists rtl layout benches
 
 netlists: $(NETLISTS)
 
@@ -81,20 +88,48 @@ $(NETLISTS): build/%.spice: cells/%.sch cells/%.sym | build
 	fi
 	@mv $@.tmp $@
 
+# Draw the core, one run for each GDS (see the end of the script). Magic loads a
+# generated cell from its folder before generating it again, so every run starts
+# from an empty one.
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/hoalif_core.tcl | build
+	$(call require,magic)
+	@test -f $(MAGICRC) || { echo "error: $(MAGICRC) not found (check PDK_ROOT and PDK)" >&2; exit 1; }
+	@rm -rf build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "magic: layout/hoalif_core.tcl -> build/layout/$$cell.gds"; \
+	  mkdir -p build/layout/$$cell; \
+	  (cd build/layout/$$cell && LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
+	      ../../../layout/hoalif_core.tcl </dev/null >magic.log 2>&1) \
+	    || { tail -20 build/layout/$$cell/magic.log >&2; \
+	         echo "error: magic failed on layout/hoalif_core.tcl (log: build/layout/$$cell/magic.log)" >&2; exit 1; }; \
+	  test -s build/layout/$$cell/$$cell.gds \
+	    || { echo "error: magic wrote no $$cell.gds (log: build/layout/$$cell/magic.log)" >&2; exit 1; }; \
+	  mv build/layout/$$cell/$$cell.gds build/layout/; \
+	done
+	@grep '^layout:' build/layout/hoalif_core/magic.log
+
+# Redraw the committed layout plot
+layout-plot: build/layout/hoalif_core.gds
+	$(call require,klayout)
+	@test -n "$${PYTHON_EXE:-}" || { echo "error: PYTHON_EXE is not set (it must have the klayout module)" >&2; exit 1; }
+	LAYOUT_GDS=$< LAYOUT_PNG=$(LAYOUT_PLOT) LAYOUT_LYP=$(LAYER_COLOURS) $$PYTHON_EXE doc/plots/plot_layout.py
+
 # Compile the sequencer
 $(SEQUENCER): rtl/hoalif_seq.sv | build
 	$(call require,iverilog)
 	iverilog -g2012 -Wall -s hoalif_seq -o $@ rtl/hoalif_seq.sv
 
 # Run every bench at typical, stopping at the first failure
-benches: netlists rtl
+benches: netlists rtl layout
 	$(call require,signoff ngspice tclsh)
 	@for bench in $(BENCHES); do \
 	  echo "== bench $$bench (tt) =="; \
 	  $(SIM) $$bench $(SIM_FLAGS) || { echo "error: bench $$bench failed" >&2; exit 1; }; \
 	done
 
-vddsweep: netlists rtl
+vddsweep: netlists rtl layout
 	$(call require,signoff ngspice)
 	$(SIM) vddsweep $(SIM_FLAGS)
 
@@ -107,13 +142,13 @@ check:
 	$(call require,tclsh)
 	$(CHECK)
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	$(call require,signoff)
 	$(SIGNOFF_RUN)
 
 # Build, test the measurements and sign off. The pending rows are printed
 # even when sign-off fails, because they explain most of what failed.
-test: netlists rtl
+test: netlists rtl layout
 	$(call require,tclsh signoff)
 	$(CHECK)
 	@status=0; $(SIGNOFF_RUN) || status=$$?; \

@@ -72,12 +72,12 @@ N 540 140 460 140 {lab=VSS}
 C {devices/lab_pin.sym} 460 140 0 0 {name=l20 lab=VSS}
 T {Long and degenerated so that its noise
 stays below the pair's.} 680 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RD W=1 L=60 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RD W=1.41 L=85.07 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l21 lab=SD}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 240 300 0 1 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 540 300 2 0 {name=RO W=1 L=60 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 540 300 2 0 {name=RO W=1.41 L=85.07 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l24 lab=SO}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l25 lab=VSS}
@@ -87,7 +87,7 @@ the diode low enough that the pair keeps its V_SD when REF falls
 far below S; at W = 4 the channel can hold its outputs low at 85 C.} 680 280 0 0 0.2 0.2 {}
 
 T {Compensation} 1040 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 2 0 {name=RZ W=1 L=45 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1100 0 2 0 {name=RZ W=1.41 L=63.92 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l27 lab=OUT}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l28 lab=CZ}

@@ -182,7 +182,7 @@ N 2520 -100 2600 -100 {lab=VSS}
 C {devices/lab_pin.sym} 2600 -100 0 1 {name=l54 lab=VSS}
 T {Shunt into the CG source. Wide, so that its V_dsat
 stays under the V_DS that R_deg leaves at 1.98 V.} 2680 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 60 2 0 {name=RDEG W=1 L=56 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 2520 60 2 0 {name=RDEG W=1.41 L=79.43 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l55 lab=SDEG}
 C {devices/lab_pin.sym} 2520 90 0 1 {name=l56 lab=VSS}

@@ -1,0 +1,562 @@
+# Hoalif drawn core
+
+# Work in internal units of 5 nm
+snap internal
+
+# Convert microns to internal units
+proc internal {microns} {
+    expr {int(round($microns * 200))}
+}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Paint a square around a point
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias from metal1 up to the given metal
+proc via_stack {x y top} {
+    square metal1 $x $y 32
+    square metal2 $x $y 40
+    square via1 $x $y 26
+    if {$top >= 3} {
+        square metal3 $x $y 60
+        square via2 $x $y 30
+    }
+    if {$top >= 4} {
+        square metal4 $x $y 60
+        square via3 $x $y 32
+    }
+}
+
+# Read the rectangles of one generated cell
+proc shapes {def} {
+    global shape_cache
+    if {[info exists shape_cache($def)]} {
+        return $shape_cache($def)
+    }
+    writeall force $def
+    set file [open $def.mag]
+    set layer ""
+    set result [dict create]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set layer $name
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend result $layer [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict set result fixed [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $file
+    set shape_cache($def) $result
+    return $result
+}
+
+# List the rectangles of some layers, left to right
+proc layer_rects {geometry layers} {
+    set result {}
+    foreach layer $layers {
+        if {[dict exists $geometry $layer]} {
+            lappend result {*}[dict get $geometry $layer]
+        }
+    }
+    return [lsort -integer -index 0 $result]
+}
+
+# Generate a device cell once and return its name
+proc generate {gencell params} {
+    global generated
+    set key [list $gencell $params]
+    if {[info exists generated($key)]} {
+        return $generated($key)
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::$gencell scratch {*}$params
+    select cell scratch
+    set def [instance list celldef]
+    delete
+    select clear
+    set generated($key) $def
+    return $def
+}
+
+# Place a cell with its origin at x y
+proc place {def x y} {
+    lassign [dict get [shapes $def] fixed] fx1 fy1
+    box values [expr {$x + $fx1}] [expr {$y + $fy1}] [expr {$x + $fx1}] [expr {$y + $fy1}]
+    getcell $def
+    select clear
+}
+
+# Record a terminal: a metal1 column x1..x2 ending at y, wired to the bus of net on side
+proc terminal {net side x1 x2 y} {
+    global terminals
+    lappend terminals [list $net $side $x1 $x2 $y]
+}
+
+# Guard ring: its left side joins the bus of the body net
+proc ring {geometry x y net} {
+    set sides {}
+    foreach r [layer_rects $geometry {psubdiffcont nsubdiffcont}] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > $x2 - $x1} {
+            lappend sides $r
+        }
+    }
+    lassign [lindex $sides 0] x1 y1 x2 y2
+    terminal $net bottom [expr {$x + $x1 - 6}] [expr {$x + $x2 + 6}] [expr {$y + $y1}]
+}
+
+# One MOS cell with its left edge at left; pins maps d, g, s and b to nets
+proc mos {kind w l nf left pins {ring 1}} {
+    set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 100 viagr 100]
+    set def [generate sky130_fd_pr__${kind}_01v8 $params]
+    set geometry [shapes $def]
+    lassign [dict get $geometry fixed] fx1 fy1 fx2 fy2
+    set x [expr {$left - $fx1}]
+    place $def $x 0
+    set contacts [layer_rects $geometry {ndiffc pdiffc}]
+    set index 0
+    foreach r $contacts {
+        lassign $r x1 y1 x2 y2
+        set net [dict get $pins [expr {$index % 2 == 0 ? "d" : "s"}]]
+        terminal $net bottom [expr {$x + $x1 - 6}] [expr {$x + $x2 + 6}] [expr {$y1 - 12}]
+        incr index
+    }
+    foreach r [layer_rects $geometry polycont] {
+        lassign $r x1 y1 x2 y2
+        set middle [expr {$x + ($x1 + $x2) / 2}]
+        terminal [dict get $pins g] top [expr {$middle - 30}] [expr {$middle + 30}] [expr {$y2 + 6}]
+    }
+    if {$ring} {
+        ring $geometry $x 0 [dict get $pins b]
+    }
+    return [expr {$x + $fx2}]
+}
+
+# A matched group: one single-finger unit per letter of pattern, rings shared
+proc group {kind l pattern devices dummy x} {
+    set counts [dict create]
+    foreach letter [split $pattern ""] {
+        dict incr counts $letter
+    }
+    set first 1
+    foreach letter [split $pattern ""] {
+        if {$letter eq "d"} {
+            lassign $dummy w pins
+        } else {
+            lassign [dict get $devices $letter] w pins
+            set w [expr {$w / double([dict get $counts $letter])}]
+        }
+        set x [mos $kind $w $l 1 $x $pins $first]
+        set first 0
+    }
+    return $x
+}
+
+# Length that Magic extracts from a generated resistor cell
+proc extracted_length {def} {
+    global current_cell
+    load $def -silent
+    extract all
+    ext2spice lvs
+    ext2spice -o $def.spice
+    load $current_cell -silent
+    set file [open $def.spice]
+    set found [regexp { l=([0-9.]+)} [read $file] -> length]
+    close $file
+    if {!$found} {
+        error "no resistor length extracted from $def"
+    }
+    return $length
+}
+
+# A poly resistor folded into segments of at most 30 um, left edge at left.
+# Segment lengths stay on a 10 nm grid, because the generator draws broken
+# bends from others. Extraction counts ends and bends apart from the drawn
+# segments, so the segments are corrected once by what it reports.
+proc resistor {w l left top bottom body} {
+    set segments [expr {int(ceil($l / 30.0))}]
+    if {$segments % 2 == 0} {
+        incr segments
+    }
+    set name [string map {. p} [format %.2f $w]]
+    set length [format %.2f [expr {double($l) / $segments}]]
+    set def [generate sky130_fd_pr__res_high_po_$name [list w $w l $length nx $segments snake 1 guard 1]]
+    set length [format %.2f [expr {$length + ($l - [extracted_length $def]) / $segments}]]
+    set params [list w $w l $length nx $segments snake 1 guard 1]
+    set def [generate sky130_fd_pr__res_high_po_$name $params]
+    set geometry [shapes $def]
+    lassign [dict get $geometry fixed] fx1 fy1 fx2 fy2
+    set x [expr {$left - $fx1}]
+    place $def $x 0
+    set ends [lsort -integer -index 1 [layer_rects $geometry xpolycontact]]
+    foreach r $ends net [list $bottom $top] side {bottom top} {
+        lassign $r x1 y1 x2 y2
+        rect locali [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+        rect metal1 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+        set middle [expr {$x + ($x1 + $x2) / 2}]
+        rect viali [expr {$middle - 17}] [expr {$y1 + 20}] [expr {$middle + 17}] [expr {$y2 - 20}]
+        terminal $net $side [expr {$middle - 30}] [expr {$middle + 30}] [expr {$side eq "top" ? $y2 : $y1}]
+    }
+    ring $geometry $x 0 $body
+    return [expr {$x + $fx2}]
+}
+
+# A MIM capacitor over the row, split into a square array of at most 30 um units
+proc mim {w l x y top bottom} {
+    global capacitors device_extent right_edge
+    if {![info exists device_extent]} {
+        set device_extent [row_extent]
+    }
+    set units [expr {int(ceil(max($w, $l) / 30.0))}]
+    set params [list w [format %.2f [expr {$w / $units}]] l [format %.2f [expr {$l / $units}]] nx $units ny $units]
+    set def [generate sky130_fd_pr__cap_mim_m3_1 $params]
+    set geometry [shapes $def]
+    place $def $x $y
+    set plates [layer_rects $geometry mimcapcontact]
+    set tabs [layer_rects $geometry via3]
+    set high [lindex [lsort -integer -index 3 -decreasing $plates] 0 3]
+    set low [lindex [lsort -integer -index 1 $tabs] 0 1]
+    set metal [layer_rects $geometry {metal3 metal4}]
+    set fx1 [lindex [lsort -integer -index 0 $metal] 0 0]
+    set fy1 [lindex [lsort -integer -index 1 $metal] 0 1]
+    set fx2 [lindex [lsort -integer -index 2 -decreasing $metal] 0 2]
+    set fy2 [lindex [lsort -integer -index 3 -decreasing $metal] 0 3]
+    set right_edge [expr {max($right_edge, $x + $fx2 + 400)}]
+    set bar_top [expr {$y + $fy2 + 260}]
+    set bar_bottom [expr {$y + $fy1 - 260}]
+    foreach r $plates {
+        lassign $r x1 y1 x2 y2
+        if {$y2 == $high} {
+            set middle [expr {$x + ($x1 + $x2) / 2}]
+            rect metal4 [expr {$middle - 52}] [expr {$y + $y2}] [expr {$middle + 52}] [expr {$bar_top + 60}]
+        }
+    }
+    foreach r $tabs {
+        lassign $r x1 y1 x2 y2
+        if {$y1 == $low} {
+            rect metal4 [expr {$x + $x1 - 16}] [expr {$y + $y1}] [expr {$x + $x2 + 16}] [expr {$bar_bottom - 60}]
+        }
+    }
+    lappend capacitors [list $top $bar_top [expr {$x + $fx1}] [expr {$x + $fx2}]]
+    lappend capacitors [list $bottom $bar_bottom [expr {$x + $fx1}] [expr {$x + $fx2}]]
+}
+
+# Wire every recorded terminal. Each cell is one row of devices centred on
+# y = 0: gate pads run up and diffusion stripes down, each by a metal1 stub to
+# a metal2 bus of its net, and a net with buses on both sides is joined by a
+# metal1 link right of the row. Capacitor plates reach their buses there too.
+proc wire {cell row_top row_bottom right ports} {
+    global terminals capacitors port_spot
+    set order {top {} bottom {}}
+    foreach t $terminals {
+        lassign $t net side
+        if {[lsearch [dict get $order $side] $net] < 0} {
+            dict lappend order $side $net
+        }
+    }
+    foreach c $capacitors {
+        lassign $c net bar
+        set side [expr {$bar > 0 ? "top" : "bottom"}]
+        if {[lsearch [dict get $order $side] $net] < 0} {
+            dict lappend order $side $net
+        }
+    }
+
+    # Bus heights
+    set level [dict create]
+    set index 0
+    foreach net [dict get $order top] {
+        dict set level top,$net [expr {$row_top + 200 + $index * 160}]
+        incr index
+    }
+    set index 0
+    foreach net [dict get $order bottom] {
+        dict set level bottom,$net [expr {$row_bottom - 200 - $index * 160}]
+        incr index
+    }
+
+    # Stubs with a via onto their bus
+    set span [dict create]
+    foreach t $terminals {
+        lassign $t net side x1 x2 y
+        set bus [dict get $level $side,$net]
+        set middle [expr {($x1 + $x2) / 2}]
+        rect metal1 $x1 $y $x2 $bus
+        via_stack $middle $bus 2
+        dict lappend span $side,$net $middle
+    }
+
+    # Links between a net's two buses, then capacitor drops
+    set link [expr {$right + 300}]
+    foreach net [dict get $order top] {
+        if {[dict exists $level bottom,$net]} {
+            set high [dict get $level top,$net]
+            set low [dict get $level bottom,$net]
+            rect metal1 [expr {$link - 30}] $high [expr {$link + 30}] $low
+            via_stack $link $high 2
+            via_stack $link $low 2
+            dict lappend span top,$net $link
+            dict lappend span bottom,$net $link
+            incr link 200
+        }
+    }
+    incr link 400
+    foreach c $capacitors {
+        lassign $c net bar x1 x2
+        set side [expr {$bar > 0 ? "top" : "bottom"}]
+        set bus [dict get $level $side,$net]
+        rect metal4 $x1 [expr {$bar - 60}] $link [expr {$bar + 60}]
+        via_stack $link $bar 4
+        rect metal1 [expr {$link - 30}] $bar [expr {$link + 30}] $bus
+        via_stack $link $bus 2
+        dict lappend span $side,$net $link
+        incr link 400
+    }
+
+    # Buses and port labels
+    dict for {key xs} $span {
+        lassign [split $key ,] side net
+        set xs [lsort -integer $xs]
+        set bus [dict get $level $key]
+        rect metal2 [expr {[lindex $xs 0] - 60}] [expr {$bus - 40}] [expr {[lindex $xs end] + 60}] [expr {$bus + 40}]
+    }
+    foreach net $ports {
+        set key [expr {[dict exists $level bottom,$net] ? "bottom,$net" : "top,$net"}]
+        set x [lindex [lsort -integer [dict get $span $key]] 0]
+        set bus [dict get $level $key]
+        box values [expr {$x - 40}] [expr {$bus - 30}] [expr {$x + 40}] [expr {$bus + 30}]
+        label $net c metal2
+        set port_spot($cell,$net) [list $x $bus]
+    }
+}
+
+# Start a cell from nothing
+proc begin {cell} {
+    global terminals capacitors device_extent right_edge current_cell
+    set current_cell $cell
+    set terminals {}
+    set capacitors {}
+    set right_edge 0
+    unset -nocomplain device_extent
+    load $cell -silent
+    select top cell
+    erase
+}
+
+# Row extents of everything placed so far
+proc row_extent {} {
+    select top cell
+    set extent [box values]
+    select clear
+    return $extent
+}
+
+# Wire a cell, label its ports and report its size
+proc finish {cell ports} {
+    global device_extent right_edge cell_box
+    if {![info exists device_extent]} {
+        set device_extent [row_extent]
+    }
+    lassign $device_extent x1 y1 x2 y2
+    wire $cell $y2 $y1 [expr {max($x2, $right_edge)}] $ports
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set cell_box($cell) [list $x1 $y1 $x2 $y2]
+    set area [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]
+    puts [format "layout: %s %.1f x %.1f um, %.0f um2" $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $area]
+}
+
+# Device tables give each device its total width, length and fingers. A matched
+# group is drawn as single-finger units, one for each letter of its pattern,
+# where d is a dummy of the given width with every terminal on one net.
+
+# Input quad
+proc input_quad {} {
+    set cg {w 20 l 1 pattern dABCDDCBAd dummy 10}
+
+    begin hoalif_input_quad
+    dict with cg {
+        set devices [dict create \
+            A [list $w {d OIP g GIP s SIP b VSS}] \
+            B [list $w {d OQP g GQP s SQP b VSS}] \
+            C [list $w {d OIN g GIN s SIN b VSS}] \
+            D [list $w {d OQN g GQN s SQN b VSS}]]
+        group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] 0
+    }
+    finish hoalif_input_quad {VSS GIP GIN GQP GQN SIP SIN SQP SQN OIP OIN OQP OQN}
+}
+
+# Booster
+proc booster {} {
+    set tail {w 100 l 1 nf 10}
+    set pair {w 300 l 1 pattern dABBAABBAABBAABBAABBAd dummy 30}
+    set mirror {w 8 l 4 pattern dABBAd dummy 4}
+    set degeneration {w 1.41 l 85.07}
+    set lead {w 1.41 l 63.92}
+    set compensation {w 50 l 50}
+    set powerdown {w 1 l 0.15 nf 1}
+    set gap 500
+
+    begin hoalif_booster
+    set x 0
+    dict with tail {
+        set x [mos pfet [expr {double($w) / $nf}] $l $nf $x {d TAIL g PB s VDD b VDD}]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d DIO g INP s TAIL b TAIL}] B [list $w {d OUT g INN s TAIL b TAIL}]]
+        set x [group pfet $l $pattern $devices [list $dummy {d TAIL g TAIL s TAIL b TAIL}] $x]
+    }
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d DIO g DIO s SD b VSS}] B [list $w {d OUT g DIO s SO b VSS}]]
+        set x [group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] $x]
+    }
+    foreach r [list $degeneration $degeneration $lead] nets {{SD VSS} {SO VSS} {OUT CZ}} {
+        incr x $gap
+        dict with r {
+            set x [resistor $w $l $x {*}$nets VSS]
+        }
+    }
+    incr x $gap
+    dict with powerdown {
+        set x [mos nfet $w $l $nf $x {d OUT g ENB s VSS b VSS}]
+    }
+    lassign [row_extent] x1 y1 x2 y2
+    dict with compensation {
+        mim $w $l [expr {($x1 + $x2) / 2}] 0 CZ VSS
+    }
+    finish hoalif_booster {VDD VSS INP INN OUT PB ENB}
+}
+
+# Offset loop
+proc offset_loop {} {
+    set enable {w 2 l 0.15 nf 1}
+    set mirror {w 1 l 4 pattern dABBAd dummy 0.5}
+    set main {w 1 l 4 pattern dABBAd dummy 0.5}
+    set rotation {w 1 l 4 pattern dABBAd dummy 0.5}
+    set tails {w 0.5 l 20 pattern BAC}
+    set switch {w 1 l 0.15 nf 1}
+    set shunt {w 32 l 2 nf 4}
+    set degeneration {w 1.41 l 79.43}
+    set lowpass {w 0.35 l 550}
+    set loop_capacitor {w 44 l 44}
+    set lowpass_capacitor {w 22 l 22}
+    set gap 500
+
+    begin hoalif_offset_loop
+    set x 0
+    dict with enable {
+        set x [mos pfet $w $l $nf $x {d MSRC g ENB s VDD b VDD}]
+    }
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d DIO g DIO s MSRC b VDD}] B [list $w {d GATE g DIO s MSRC b VDD}]]
+        set x [group pfet $l $pattern $devices [list $dummy {d VDD g VDD s VDD b VDD}] $x]
+    }
+    incr x $gap
+    dict with main {
+        set devices [dict create A [list $w {d DIO g SENSE s TL1 b VSS}] B [list $w {d GATE g VCM s TL1 b VSS}]]
+        set x [group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] $x]
+    }
+    incr x $gap
+    dict with rotation {
+        set devices [dict create A [list $w {d DIO g ROTP s TL2 b VSS}] B [list $w {d GATE g ROTN s TL2 b VSS}]]
+        set x [group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] $x]
+    }
+    incr x $gap
+    dict with tails {
+        set devices [dict create A [list $w {d TL1 g NBO s VSS b VSS}] B [list $w {d TL2 g NBO s VSS b VSS}] C [list $w {d TL2 g NBO s VSS b VSS}]]
+        set x [group nfet $l $pattern $devices {} $x]
+    }
+    foreach {kind pins} {pfet {d GATE g HOLDB s PRE b VDD} nfet {d GATE g HOLD s PRE b VSS} nfet {d GATE g ENB s VSS b VSS}} {
+        incr x $gap
+        dict with switch {
+            set x [mos $kind $w $l $nf $x $pins]
+        }
+    }
+    incr x $gap
+    dict with shunt {
+        set x [mos nfet [expr {double($w) / $nf}] $l $nf $x {d SH g GATE s SDEG b VSS}]
+    }
+    incr x $gap
+    dict with degeneration {
+        set x [resistor $w $l $x SDEG VSS VSS]
+    }
+    incr x $gap
+    dict with lowpass {
+        set x [resistor $w $l $x OUT LP VSS]
+    }
+    lassign [row_extent] x1 y1 x2 y2
+    dict with loop_capacitor {
+        mim $w $l [expr {$x1 + [internal $w] / 2}] 0 GATE VSS
+    }
+    dict with lowpass_capacitor {
+        mim $w $l [expr {$x2 - [internal $w] / 2}] 0 LP VSS
+    }
+    finish hoalif_offset_loop {VDD VSS SENSE OUT VCM ROTP ROTN LP SH NBO PRE HOLD HOLDB ENB}
+}
+
+# Core: the quad and the four boosters in ring order, the offset loops below.
+# The cells share only VSS, which is labelled on each one's bus.
+proc core {} {
+    global cell_box port_spot
+    set gap 2000
+    load hoalif_core -silent
+    select top cell
+    erase
+    set rows {
+        {hoalif_input_quad hoalif_booster hoalif_booster hoalif_booster hoalif_booster}
+        {hoalif_offset_loop hoalif_offset_loop}
+        {hoalif_offset_loop hoalif_offset_loop}
+    }
+    set y 0
+    foreach row $rows {
+        set x 0
+        set height 0
+        foreach cell $row {
+            lassign $cell_box($cell) x1 y1 x2 y2
+            set dx [expr {$x - $x1}]
+            set dy [expr {$y - $y2}]
+            box values [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+            getcell $cell
+            select clear
+            lassign $port_spot($cell,VSS) px py
+            rect metal2 [expr {$px + $dx - 40}] [expr {$py + $dy - 30}] [expr {$px + $dx + 40}] [expr {$py + $dy + 30}]
+            label VSS c metal2
+            set x [expr {$x + ($x2 - $x1) + $gap}]
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set y [expr {$y - $height - $gap}]
+    }
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    puts [format "layout: hoalif_core %.1f x %.1f um, %.0f um2" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]]
+}
+
+# Draw everything and write the GDS of one cell, named by LAYOUT_CELL. Magic
+# leaves the resistor marker out of a cell that it writes a second time, so
+# every GDS comes from its own run.
+if {[catch {
+    input_quad
+    booster
+    offset_loop
+    core
+    set cell $env(LAYOUT_CELL)
+    load $cell -silent
+    gds write $cell.gds
+} message]} {
+    puts stderr "error: $message"
+    exit 1
+}
+quit -noprompt
