@@ -39,7 +39,7 @@ With the schematics alone, the ac bench at tt printed the same figures as before
 
 ## Effect of extraction
 
-The drawn cells' own wiring lowers both loop figures by 7 to 12 % against their schematics.
+The drawn booster and offset loop give 7 to 12 % less than their schematics in their own rows.
 
 | Row | Corner | Schematic | Extracted |
 |---|---|---|---|
@@ -52,6 +52,6 @@ The drawn cells' own wiring lowers both loop figures by 7 to 12 % against their 
 | `offset_loop_crossover` (kHz) | ff_cold | 144.9 | 127.1 |
 | `offset_loop_crossover` (kHz) | ss_cold | 70.8 | 63.7 |
 
-The booster's output bus runs the full length of the cell, past the pair, the mirror and the lead resistor, and carries about 0.1 pF. The offset loop's offset also moves, from -1.8 mV to -3.9 mV at tt (`core_offset.sense_error_mv`), because the drawn mirror and pairs are split into half-width units.
+The booster's output net runs the full length of the cell, past the pair, the mirror and the lead resistor, and carries about 0.14 pF of wiring. In the offset loop part of the change comes from the units. Its mirror and both pairs are W = 1 um devices, drawn as two units of 0.5 um for the common centroid, and narrow devices differ. The schematic with each of those six devices split into two 0.5 um devices gave 75.4 kHz at tt (against 77.1 kHz as one device and 69.6 kHz extracted), and moved the loop's own offset from -1.8 mV to -3.9 mV (`core_offset.sense_error_mv`), which is what the extracted cell gives. A transconductor whose matched devices are at least 2 um wide can be split into units of 1 um or more, which avoids this.
 
 In the channel, the ac bench at tt (`signoff sim signoff/hoalif.toml ac --corner tt --samples 0`) printed 1.905 MHz, 107.9 dBohm, 18.7 dB of image rejection and 0.867 MHz of bandwidth with the three cells extracted, against 1.941 MHz, 107.1 dBohm, 17.8 dB and 0.975 MHz from their schematics.
