@@ -25,6 +25,7 @@ SIM = signoff sim $(CONFIG)
 SIM_FLAGS = --corner tt --samples 0
 CHECK = tclsh tests/measure_test.tcl
 SIGNOFF_RUN = signoff run $(CONFIG)
+CORE_RUN = signoff run signoff/hoalif_core.toml
 
 # xschem keeps its state under HOME, so it gets its own HOME inside build/.
 # Only the last --tcl option is honoured, so every setting goes in one.
@@ -36,7 +37,7 @@ SHELL = /bin/bash
 .SHELLFLAGS = -eu -o pipefail -c
 .SUFFIXES:
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl layout layout-plot benches check signoff test vddsweep plots clean
+.PHONY: all netlists rtl layout layout-plot core benches check signoff test vddsweep plots clean
 
 # Stop with a message when a tool is not on PATH
 require = @for tool in $(1); do \
@@ -110,6 +111,11 @@ $(LAYOUT) &: layout/hoalif_core.tcl | build
 	done
 	@grep '^layout:' build/layout/hoalif_core/magic.log
 
+# Sign off the drawn cells alone: DRC, LVS and one row on each block
+core: netlists layout
+	$(call require,signoff ngspice)
+	$(CORE_RUN)
+
 # Redraw the committed layout plot
 layout-plot: build/layout/hoalif_core.gds
 	$(call require,klayout)
@@ -148,7 +154,7 @@ signoff: netlists rtl layout
 
 # Build, test the measurements and sign off. The pending rows are printed
 # even when sign-off fails, because they explain most of what failed.
-test: netlists rtl layout
+test: netlists rtl layout core
 	$(call require,tclsh signoff)
 	$(CHECK)
 	@status=0; $(SIGNOFF_RUN) || status=$$?; \

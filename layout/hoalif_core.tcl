@@ -140,8 +140,9 @@ proc mos {kind w l nf left pins {ring 1}} {
     return [expr {$x + $fx2}]
 }
 
-# A matched group: one single-finger unit per letter of pattern, rings shared
-proc group {kind l pattern devices dummy x} {
+# A matched group: one single-finger unit for each letter of pattern, sharing
+# one ring on the body net, which also takes every terminal of a dummy
+proc group {kind l pattern devices dummy body x} {
     set counts [dict create]
     foreach letter [split $pattern ""] {
         dict incr counts $letter
@@ -149,11 +150,13 @@ proc group {kind l pattern devices dummy x} {
     set first 1
     foreach letter [split $pattern ""] {
         if {$letter eq "d"} {
-            lassign $dummy w pins
+            set w $dummy
+            set pins [dict create d $body g $body s $body]
         } else {
             lassign [dict get $devices $letter] w pins
             set w [expr {$w / double([dict get $counts $letter])}]
         }
+        dict set pins b $body
         set x [mos $kind $w $l 1 $x $pins $first]
         set first 0
     }
@@ -377,20 +380,20 @@ proc finish {cell ports} {
 
 # Device tables give each device its total width, length and fingers. A matched
 # group is drawn as single-finger units, one for each letter of its pattern,
-# where d is a dummy of the given width with every terminal on one net.
+# where d is a dummy of the given width with every terminal on the body net.
 
 # Input quad
 proc input_quad {} {
-    set cg {w 20 l 1 pattern dABCDDCBAd dummy 10}
+    set cg {kind nfet w 20 l 1 pattern dABCDDCBAd dummy 10 body VSS}
 
     begin hoalif_input_quad
     dict with cg {
         set devices [dict create \
-            A [list $w {d OIP g GIP s SIP b VSS}] \
-            B [list $w {d OQP g GQP s SQP b VSS}] \
-            C [list $w {d OIN g GIN s SIN b VSS}] \
-            D [list $w {d OQN g GQN s SQN b VSS}]]
-        group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] 0
+            A [list $w {d OIP g GIP s SIP}] \
+            B [list $w {d OQP g GQP s SQP}] \
+            C [list $w {d OIN g GIN s SIN}] \
+            D [list $w {d OQN g GQN s SQN}]]
+        group $kind $l $pattern $devices $dummy $body 0
     }
     finish hoalif_input_quad {VSS GIP GIN GQP GQN SIP SIN SQP SQN OIP OIN OQP OQN}
 }
@@ -398,8 +401,8 @@ proc input_quad {} {
 # Booster
 proc booster {} {
     set tail {w 100 l 1 nf 10}
-    set pair {w 300 l 1 pattern dABBAABBAABBAABBAABBAd dummy 30}
-    set mirror {w 8 l 4 pattern dABBAd dummy 4}
+    set pair {kind pfet w 300 l 1 pattern dABBAABBAABBAABBAABBAd dummy 30 body TAIL}
+    set mirror {kind nfet w 8 l 4 pattern dABBAd dummy 4 body VSS}
     set degeneration {w 1.41 l 85.07}
     set lead {w 1.41 l 63.92}
     set compensation {w 50 l 50}
@@ -413,13 +416,13 @@ proc booster {} {
     }
     incr x $gap
     dict with pair {
-        set devices [dict create A [list $w {d DIO g INP s TAIL b TAIL}] B [list $w {d OUT g INN s TAIL b TAIL}]]
-        set x [group pfet $l $pattern $devices [list $dummy {d TAIL g TAIL s TAIL b TAIL}] $x]
+        set devices [dict create A [list $w {d DIO g INP s TAIL}] B [list $w {d OUT g INN s TAIL}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     incr x $gap
     dict with mirror {
-        set devices [dict create A [list $w {d DIO g DIO s SD b VSS}] B [list $w {d OUT g DIO s SO b VSS}]]
-        set x [group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] $x]
+        set devices [dict create A [list $w {d DIO g DIO s SD}] B [list $w {d OUT g DIO s SO}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     foreach r [list $degeneration $degeneration $lead] nets {{SD VSS} {SO VSS} {OUT CZ}} {
         incr x $gap
@@ -441,10 +444,10 @@ proc booster {} {
 # Offset loop
 proc offset_loop {} {
     set enable {w 2 l 0.15 nf 1}
-    set mirror {w 1 l 4 pattern dABBAd dummy 0.5}
-    set main {w 1 l 4 pattern dABBAd dummy 0.5}
-    set rotation {w 1 l 4 pattern dABBAd dummy 0.5}
-    set tails {w 0.5 l 20 pattern BAC}
+    set mirror {kind pfet w 1 l 4 pattern dABBAd dummy 0.5 body VDD}
+    set main {kind nfet w 1 l 4 pattern dABBAd dummy 0.5 body VSS}
+    set rotation {kind nfet w 1 l 4 pattern dABBAd dummy 0.5 body VSS}
+    set tails {kind nfet w 0.5 l 20 pattern BAC dummy 0 body VSS}
     set switch {w 1 l 0.15 nf 1}
     set shunt {w 32 l 2 nf 4}
     set degeneration {w 1.41 l 79.43}
@@ -460,23 +463,23 @@ proc offset_loop {} {
     }
     incr x $gap
     dict with mirror {
-        set devices [dict create A [list $w {d DIO g DIO s MSRC b VDD}] B [list $w {d GATE g DIO s MSRC b VDD}]]
-        set x [group pfet $l $pattern $devices [list $dummy {d VDD g VDD s VDD b VDD}] $x]
+        set devices [dict create A [list $w {d DIO g DIO s MSRC}] B [list $w {d GATE g DIO s MSRC}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     incr x $gap
     dict with main {
-        set devices [dict create A [list $w {d DIO g SENSE s TL1 b VSS}] B [list $w {d GATE g VCM s TL1 b VSS}]]
-        set x [group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] $x]
+        set devices [dict create A [list $w {d DIO g SENSE s TL1}] B [list $w {d GATE g VCM s TL1}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     incr x $gap
     dict with rotation {
-        set devices [dict create A [list $w {d DIO g ROTP s TL2 b VSS}] B [list $w {d GATE g ROTN s TL2 b VSS}]]
-        set x [group nfet $l $pattern $devices [list $dummy {d VSS g VSS s VSS b VSS}] $x]
+        set devices [dict create A [list $w {d DIO g ROTP s TL2}] B [list $w {d GATE g ROTN s TL2}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     incr x $gap
     dict with tails {
-        set devices [dict create A [list $w {d TL1 g NBO s VSS b VSS}] B [list $w {d TL2 g NBO s VSS b VSS}] C [list $w {d TL2 g NBO s VSS b VSS}]]
-        set x [group nfet $l $pattern $devices {} $x]
+        set devices [dict create A [list $w {d TL1 g NBO s VSS}] B [list $w {d TL2 g NBO s VSS}] C [list $w {d TL2 g NBO s VSS}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     foreach {kind pins} {pfet {d GATE g HOLDB s PRE b VDD} nfet {d GATE g HOLD s PRE b VSS} nfet {d GATE g ENB s VSS b VSS}} {
         incr x $gap
