@@ -163,13 +163,15 @@ signoff: netlists rtl layout
 
 # Build, test the measurements and sign off. The pending rows are printed
 # even when sign-off fails, because they explain most of what failed.
-test: netlists rtl layout core
-	$(call require,tclsh signoff)
+test: netlists rtl layout
+	$(call require,tclsh signoff ngspice)
 	$(CHECK)
-	@status=0; $(SIGNOFF_RUN) || status=$$?; \
+	@status=0; \
+	$(CORE_RUN) || status=$$?; \
+	$(SIGNOFF_RUN) || status=$$?; \
 	echo; echo "== Pending rows (signoff/pending) =="; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(signoff/pending does not exist)"; fi; \
-	if [ $$status -ne 0 ]; then echo "error: signoff run exited with status $$status" >&2; fi; \
+	if [ $$status -ne 0 ]; then echo "error: a signoff run exited with status $$status" >&2; fi; \
 	exit $$status
 
 clean:
