@@ -4,10 +4,11 @@ Hoalif booster input-referred noise
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option num_threads=1
 
-* one booster, biased by the bias block as in the channel
+* One booster, biased by the bias block as in the channel. The preset replica
+* hangs from VDD here, because no load top is needed for the booster's bias.
 VDD VDD 0 {vdd}
 VDVDD DVDD 0 {vdd}
-XBIAS VDD 0 IREF EN HOLD VCM NB PB NBO VREP PRE ENB HOLDB hoalif_bias
+XBIAS VDD 0 IREF EN HOLD VCM NB PB NBO VREP PRE ENB HOLDB VDD hoalif_bias
 XLOGIC DVDD 0 EN HOLD hoalif_tb_static
 IREFS VDD IREF 5u
 RREF VDD IREF 10meg

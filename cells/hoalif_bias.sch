@@ -20,6 +20,7 @@ C {devices/opin.sym} -480 -400 0 0 {name=p10 lab=VREP}
 C {devices/opin.sym} -480 -380 0 0 {name=p11 lab=PRE}
 C {devices/opin.sym} -480 -360 0 0 {name=p12 lab=ENB}
 C {devices/opin.sym} -480 -340 0 0 {name=p13 lab=HOLDB}
+C {devices/ipin.sym} -600 -380 0 0 {name=p14 lab=VTOP}
 
 T {Control inverters} -40 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=IEP W=1 L=0.15 nf=1 mult=1
@@ -259,12 +260,12 @@ C {devices/lab_pin.sym} 4920 -270 0 1 {name=l86 lab=DPR}
 N 4920 -300 5000 -300 {lab=VDD}
 C {devices/lab_pin.sym} 5000 -300 0 1 {name=l87 lab=VDD}
 T {Preset replica supply switch.} 5060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4920 -160 2 0 {name=RLR W=1 L=468 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 4920 -160 2 0 {name=RLR W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 4920 -190 0 1 {name=l88 lab=DPR}
+C {devices/lab_pin.sym} 4920 -190 0 1 {name=l88 lab=VTOP}
 C {devices/lab_pin.sym} 4920 -130 0 1 {name=l89 lab=XR}
 C {devices/lab_pin.sym} 4940 -160 0 1 {name=l90 lab=VSS}
-T {Replica R_L.} 5060 -170 0 0 0.2 0.2 {}
+T {Replica R_L, from the regulated top.} 5060 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 -20 0 0 {name=MSR W=32 L=2 nf=4 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -347,7 +348,7 @@ above VCM; the replica gate and, during HOLD, the
 loop capacitors set its dominant pole.} 6100 -120 0 0 0.2 0.2 {}
 
 T {Delta current of R_X} 6440 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6500 120 0 0 {name=MDX W=3.125 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 6500 120 0 0 {name=MDX W=3.5 L=2 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -371,6 +372,6 @@ C {devices/lab_pin.sym} 6820 -300 0 1 {name=l528 lab=DXP}
 C {devices/lab_pin.sym} 6780 -330 0 0 {name=l529 lab=VDD}
 C {devices/lab_pin.sym} 6780 -270 0 0 {name=l530 lab=XR}
 C {devices/lab_pin.sym} 6780 -300 0 0 {name=l531 lab=VDD}
-T {Adds delta / R_X (about 1.56 uA, 0.625 of the delta sink,
-the ratio of 12.5 kohm to R_X) to the replica shunt. The
+T {Adds delta / R_X (about 1.75 uA, 0.7 of the delta sink,
+the ratio of 12.8 kohm to R_X) to the replica shunt. The
 real shunt takes it on as the followers switch on.} 6900 -120 0 0 0.2 0.2 {}

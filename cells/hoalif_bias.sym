@@ -50,5 +50,8 @@ T {ENB} 75 36 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=HOLDB dir=out}
 L 4 80 60 100 60 {}
 T {HOLDB} 75 56 0 1 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VTOP dir=in}
+L 4 -100 80 -80 80 {}
+T {VTOP} -75 76 0 0 0.2 0.2 {}
 T {@symname} -70 -145 0 0 0.3 0.3 {}
 T {@name} 85 -100 0 0 0.2 0.2 {}

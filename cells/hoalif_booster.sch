@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 400 -350 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 400 -290 0 1 {name=l3 lab=TAIL}
 N 400 -320 480 -320 {lab=VDD}
 C {devices/lab_pin.sym} 480 -320 0 1 {name=l4 lab=VDD}
-T {24 uA, mirrored 4:1 from the bias diode.
+T {About 21 uA, mirrored 4:1 from the bias diode.
 Wide so that it needs about 0.1 V.} 680 -340 0 0 0.2 0.2 {}
 
 T {Input pair} 100 -220 0 0 0.3 0.3 {}
@@ -52,7 +52,7 @@ low V_SG that the cold fs corner needs.
 Wells tied to the tail.} 680 -140 0 0 0.2 0.2 {}
 
 T {Mirror load} 100 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MD W=8 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MD W=16 L=4 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 220 110 0 1 {name=l14 lab=DIO}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l15 lab=SD}
 N 220 140 300 140 {lab=VSS}
 C {devices/lab_pin.sym} 300 140 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 560 140 0 1 {name=MO W=8 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 560 140 0 1 {name=MO W=16 L=4 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -72,34 +72,35 @@ N 540 140 460 140 {lab=VSS}
 C {devices/lab_pin.sym} 460 140 0 0 {name=l20 lab=VSS}
 T {Long and degenerated so that its noise
 stays below the pair's.} 680 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RD W=1 L=60 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RD W=1.41 L=85 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l21 lab=SD}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 240 300 0 1 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 540 300 2 0 {name=RO W=1 L=60 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 540 300 2 0 {name=RO W=1.41 L=85 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l24 lab=SO}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 560 300 0 1 {name=l26 lab=VSS}
-T {About 20 kohm of degeneration, 0.24 V at 12 uA. W = 8 keeps
-the diode low enough that the pair keeps its V_SD when REF falls
-far below S; at W = 4 the channel can hold its outputs low at 85 C.} 680 280 0 0 0.2 0.2 {}
+T {About 20 kohm of degeneration, 0.2 V at 10 uA. W = 16 keeps the
+diode low enough that the reference-side input device stays out of
+triode at ss, 85 C and 1.62 V, where W = 8 left it 10 mV short.} 680 280 0 0 0.2 0.2 {}
 
 T {Compensation} 1040 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 2 0 {name=RZ W=1 L=45 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1100 0 2 0 {name=RZ W=1.41 L=97.5 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l27 lab=OUT}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l28 lab=CZ}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l29 lab=VSS}
-T {About 15 kohm, a lead zero
-near 2.2 MHz with CC.} 1200 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 140 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {About 22.7 kohm, a lead zero
+near 3.4 MHz with CC.} 1200 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 140 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 110 0 0 {name=l30 lab=CZ}
 C {devices/lab_pin.sym} 1100 170 0 0 {name=l31 lab=VSS}
-T {About 5 pF. With 1 to 2 pF the common mode of the four
-boosters rings near 6 MHz, and below 5 pF two boosters of
-a path broken together keep less than 45 degrees.} 1200 120 0 0 0.2 0.2 {}
+T {About 2.05 pF. Without lead capacitors across R_X the CG
+sources carry less capacitance, so two boosters of a path
+broken together keep 49 degrees at ff, -40 C. More gain at
+2 MHz brings the CG current split closer to one at ss_hot.} 1200 120 0 0 0.2 0.2 {}
 
 T {Power-down} 1440 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1

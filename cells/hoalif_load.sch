@@ -22,34 +22,36 @@ C {devices/ipin.sym} -600 -720 0 0 {name=p12 lab=HOLD}
 C {devices/ipin.sym} -600 -700 0 0 {name=p13 lab=HOLDB}
 C {devices/ipin.sym} -600 -680 0 0 {name=p14 lab=NB}
 C {devices/ipin.sym} -600 -660 0 0 {name=p16 lab=ENB}
+C {devices/ipin.sym} -600 -640 0 0 {name=p17 lab=VTOP}
 C {devices/opin.sym} -480 -740 0 0 {name=p15 lab=REF}
 
 T {Load resistors} -60 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -900 2 0 {name=RLIP W=1 L=468 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 -900 2 0 {name=RLIP W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 0 -930 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 0 -930 0 1 {name=l1 lab=VTOP}
 C {devices/lab_pin.sym} 0 -870 0 1 {name=l2 lab=OIP}
 C {devices/lab_pin.sym} 20 -900 0 1 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -900 2 0 {name=RLIN W=1 L=468 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 400 -900 2 0 {name=RLIN W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 400 -930 0 1 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 400 -930 0 1 {name=l4 lab=VTOP}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l5 lab=OIN}
 C {devices/lab_pin.sym} 420 -900 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 -900 2 0 {name=RLQP W=1 L=468 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 800 -900 2 0 {name=RLQP W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 800 -930 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 800 -930 0 1 {name=l7 lab=VTOP}
 C {devices/lab_pin.sym} 800 -870 0 1 {name=l8 lab=OQP}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 -900 2 0 {name=RLQN W=1 L=468 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1200 -900 2 0 {name=RLQN W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 1200 -930 0 1 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 1200 -930 0 1 {name=l10 lab=VTOP}
 C {devices/lab_pin.sym} 1200 -870 0 1 {name=l11 lab=OQN}
 C {devices/lab_pin.sym} 1220 -900 0 1 {name=l12 lab=VSS}
-T {R_L, 150 kohm. Sets the half bandwidth
-and the 2 R_L centre gain.} 1500 -920 0 0 0.2 0.2 {}
+T {R_L, 70 kohm from the regulated top. Narrow, because
+the narrow res_high_po spreads less over the corners,
+so the CG current V_TOP - VCM over R_L spreads less too.} 1500 -920 0 0 0.2 0.2 {}
 
 T {Gate capacitors} -60 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=CGIP W=20 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=CGIP W=32 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -58,7 +60,7 @@ C {devices/lab_pin.sym} 20 -730 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l15 lab=VSS}
 N 20 -700 100 -700 {lab=VSS}
 C {devices/lab_pin.sym} 100 -700 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=CGIN W=20 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=CGIN W=32 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -67,7 +69,7 @@ C {devices/lab_pin.sym} 420 -730 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l19 lab=VSS}
 N 420 -700 500 -700 {lab=VSS}
 C {devices/lab_pin.sym} 500 -700 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=CGQP W=20 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=CGQP W=32 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -76,7 +78,7 @@ C {devices/lab_pin.sym} 820 -730 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l23 lab=VSS}
 N 820 -700 900 -700 {lab=VSS}
 C {devices/lab_pin.sym} 900 -700 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=CGQN W=20 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=CGQN W=32 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -85,23 +87,10 @@ C {devices/lab_pin.sym} 1220 -730 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l27 lab=VSS}
 N 1220 -700 1300 -700 {lab=VSS}
 C {devices/lab_pin.sym} 1300 -700 0 1 {name=l28 lab=VSS}
-T {About 1.3 pF of gate oxide. It carries over 60 % of the
-output capacitance because its oxide has no corner in the kit.} 1500 -720 0 0 0.2 0.2 {}
+T {About 2.1 pF of gate oxide, some 70 % of the output
+capacitance, because its oxide has no corner in the kit.
+With R_L it sets the bandwidth.} 1500 -720 0 0 0.2 0.2 {}
 
-T {MIM trim} -60 -610 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -520 0 0 {name=CMIP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -550 0 0 {name=l29 lab=OIP}
-C {devices/lab_pin.sym} 0 -490 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -520 0 0 {name=CMIN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -550 0 0 {name=l31 lab=OIN}
-C {devices/lab_pin.sym} 400 -490 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -520 0 0 {name=CMQP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -550 0 0 {name=l33 lab=OQP}
-C {devices/lab_pin.sym} 800 -490 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -520 0 0 {name=CMQN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -550 0 0 {name=l35 lab=OQN}
-C {devices/lab_pin.sym} 1200 -490 0 0 {name=l36 lab=VSS}
-T {0.07 pF, the MIM trim of the load that sets f_c.} 1500 -530 0 0 0.2 0.2 {}
 
 T {Followers} -60 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -320 0 0 {name=SEN W=16 L=0.15 nf=2 mult=1
@@ -269,60 +258,48 @@ T {Sink switch, off while HOLD is high
 so that R_X carries no current.} 1500 120 0 0 0.2 0.2 {}
 
 T {Cross resistors, ring IP, QP, IN, QN} -60 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=1 L=58 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l101 lab=FIP}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l102 lab=SQP}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 360 0 0 {name=CXIP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 160 330 0 0 {name=l104 lab=FIP}
-C {devices/lab_pin.sym} 160 390 0 0 {name=l105 lab=SQP}
-C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=1 L=58 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l106 lab=FIN}
 C {devices/lab_pin.sym} 400 390 0 1 {name=l107 lab=SQN}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 360 0 0 {name=CXIN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 330 0 0 {name=l109 lab=FIN}
-C {devices/lab_pin.sym} 560 390 0 0 {name=l110 lab=SQN}
-C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=1 L=58 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l111 lab=FQP}
 C {devices/lab_pin.sym} 800 390 0 1 {name=l112 lab=SIN}
 C {devices/lab_pin.sym} 820 360 0 1 {name=l113 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 360 0 0 {name=CXQP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 330 0 0 {name=l114 lab=FQP}
-C {devices/lab_pin.sym} 960 390 0 0 {name=l115 lab=SIN}
-C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=1 L=58 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l116 lab=FQN}
 C {devices/lab_pin.sym} 1200 390 0 1 {name=l117 lab=SIP}
 C {devices/lab_pin.sym} 1220 360 0 1 {name=l118 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 360 0 0 {name=CXQN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 330 0 0 {name=l119 lab=FQN}
-C {devices/lab_pin.sym} 1360 390 0 0 {name=l120 lab=SIP}
-T {R_X, about 18.8 kohm, below a R_L / Q for Q = 4 because the
-boosters' finite gain at 2 MHz weakens the coupling.} 1500 320 0 0 0.2 0.2 {}
-T {CX, 1.06 pF lead across R_X. It cancels the
-phase lag of the booster at 2 MHz.} 1500 360 0 0 0.2 0.2 {}
+T {R_X, about 18.2 kohm, so that R_X plus the follower's 1/gm
+puts the peak at 1.92 MHz. Narrow for the same reason as R_L.} 1500 320 0 0 0.2 0.2 {}
+T {No lead capacitor across R_X. Its capacitance at the CG source
+slowed the boosters' common mode and widened the f_c spread.} 1500 380 0 0 0.2 0.2 {}
 
 T {Follower mean divider} -60 570 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 660 2 0 {name=RDIP W=1 L=156 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 660 2 0 {name=RDIP W=1.41 L=220.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l121 lab=FIP}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l122 lab=MEAN}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 660 2 0 {name=RDIN W=1 L=156 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 400 660 2 0 {name=RDIN W=1.41 L=220.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l124 lab=FIN}
 C {devices/lab_pin.sym} 400 690 0 1 {name=l125 lab=MEAN}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l126 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 660 2 0 {name=RDQP W=1 L=156 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 800 660 2 0 {name=RDQP W=1.41 L=220.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l127 lab=FQP}
 C {devices/lab_pin.sym} 800 690 0 1 {name=l128 lab=MEAN}
 C {devices/lab_pin.sym} 820 660 0 1 {name=l129 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 660 2 0 {name=RDQN W=1 L=156 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1200 660 2 0 {name=RDQN W=1.41 L=220.4 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l130 lab=FQN}
 C {devices/lab_pin.sym} 1200 690 0 1 {name=l131 lab=MEAN}

@@ -59,5 +59,8 @@ T {NB} -75 76 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=ENB dir=in}
 L 4 -100 100 -80 100 {}
 T {ENB} -75 96 0 0 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=VTOP dir=in}
+L 4 80 100 100 100 {}
+T {VTOP} 75 96 0 1 0.2 0.2 {}
 T {@symname} -70 -185 0 0 0.3 0.3 {}
 T {@name} 85 -140 0 0 0.2 0.2 {}

@@ -1,46 +1,25 @@
 * Hoalif channel
 
+* The blocks of the channel are kept in one file and included in each variant below,
+* so that the variants cannot drift apart.
+
 * The open channel keeps each booster output apart from its CG gate and each offset
 * loop's sense input apart from its output, so that the stability testbench
 * can break one loop at a time. hoalif_channel closes all of them.
 .subckt hoalif_channel_open VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
 + GIP GIN GQP GQN BIP BIN BQP BQN EIP EIN EQP EQN
+.include hoalif_channel_body.spice
 
-* input devices
-XQUAD OIP OIN OQP OQN GIP GIN GQP GQN IIP IIN IQP IQN VSS hoalif_input_quad
+* regulated load top, its sense input on its replica foot
+XTOP VDD VSS VCM PB EN ENB FB VTOP FB REPLICA hoalif_top
+.ends
 
-* boosters, all referenced to the follower mean less delta
-XBIP VDD VSS REF IIP BIP PB ENB hoalif_booster
-XBIN VDD VSS REF IIN BIN PB ENB hoalif_booster
-XBQP VDD VSS REF IQP BQP PB ENB hoalif_booster
-XBQN VDD VSS REF IQN BQN PB ENB hoalif_booster
-
-* complex load
-XLOAD VDD VSS OIP OIN OQP OQN IIP IIN IQP IQN REF VREP HOLD HOLDB NB ENB hoalif_load
-
-* offset loops, rotation from the other path's low-passed outputs
-XOIP VDD VSS EIP OIP VCM LQP LQN LIP IIP NBO PRE HOLD HOLDB ENB hoalif_offset_loop
-XOIN VDD VSS EIN OIN VCM LQN LQP LIN IIN NBO PRE HOLD HOLDB ENB hoalif_offset_loop
-XOQP VDD VSS EQP OQP VCM LIN LIP LQP IQP NBO PRE HOLD HOLDB ENB hoalif_offset_loop
-XOQN VDD VSS EQN OQN VCM LIP LIN LQN IQN NBO PRE HOLD HOLDB ENB hoalif_offset_loop
-
-* bias and control
-XBIAS VDD VSS IREF EN HOLD VCM NB PB NBO VREP PRE ENB HOLDB hoalif_bias
-
-* estimated wire loads
-CWREF REF VSS 60f
-CWSIP IIP VSS 30f
-CWSIN IIN VSS 30f
-CWSQP IQP VSS 30f
-CWSQN IQN VSS 30f
-CWOIP OIP VSS 40f
-CWOIN OIN VSS 40f
-CWOQP OQP VSS 40f
-CWOQN OQN VSS 40f
-CWPB PB VSS 50f
-CWNB NB VSS 50f
-CWNBO NBO VSS 50f
-CWPRE PRE VSS 50f
+* The same channel with the load-top regulator's sense input at the port SENSE and
+* its replica foot at the port FB, so that the regulator testbench can break that loop.
+.subckt hoalif_channel_regulator VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
++ GIP GIN GQP GQN BIP BIN BQP BQN EIP EIN EQP EQN SENSE FB
+.include hoalif_channel_body.spice
+XTOP VDD VSS VCM PB EN ENB SENSE VTOP FB REPLICA hoalif_top
 .ends
 
 .subckt hoalif_channel VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD
