@@ -86,6 +86,20 @@ At ss_cold the operating point of the ac and regulator benches is latched with e
 
 The f_c target of 1.575 to 2.375 MHz is met at ss_hot, tt and ff_cold, by 0.5 % and 0.3 %. Mismatch moves f_c by about 0.8 % (one sigma), so the target holds for the nominal channel only, while the specification's 1.5 to 2.5 MHz holds over every sample.
 
+### Crossings
+
+The committed cells were also run through the ac bench at five crossings, with the corner's header edited in a scratch copy (runs fin/ac_x_*). The outputs are within 6 mV of VCM in the three that operate.
+
+| Crossing | f_c, MHz | Bandwidth, MHz | Image rejection, dB |
+|---|---|---|---|
+| ss, res high, -40 C, 1.98 V | 1.845 | 1.06 | 16.4 |
+| ff, res low, 85 C, 1.62 V | 2.028 | 1.05 | 17.0 |
+| ss, res low, 85 C, 1.98 V | 2.164 | 1.20 | 16.5 |
+| tt, -40 C, 1.62 V | latched at VTOP | | |
+| ff, res high, -40 C, 1.62 V | latched at VTOP | | |
+
+Both latched cases are the cold, low-supply state of the first cut, now with the outputs at VTOP instead of VDD. The sf and fs crossings were not run.
+
 ## Attempts at the f_c row
 
 | # | What was tried | ss_hot | tt | ff_cold | Run |
@@ -146,4 +160,4 @@ The powerdown bench read 54 µA at tt and 72 µA at ff_cold. Two paths had opene
 - At ss_cold the channel latches with the outputs at VTOP. The vddsweep bench at ff_cold from 1.62 V falls into the same state, so its tail margin of -60 mV comes from the latch. In the working state at ff and -40 C the tail node sits at REF + V_SG = 1.34 V whatever VDD is, which leaves about 0.28 V at 1.62 V.
 - R_L fell from 150 to 70 kΩ while each offset loop's degeneration stayed at 18 kΩ, so R_L/R_deg halved. The offset loops' common-mode unity-gain frequency fell to 19 kHz at ss_hot, 36 kHz at tt and 70 kHz at ff_cold (stability bench), and the shunt current rose by 15 % at ss_hot and 1.98 V. As a result the vddsweep bench prints a shunt margin of 29 mV at ss_hot and ss_cold, the wake-up bench 34 µs at ss_hot and the offsetstep bench 16.9 µs at ss_hot. RDEG in `hoalif_offset_loop` of about 12 kΩ (W 1 L 37, trials c7 and c8) restores a shunt margin of 85.5 mV and a wake-up of 19 µs at ss_hot, for a noise figure of 6.44 dB there. That cell belongs to the wake-up work and was not changed here.
 - At ±0.2 V output swing the CG current reaches zero at the signal peaks at tt and ff_cold (Q2 above). Holding the swing would need more CG bias current or a higher R_L, and either widens the f_c spread again.
-- The f_c margins to the target are 0.3 to 0.5 %, under the mismatch spread. The crossings have not been run.
+- The f_c margins to the target are 0.3 to 0.5 %, under the mismatch spread, and the layout of the boosters will add capacitance at the CG sources. The sf and fs crossings have not been run, and two cold crossings at 1.62 V latch.
