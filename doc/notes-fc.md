@@ -8,7 +8,7 @@ The four R_L hang from a regulated top, VTOP, instead of VDD. The new cell `hoal
 
     VTOP - VCM = VCM * R_REP / R_FIX + I_T * R_REP
 
-where R_REP is four 80 kΩ segments of res_high_po in series, R_FIX is a 3.8 MΩ res_high_po, and I_T is the current of a weak-inversion pair (MTD and eight-finger MTO) whose ΔV_GS sits across RTMP. The first term is a fixed part of about 85 mV and the second rises with temperature. Both are resistor ratios times a voltage, so VTOP - VCM follows neither VDD nor the resistor corner, and the CG current (VTOP - VCM)/R_L follows the resistor corner once, through R_L. An error amplifier (NMOS pair, PMOS mirror) compares the foot of R_REP with VCM and drives a PMOS pass device, Miller-compensated by 1.25 pF with 4.7 kΩ.
+where R_REP is four 80 kΩ segments of res_high_po in series, R_FIX is a 3.8 MΩ res_high_po, and I_T is the current of a weak-inversion pair (MTD and eight-finger MTO) whose ΔV_GS sits across RTMP. The first term is a fixed part of about 85 mV and the second rises with temperature. Both are close to resistor ratios times a voltage, so VTOP - VCM follows VDD and the resistor corner only weakly (0.466 V at ss, 85 C and 1.98 V with the resistors low, against 0.496 V at ss_hot), and the CG current (VTOP - VCM)/R_L follows the resistor corner about once, through R_L. An error amplifier (NMOS pair, PMOS mirror) compares the foot of R_REP with VCM and drives a PMOS pass device, Miller-compensated by 1.25 pF with 4.7 kΩ.
 
 | VTOP - VCM | ss_hot | tt | ff_cold |
 |---|---|---|---|
