@@ -9,20 +9,60 @@ XDUT VDD 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD hoalif_channel
 .include woken.spice
 XFIX 0 IIP IIN IQP IQN OIP OIN OQP OQN VCM hoalif_tb_fixture
 
+* Replica probes: a device of the same size whose four terminals copy those
+* of a channel device. An extracted cell renumbers its devices, so their own
+* V_dsat cannot be named in the deck; the replica's is the same, because its
+* size and terminal voltages are.
+.subckt nfet_probe D G S B w=1 l=1 nf=1
+ED copy_d 0 D 0 1
+EG copy_g 0 G 0 1
+ES copy_s 0 S 0 1
+EB copy_b 0 B 0 1
+XM copy_d copy_g copy_s copy_b sky130_fd_pr__nfet_01v8 W={w} L={l} nf={nf}
++ ad={int((nf+1)/2) * w/nf * 0.29} as={int((nf+2)/2) * w/nf * 0.29}
++ pd={2*int((nf+1)/2) * (w/nf + 0.29)} ps={2*int((nf+2)/2) * (w/nf + 0.29)}
+.ends
+
+.subckt pfet_probe D G S B w=1 l=1 nf=1
+ED copy_d 0 D 0 1
+EG copy_g 0 G 0 1
+ES copy_s 0 S 0 1
+EB copy_b 0 B 0 1
+XM copy_d copy_g copy_s copy_b sky130_fd_pr__pfet_01v8 W={w} L={l} nf={nf}
++ ad={int((nf+1)/2) * w/nf * 0.29} as={int((nf+2)/2) * w/nf * 0.29}
++ pd={2*int((nf+1)/2) * (w/nf + 0.29)} ps={2*int((nf+2)/2) * (w/nf + 0.29)}
+.ends
+
+* shunts (MSH of hoalif_offset_loop), booster tails (MT) and pairs (MP, MN of
+* hoalif_booster); keep the sizes equal to the cells'
+.param shunt_w = 32 shunt_l = 2 shunt_nf = 4
+.param tail_w = 100 tail_l = 1 tail_nf = 10
+.param pair_w = 300 pair_l = 1 pair_nf = 10
+XSHIP IIP xdut.xcore.xoip.gate xdut.xcore.xoip.sdeg 0 nfet_probe w={shunt_w} l={shunt_l} nf={shunt_nf}
+XSHIN IIN xdut.xcore.xoin.gate xdut.xcore.xoin.sdeg 0 nfet_probe w={shunt_w} l={shunt_l} nf={shunt_nf}
+XSHQP IQP xdut.xcore.xoqp.gate xdut.xcore.xoqp.sdeg 0 nfet_probe w={shunt_w} l={shunt_l} nf={shunt_nf}
+XSHQN IQN xdut.xcore.xoqn.gate xdut.xcore.xoqn.sdeg 0 nfet_probe w={shunt_w} l={shunt_l} nf={shunt_nf}
+XTLIP xdut.xcore.xbip.tail xdut.xcore.pb VDD VDD pfet_probe w={tail_w} l={tail_l} nf={tail_nf}
+XTLIN xdut.xcore.xbin.tail xdut.xcore.pb VDD VDD pfet_probe w={tail_w} l={tail_l} nf={tail_nf}
+XTLQP xdut.xcore.xbqp.tail xdut.xcore.pb VDD VDD pfet_probe w={tail_w} l={tail_l} nf={tail_nf}
+XTLQN xdut.xcore.xbqn.tail xdut.xcore.pb VDD VDD pfet_probe w={tail_w} l={tail_l} nf={tail_nf}
+XPRIP xdut.xcore.xbip.dio xdut.xcore.ref xdut.xcore.xbip.tail xdut.xcore.xbip.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+XPRIN xdut.xcore.xbin.dio xdut.xcore.ref xdut.xcore.xbin.tail xdut.xcore.xbin.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+XPRQP xdut.xcore.xbqp.dio xdut.xcore.ref xdut.xcore.xbqp.tail xdut.xcore.xbqp.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+XPRQN xdut.xcore.xbqn.dio xdut.xcore.ref xdut.xcore.xbqn.tail xdut.xcore.xbqn.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+XPSIP xdut.gip IIP xdut.xcore.xbip.tail xdut.xcore.xbip.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+XPSIN xdut.gin IIN xdut.xcore.xbin.tail xdut.xcore.xbin.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+XPSQP xdut.gqp IQP xdut.xcore.xbqp.tail xdut.xcore.xbqp.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+XPSQN xdut.gqn IQN xdut.xcore.xbqn.tail xdut.xcore.xbqn.tail pfet_probe w={pair_w} l={pair_l} nf={pair_nf}
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* save V_DS and V_dsat of every shunt, booster pair device and tail
-foreach k ip in qp qn
-  save @m.xdut.xcore.xo{$k}.xmsh.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xcore.xo{$k}.xmsh.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xcore.xb{$k}.xmt.msky130_fd_pr__pfet_01v8[vds]
-  save @m.xdut.xcore.xb{$k}.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xcore.xb{$k}.xmp.msky130_fd_pr__pfet_01v8[vds]
-  save @m.xdut.xcore.xb{$k}.xmp.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xcore.xb{$k}.xmn.msky130_fd_pr__pfet_01v8[vds]
-  save @m.xdut.xcore.xb{$k}.xmn.msky130_fd_pr__pfet_01v8[vdsat]
+* save V_DS and V_dsat of every probe
+foreach probe ship shin shqp shqn tlip tlin tlqp tlqn prip prin prqp prqn psip psin psqp psqn
+  save @m.x{$probe}.xm.msky130_fd_pr__nfet_01v8[vds] @m.x{$probe}.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.x{$probe}.xm.msky130_fd_pr__pfet_01v8[vds] @m.x{$probe}.xm.msky130_fd_pr__pfet_01v8[vdsat]
 end
 
 * sweep the supply up from its low end
@@ -30,10 +70,10 @@ dc vdd 1.62 1.98 0.02
 
 * write each margin as |V_DS| - |V_dsat|
 foreach k ip in qp qn
-  let shunt__{$k} = abs(@m.xdut.xcore.xo{$k}.xmsh.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xo{$k}.xmsh.msky130_fd_pr__nfet_01v8[vdsat])
-  let tail__{$k} = abs(@m.xdut.xcore.xb{$k}.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xb{$k}.xmt.msky130_fd_pr__pfet_01v8[vdsat])
-  let pair__{$k}ref = abs(@m.xdut.xcore.xb{$k}.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xb{$k}.xmp.msky130_fd_pr__pfet_01v8[vdsat])
-  let pair__{$k}src = abs(@m.xdut.xcore.xb{$k}.xmn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xb{$k}.xmn.msky130_fd_pr__pfet_01v8[vdsat])
+  let shunt__{$k} = abs(@m.xsh{$k}.xm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsh{$k}.xm.msky130_fd_pr__nfet_01v8[vdsat])
+  let tail__{$k} = abs(@m.xtl{$k}.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtl{$k}.xm.msky130_fd_pr__pfet_01v8[vdsat])
+  let pair__{$k}ref = abs(@m.xpr{$k}.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpr{$k}.xm.msky130_fd_pr__pfet_01v8[vdsat])
+  let pair__{$k}src = abs(@m.xps{$k}.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xps{$k}.xm.msky130_fd_pr__pfet_01v8[vdsat])
 end
 wrdata margin_sweep.txt shunt__ip shunt__in shunt__qp shunt__qn tail__ip tail__in tail__qp tail__qn pair__ipref pair__ipsrc pair__inref pair__insrc pair__qpref pair__qpsrc pair__qnref pair__qnsrc
 .endc

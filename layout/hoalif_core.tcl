@@ -402,10 +402,10 @@ proc input_quad {} {
 proc booster {} {
     set tail {w 100 l 1 nf 10}
     set pair {kind pfet w 300 l 1 pattern dABBAABBAABBAABBAABBAd dummy 30 body TAIL}
-    set mirror {kind nfet w 8 l 4 pattern dABBAd dummy 4 body VSS}
+    set mirror {kind nfet w 16 l 4 pattern dABBAd dummy 8 body VSS}
     set degeneration {w 1.41 l 85.07}
-    set lead {w 1.41 l 63.92}
-    set compensation {w 50 l 50}
+    set lead {w 1.41 l 97.5}
+    set compensation {w 32 l 32}
     set powerdown {w 1 l 0.15 nf 1}
     set gap 500
 
