@@ -462,6 +462,34 @@ proc measure::tone_amplitude {ts ys freq t0 t1} {
     return [expr {2.0 * hypot($in_phase, $quadrature) / ($t1 - $t0)}]
 }
 
+# Time from t0 until every whole tone period after it keeps the tone within
+# gain_db of amplitude and its mean within cm_tolerance of cm; a record that
+# still misses in its last period gives the record's end
+proc measure::settle_time {ts tone cm_wave freq t0 amplitude cm gain_db cm_tolerance} {
+    set period [expr {1.0 / $freq}]
+    set record_end [lindex $ts end]
+    set count [expr {int(floor(($record_end - $t0) / $period + 1e-9))}]
+    if {$count < 1} {
+        error "the record holds no whole tone period after [format %g $t0] s"
+    }
+    set last_bad -1
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$t0 + $k * $period}]
+        set stop [expr {$start + $period}]
+        set measured [tone_amplitude $ts $tone $freq $start $stop]
+        set mean_cm [mean $ts $cm_wave $start $stop]
+        if {!($measured > 0
+                && abs(20.0 * log10($measured / $amplitude)) <= $gain_db
+                && abs($mean_cm - $cm) <= $cm_tolerance)} {
+            set last_bad $k
+        }
+    }
+    if {$last_bad == $count - 1} {
+        return [expr {$record_end - $t0}]
+    }
+    return [expr {($last_bad + 1) * $period}]
+}
+
 # Queue a figure for printing once the script has finished
 proc measure::figure {name value} {
     variable figures

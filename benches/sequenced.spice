@@ -13,6 +13,7 @@ VCLK CLK 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 VRSTN RSTN 0 pwl(0 0 0.3u 0 0.301u {vdd})
 VWAKE WAKE 0 pwl(0 0 {wake_rise} 0 {wake_rise + 1n} {vdd} {wake_fall} {vdd} {wake_fall + 1n} 0)
 
-* the bias generator's reference follows EN
-BIREF REFSUP IREF i = {5u} * max(0, min(1, (v(EN) - 0.3 * {vdd}) / (0.4 * {vdd})))
+* the chip's bias generator stays on through power-down; its output saturates
+* within 0.1 V of its supply, so an open pin carries no current
+BIREF REFSUP IREF i = {5u} * max(0, min(1, (v(REFSUP) - v(IREF)) / 0.1))
 RREF REFSUP IREF 10meg

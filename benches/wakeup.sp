@@ -27,13 +27,22 @@ RRREF VDD RIREF 10meg
 IRI RIN RIP dc 0 sin(0 0.4u 2meg 0 0 0)
 IRQ RQN RQP dc 0 sin(0 0.4u 2meg 0 0 -90)
 
+* bias held in HOLD, whose PRE is the preset's target; the capacitor stands
+* in for the four loop capacitors, which set the driver's dominant pole
+XPSET VDD 0 PIREF REN PHOLD RVCM VDD PPRE PNB PPB PNBO PVREP PPRE PENB PHOLDB PS PS PS PS hoalif_bias
+CPSET PPRE 0 16p
+IPREF VDD PIREF 5u
+RPREF VDD PIREF 10meg
+VPHOLD PHOLD 0 {vdd}
+VPS PS 0 0.3
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * wake from power-down, no initial conditions
 * The co-simulated sequencer runs once a session, so this deck runs no other analysis.
-save vdd oip oin oqp oqn roip roin roqp roqn wake ready hold en
+save vdd oip oin oqp oqn roip roin roqp roqn wake ready hold en xdut.xcore.holdi xdut.xcore.pre ppre
 + @m.xdut.xcore.xquad.xmip.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xquad.xmin.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xquad.xmqp.msky130_fd_pr__nfet_01v8[id]
@@ -52,9 +61,9 @@ echo "itone = 0.4e-6" >> wakeup_ref.txt
 echo "ftone = 2e6" >> wakeup_ref.txt
 echo "vcm = 1.0" >> wakeup_ref.txt
 
-* CG currents as HOLD releases
+* CG currents as the internal HOLD releases
 let half_supply = v(vdd)[0] / 2
-meas tran t_release when v(hold) = $&half_supply fall = 1
+meas tran t_release when v(xdut.xcore.holdi) = $&half_supply fall = LAST
 meas tran icg_ip find @m.xdut.xcore.xquad.xmip.msky130_fd_pr__nfet_01v8[id] at = $&t_release
 meas tran icg_in find @m.xdut.xcore.xquad.xmin.msky130_fd_pr__nfet_01v8[id] at = $&t_release
 meas tran icg_qp find @m.xdut.xcore.xquad.xmqp.msky130_fd_pr__nfet_01v8[id] at = $&t_release
@@ -69,5 +78,22 @@ echo "icg_ip_ua = $&icg_ip_ua"
 echo "icg_in_ua = $&icg_in_ua"
 echo "icg_qp_ua = $&icg_qp_ua"
 echo "icg_qn_ua = $&icg_qn_ua"
+
+* PRE against its target just before the release, the common mode held,
+* and the common mode 1 us after the release against the awake copy's
+let t_held = t_release - 20n
+let t_after = t_release + 1u
+let t_final = 45u - 2u
+let pre_error = v(xdut.xcore.pre) - v(ppre)
+meas tran pre_error_held find pre_error at = $&t_held
+meas tran cm_held find vcm at = $&t_held
+meas tran cm_after find vcm at = $&t_after
+meas tran cm_final avg vcmr from = $&t_final to = 45u
+let pre_error_mv = pre_error_held * 1e3
+let cm_hold_mv = (cm_held - 1.0) * 1e3
+let cm_release_mv = (cm_after - cm_final) * 1e3
+echo "pre_error_mv = $&pre_error_mv"
+echo "cm_hold_mv = $&cm_hold_mv"
+echo "cm_release_mv = $&cm_release_mv"
 .endc
 .end

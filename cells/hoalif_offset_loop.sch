@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 2020 -330 0 1 {name=l40 lab=PRE}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l41 lab=GATE}
 N 2020 -300 2100 -300 {lab=VDD}
 C {devices/lab_pin.sym} 2100 -300 0 1 {name=l42 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=SPN W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=SPN W=2 L=0.15 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -157,7 +157,9 @@ C {devices/lab_pin.sym} 2020 -130 0 1 {name=l44 lab=GATE}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l45 lab=PRE}
 N 2020 -100 2100 -100 {lab=VSS}
 C {devices/lab_pin.sym} 2100 -100 0 1 {name=l46 lab=VSS}
-T {HOLD preset transmission gate.} 2160 -210 0 0 0.2 0.2 {}
+T {HOLD preset transmission gate. The NMOS is twice as wide
+as the PMOS, because at 1.62 V and -40 C the PMOS barely
+conducts at PRE and the gate must follow PRE within 0.3 us.} 2160 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=SOFF W=1 L=0.15 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -182,7 +184,7 @@ N 2520 -100 2600 -100 {lab=VSS}
 C {devices/lab_pin.sym} 2600 -100 0 1 {name=l54 lab=VSS}
 T {Shunt into the CG source. Wide, so that its V_dsat
 stays under the V_DS that R_deg leaves at 1.98 V.} 2680 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 60 2 0 {name=RDEG W=1 L=56 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 2520 60 2 0 {name=RDEG W=1.41 L=79.16 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l55 lab=SDEG}
 C {devices/lab_pin.sym} 2520 90 0 1 {name=l56 lab=VSS}

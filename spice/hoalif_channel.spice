@@ -16,16 +16,19 @@ XBQP VDD VSS REF IQP BQP PB ENB hoalif_booster
 XBQN VDD VSS REF IQN BQN PB ENB hoalif_booster
 
 * complex load
-XLOAD VDD VSS OIP OIN OQP OQN IIP IIN IQP IQN REF VREP HOLD HOLDB NB ENB hoalif_load
+XLOAD VDD VSS OIP OIN OQP OQN IIP IIN IQP IQN REF VREP HOLDI HOLDB NB ENB hoalif_load
 
 * offset loops, rotation from the other path's low-passed outputs
-XOIP VDD VSS EIP OIP VCM LQP LQN LIP IIP NBO PRE HOLD HOLDB ENB hoalif_offset_loop
-XOIN VDD VSS EIN OIN VCM LQN LQP LIN IIN NBO PRE HOLD HOLDB ENB hoalif_offset_loop
-XOQP VDD VSS EQP OQP VCM LIN LIP LQP IQP NBO PRE HOLD HOLDB ENB hoalif_offset_loop
-XOQN VDD VSS EQN OQN VCM LIP LIN LQN IQN NBO PRE HOLD HOLDB ENB hoalif_offset_loop
+XOIP VDD VSS EIP OIP VCM LQP LQN LIP IIP NBO PRE HOLDI HOLDB ENB hoalif_offset_loop
+XOIN VDD VSS EIN OIN VCM LQN LQP LIN IIN NBO PRE HOLDI HOLDB ENB hoalif_offset_loop
+XOQP VDD VSS EQP OQP VCM LIN LIP LQP IQP NBO PRE HOLDI HOLDB ENB hoalif_offset_loop
+XOQN VDD VSS EQN OQN VCM LIP LIN LQN IQN NBO PRE HOLDI HOLDB ENB hoalif_offset_loop
 
-* bias and control
-XBIAS VDD VSS IREF EN HOLD VCM NB PB NBO VREP PRE ENB HOLDB hoalif_bias
+* bias and control, the preset replica's R_L from VDD until the load gets its own top
+XBIAS VDD VSS IREF EN HOLDI VCM VDD PRE NB PB NBO VREP PRE ENB HOLDB IIP IIN IQP IQN hoalif_bias
+
+* internal HOLD, the pin or a reference out of range
+XWIN VDD VSS REF VREP PB EN ENB HOLD HOLDI hoalif_window
 
 * estimated wire loads
 CWREF REF VSS 60f
@@ -41,6 +44,7 @@ CWPB PB VSS 50f
 CWNB NB VSS 50f
 CWNBO NBO VSS 50f
 CWPRE PRE VSS 50f
+CWHOLDI HOLDI VSS 50f
 .ends
 
 .subckt hoalif_channel VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN VCM IREF EN HOLD

@@ -918,6 +918,64 @@ if {[catch {
     check_failure "garbled margin" [run_post post_margin.tcl $folder]
     file delete $folder/margin_sweep.txt
     check_failure "missing sweep" [run_post post_margin.tcl $folder]
+
+    puts "== post_recover"
+
+    # Each channel's tone and common mode as functions of the time since the pulse
+    proc write_recover {folder stop t_start high_amplitude high_cm low_amplitude low_cm} {
+        global pi
+        write_reference $folder/recover_ref.txt [dict create t_start $t_start ftone 2e6 vcm 1.0]
+        set functions [list [list since $high_amplitude] [list since $high_cm] \
+                [list since $low_amplitude] [list since $low_cm]]
+        set rows {}
+        foreach t [uneven_grid $stop {3e-9 8e-9 5e-9 11e-9 6e-9}] {
+            set since [expr {$t - $t_start}]
+            lassign [lmap function $functions {apply $function $since}] ah ch al cl
+            lappend rows [list $t [expr {$ah * sin(2.0 * $pi * 2e6 * $t + 0.4)}] $ch \
+                    [expr {$al * sin(2.0 * $pi * 2e6 * $t + 1.1)}] $cl]
+        }
+        write_wrdata $folder/recover_tran.txt {time vdh vch vdl vcl} $rows
+    }
+
+    set folder [new_folder recover_low_last]
+    write_recover $folder 30e-6 6e-6 {expr {$since < 3.0e-6 ? 0.02 : 0.3}} {expr {$since < 4.25e-6 ? 1.6 : 1.002}} \
+            {expr {$since < 6.75e-6 ? 0.0 : 0.3}} {expr {$since < 2e-6 ? 0.2 : 0.998}}
+    check_figures "lower state returns last" [run_post post_recover.tcl $folder] {
+        recover_high_us 4.5 1e-6 recover_low_us 7.0 1e-6 recover_us 7.0 1e-6
+        cm_high_v 1.002 1e-6 cm_low_v 0.998 1e-6}
+
+    set folder [new_folder recover_high_last]
+    write_recover $folder 30e-6 6e-6 {expr {$since < 6.75e-6 ? 0.0 : 0.3}} {expr {$since < 2e-6 ? 1.6 : 1.0}} \
+            {expr {$since < 3.0e-6 ? 0.02 : 0.3}} {expr {$since < 4.25e-6 ? 0.2 : 1.0}}
+    check_figures "upper state returns last" [run_post post_recover.tcl $folder] {
+        recover_high_us 7.0 1e-6 recover_low_us 4.5 1e-6 recover_us 7.0 1e-6}
+
+    set folder [new_folder recover_smooth]
+    write_recover $folder 30e-6 6e-6 {expr {$since < 0 ? 0.0 : 0.3 * (1.0 - exp(-$since / 2e-6))}} \
+            {expr {$since < 0 ? 1.6 : 1.0 + 0.6 * exp(-$since / 1.5e-6)}} {expr {0.3}} {expr {1.0}}
+    check_figures "exponential return" [run_post post_recover.tcl $folder] {
+        recover_high_us 6.0 1e-6 recover_low_us 0.0 1e-6 recover_us 6.0 1e-6}
+
+    set folder [new_folder recover_late]
+    write_recover $folder 30e-6 6e-6 {expr {0.3}} {expr {1.0}} {expr {0.3}} {expr {$since < 19.9e-6 ? 0.2 : 1.0}}
+    check_figures "returns just before the reference periods" [run_post post_recover.tcl $folder] {
+        recover_high_us 0.0 1e-6 recover_low_us 20.0 1e-6 recover_us 20.0 1e-6}
+
+    set folder [new_folder recover_latched]
+    write_recover $folder 30e-6 6e-6 {expr {0.3}} {expr {1.62}} {expr {0.3}} {expr {1.0}}
+    check_failure "channel still latched at the end" [run_post post_recover.tcl $folder]
+
+    set folder [new_folder recover_no_start]
+    write_recover $folder 30e-6 6e-6 {expr {0.3}} {expr {1.0}} {expr {0.3}} {expr {1.0}}
+    copy_case recover_ref_no_start.txt $folder recover_ref.txt
+    check_failure "reference without t_start" [run_post post_recover.tcl $folder]
+
+    set folder [new_folder recover_garbled]
+    write_recover $folder 30e-6 6e-6 {expr {0.3}} {expr {1.0}} {expr {0.3}} {expr {1.0}}
+    copy_case wrdata_non_numeric.txt $folder recover_tran.txt
+    check_failure "garbled record" [run_post post_recover.tcl $folder]
+    file delete $folder/recover_tran.txt
+    check_failure "missing record" [run_post post_recover.tcl $folder]
 } message]} {
     check "test script completes" 0 "($::errorInfo)"
 }
