@@ -42,7 +42,7 @@ ILKQN LQN 0 dc 0 pulse(0 12u 1u 10n 10n 5u 1)
 .control
 set wr_singlescale
 set wr_vecnames
-save hoip hoin hoqp hoqn loip loin loqp loqn
+save vdd hoip hoin hoqp hoqn loip loin loqp loqn xhi.xcore.holdi xlo.xcore.holdi
 
 * EN is high and the HOLD pin low throughout; both pulses end at 6.02 us
 tran 5n 45u
@@ -51,6 +51,19 @@ let vch = (v(hoip) + v(hoin) + v(hoqp) + v(hoqn)) / 4
 let vdl = v(loip) - v(loin)
 let vcl = (v(loip) + v(loin) + v(loqp) + v(loqn)) / 4
 wrdata recover_tran.txt vdh vch vdl vcl
+* the mean held just before each channel's last internal HOLD ends
+let half_supply = v(vdd)[0] / 2
+meas tran t_high_release when v(xhi.xcore.holdi) = $&half_supply fall = LAST
+meas tran t_low_release when v(xlo.xcore.holdi) = $&half_supply fall = LAST
+let t_high_held = t_high_release - 20n
+let t_low_held = t_low_release - 20n
+meas tran cm_high_held find vch at = $&t_high_held
+meas tran cm_low_held find vcl at = $&t_low_held
+let cm_hold_high_mv = (cm_high_held - 1.0) * 1e3
+let cm_hold_low_mv = (cm_low_held - 1.0) * 1e3
+echo "cm_hold_high_mv = $&cm_hold_high_mv"
+echo "cm_hold_low_mv = $&cm_hold_low_mv"
+
 echo "t_start = 6.02e-6" > recover_ref.txt
 echo "ftone = 2e6" >> recover_ref.txt
 echo "vcm = 1.0" >> recover_ref.txt
