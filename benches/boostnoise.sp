@@ -7,7 +7,8 @@ Hoalif booster input-referred noise
 * one booster, biased by the bias block as in the channel
 VDD VDD 0 {vdd}
 VDVDD DVDD 0 {vdd}
-XBIAS VDD 0 IREF EN HOLD VCM NB PB NBO VREP PRE ENB HOLDB hoalif_bias
+XBIAS VDD 0 IREF EN HOLD VCM VDD PRE NB PB NBO VREP PRE ENB HOLDB FEED FEED FEED FEED hoalif_bias
+VFEED FEED 0 0.3
 XLOGIC DVDD 0 EN HOLD hoalif_tb_static
 IREFS VDD IREF 5u
 RREF VDD IREF 10meg

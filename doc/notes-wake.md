@@ -2,6 +2,26 @@
 
 These entries cover the HOLD preset driver, the HOLD feed into the CG sources, the window detector and the power-down of the reference. Each names the run that showed the failure. Runs named by a bench and a corner are `signoff sim signoff/hoalif.toml BENCH --corner CORNER --samples 0`. Runs named as trials were copies of those decks under `build/`, run by hand in ngspice.
 
+## Results
+
+The channel wakes and returns from both latched states at every corner. The wake-up figures come from the wakeup bench, the return times from the recover bench, the margin from the preset bench and the current from the powerdown bench at 85 °C.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| t_wake_us | 8.0 | 8.0 | 7.5 | 8.0 |
+| t_ready_us | 19.3 | 19.3 | 19.3 | 19.3 |
+| ready_margin_us | 11.3 | 11.3 | 11.8 | 11.3 |
+| pre_error_mv | 0.001 | 0.042 | -0.057 | 0.080 |
+| cm_hold_mv (mean during HOLD less VCM) | -1.2 | 4.3 | -5.6 | 12.0 |
+| cm_release_mv (1 µs after release, less the final mean) | -0.4 | -4.9 | -3.5 | 6.8 |
+| recover_us | 4.5 | 7.0 | 3.0 | 7.0 |
+| preset pm_deg | 83.3 | 87.2 | 81.2 | 107.1 |
+| powerdown ipd_ua at 85 °C | 0.041 | 0.005 | 0.372 | 0.005 |
+
+At ss_cold the mean during HOLD is 12 mV above VCM but 7 mV above the channel's own working mean (1.005 V). N_SETTLE stays at 12, because ready follows settling by at least 11.3 µs.
+
+The review's latched crossing (ff, resistors and capacitors high, -40 °C, 1.62 V) was run as a trial from the ss_cold decks with the ff transistor models. It wakes in 8 µs with the release within 0.8 mV, and returns from both latched states in 4 µs. The recover bench at ff_cold and 1.62 V (resistors low, -40 °C) returns in 4 µs.
+
 ## The preset driver slewed at 2 µA instead of 10 µA
 
 The first driver had a 100 kΩ resistor between the sources of its input pair and an 8/1 PMOS mirror. In a trial of the wake-up deck at ss_cold, PRE rose at only 0.1 V/µs. The mirror diode needed 1.24 V at 10 µA, so the pair's drain sat at 0.38 V and its source could not rise far enough to steer the tail across the resistor. Only about 2 µA reached PRE.
@@ -51,3 +71,9 @@ The first recover bench held the outputs at VDD or 0.15 V with `.ic`. The operat
 ## The power-down bench with the reference kept on
 
 With the IREF pin opened during power-down, the bench's ideal 5 µA source would have driven the pin far above VDD (finding Q5 of the review). The bench's reference now saturates within 0.1 V of its supply, and a pfet in the bias cell holds the open pin at VDD while EN is low, so the generator carries nothing. A generator that shares the pin must tolerate VDD at its output.
+
+## The offset transconductor loses its rotation input above about 1.1 V
+
+A DC sweep of one offset loop at 1.62 V and -40 °C (trial, sf, ss and fs models) shows the shunt gate rising for any sense input above VCM and falling for any below it, from VSS to VDD, as long as both rotation inputs sit at or below 1.0 V. With both rotation inputs at 1.1 V (sf) or 1.2 V (ss), the rotation pair is in triode and holds the gate near 0.45 V whatever the sense input. The loop's transconductance at balance is 0.67 µS at sf, 0.35 µS at ss and 0.28 µS at fs (-40 °C, 1.62 V), and 0.41 µS at tt.
+
+The NMOS pairs were kept, because a PMOS pair cannot conduct with its input at VCM at 1.62 V and -40 °C (finding Q1 of the review). A common-mode rise of the other path large enough to disable the rotation pair moves REF by about the window's 0.12 V, so the window detector covers most of that range. A wider rotation pair made it worse (W = 4 and 8 µm, same trial), because it lowers V_GS. A narrower pair would move it into moderate inversion and change the rotation gain, so a folded load or degeneration (findings Q1 and Q10) is left for the next revision of the cell.
