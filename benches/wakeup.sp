@@ -9,9 +9,10 @@ Hoalif wake-up through the sequencer
 .param wake_rise = 2.2u wake_fall = 1
 .include sequenced.spice
 
-* wanted 2 MHz tone, 0.4 uA
+* wanted 2 MHz tone, 0.4 uA; Q starts a quarter period late, so that
+* neither tone is non-zero at the operating point
 II IIN IIP dc 0 sin(0 0.4u 2meg 0 0 0)
-IQ IQN IQP dc 0 sin(0 0.4u 2meg 0 0 -90)
+IQ IQN IQP dc 0 sin(0 0.4u 2meg 125n 0 0)
 
 * awake copy, its steady tone and common mode are the final values
 * Its operating point starts near the working state, because the channel
@@ -25,7 +26,7 @@ XRLOGIC DVDD 0 REN RHOLD hoalif_tb_static
 IRREF VDD RIREF 5u
 RRREF VDD RIREF 10meg
 IRI RIN RIP dc 0 sin(0 0.4u 2meg 0 0 0)
-IRQ RQN RQP dc 0 sin(0 0.4u 2meg 0 0 -90)
+IRQ RQN RQP dc 0 sin(0 0.4u 2meg 125n 0 0)
 
 * bias held in HOLD, whose PRE is the preset's target; the capacitor stands
 * in for the four loop capacitors, which set the driver's dominant pole

@@ -11,14 +11,14 @@ The channel wakes and returns from both latched states at every corner. The wake
 | t_wake_us | 8.0 | 8.0 | 7.5 | 8.0 |
 | t_ready_us | 19.3 | 19.3 | 19.3 | 19.3 |
 | ready_margin_us | 11.3 | 11.3 | 11.8 | 11.3 |
-| pre_error_mv | 0.001 | 0.042 | -0.057 | 0.080 |
-| cm_hold_mv (mean during HOLD less VCM) | -1.2 | 4.3 | -5.6 | 12.0 |
+| pre_error_mv | 0.001 | 0.043 | -0.057 | 0.079 |
+| cm_hold_mv (mean during HOLD less VCM) | -1.2 | 4.3 | -5.6 | 11.9 |
 | cm_release_mv (1 µs after release, less the final mean) | -0.4 | -4.9 | -3.5 | 6.8 |
 | recover_us | 4.5 | 7.0 | 3.0 | 7.0 |
 | preset pm_deg | 83.3 | 87.2 | 81.2 | 107.1 |
 | powerdown ipd_ua at 85 °C | 0.041 | 0.005 | 0.372 | 0.005 |
 
-At ss_cold the mean during HOLD is 12 mV above VCM but 7 mV above the channel's own working mean (1.005 V). N_SETTLE stays at 12, because ready follows settling by at least 11.3 µs.
+At ss_cold the mean during HOLD is 11.9 mV above VCM but 6.9 mV above the channel's own working mean (1.005 V). N_SETTLE stays at 12, because ready follows settling by at least 11.3 µs.
 
 The review's latched crossing (ff, resistors and capacitors high, -40 °C, 1.62 V) was run as a trial from the ss_cold decks with the ff transistor models. It wakes in 8 µs with the release within 0.8 mV, and returns from both latched states in 4 µs. The recover bench at ff_cold and 1.62 V (resistors low, -40 °C) returns in 4 µs.
 
