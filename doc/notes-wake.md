@@ -20,6 +20,8 @@ The channel wakes and returns from both latched states at every corner. The wake
 
 At ss_cold the mean during HOLD is 11.9 mV above VCM but 6.9 mV above the channel's own working mean (1.005 V). N_SETTLE stays at 12, because ready follows settling by at least 11.3 µs.
 
+With no latched DC state left at ss_cold, the benches that start from an operating point find the working one there: the ac bench reads a common mode of 1.006 V, 1.737 MHz, 106.7 dBΩ, 17.0 dB of image rejection and 0.971 MHz of bandwidth, the noise bench 5.50 dB, and the offset bench at most 0.0023 dB of gain shift. The stability bench reads 44.6 degrees for a path's booster pair there (cm loop 77.9 degrees, kicks damped at 0.66 and 0.86). The supply bench reads 175.8 µA at tt.
+
 The review's latched crossing (ff, resistors and capacitors high, -40 °C, 1.62 V) was run as a trial from the ss_cold decks with the ff transistor models. It wakes in 8 µs with the release within 0.8 mV, and returns from both latched states in 4 µs. The recover bench at ff_cold and 1.62 V (resistors low, -40 °C) returns in 4 µs.
 
 ## The preset driver slewed at 2 µA instead of 10 µA
