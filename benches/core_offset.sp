@@ -13,13 +13,13 @@ IBIAS VDD NBO 200n
 XNBO NBO NBO 0 0 sky130_fd_pr__nfet_01v8 L=20 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XLOOP VDD 0 SENSE VCM VCM VCM VCM LP SH NBO PRE HOLD HOLDB ENB hoalif_offset_loop
 
-* The shunt sinks from the CG source level, and R_L from VDD turns its current into
-* the sensed output. The loop is broken by a series source between the ideal plant
+* The shunt sinks from the CG source level, and R_L from the regulated load top
+* turns its current into the sensed output. The loop is broken by a series source between the ideal plant
 * and the sense gate, where it reads the loop gain exactly.
-.param rl = 150k
+.param rl = 70k vtop = 1.45
 VSH SHDC SH 0
 VS SHDC 0 0.37
-BPLANT PLANT 0 v = {vdd} - rl * i(vsh)
+BPLANT PLANT 0 v = {vtop} - rl * i(vsh)
 VDRIVE SENSE PLANT dc 0 ac 1
 
 .control

@@ -10,12 +10,15 @@ RCM VCMSRC VCM 10k
 IREFS VDD IREF 5u
 RREF VDD IREF 10meg
 VSRC SRC 0 0.3
-XBIAS VDD 0 IREF EN HOLD VCM VDD REPGATE NB PB NBO VREP PRE ENB HOLDB SRC SRC SRC SRC hoalif_bias
+XBIAS VDD 0 IREF EN HOLD VCM REPLICA REPGATE NB PB NBO VREP PRE ENB HOLDB SRC SRC SRC SRC hoalif_bias
 XOIP VDD 0 VCM VCM VCM VCM VCM LIP SRC NBO PRE HOLD HOLDB ENB hoalif_offset_loop
 XOIN VDD 0 VCM VCM VCM VCM VCM LIN SRC NBO PRE HOLD HOLDB ENB hoalif_offset_loop
 XOQP VDD 0 VCM VCM VCM VCM VCM LQP SRC NBO PRE HOLD HOLDB ENB hoalif_offset_loop
 XOQN VDD 0 VCM VCM VCM VCM VCM LQN SRC NBO PRE HOLD HOLDB ENB hoalif_offset_loop
 CWPRE PRE 0 50f
+
+* load-top regulator, whose switched copy feeds the replica R_L
+XTOP VDD 0 VCM PB EN ENB FB VTOP FB REPLICA hoalif_top
 
 * loop break between the driver's output PRE and the replica shunt's gate,
 * a series voltage source and a shunt current source, both zero at DC

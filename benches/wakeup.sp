@@ -14,28 +14,36 @@ Hoalif wake-up through the sequencer
 II IIN IIP dc 0 sin(0 0.4u 2meg 0 0 0)
 IQ IQN IQP dc 0 sin(0 0.4u 2meg 125n 0 0)
 
-* awake copy, its steady tone and common mode are the final values
-* Its operating point starts near the working state, because the channel
-* also has latched solutions.
-.nodeset v(roip)=1.0 v(roin)=1.0 v(roqp)=1.0 v(roqn)=1.0
-.nodeset v(rip)=0.3 v(rin)=0.3 v(rqp)=0.3 v(rqn)=0.3 v(xref.xcore.ref)=0.3
-.nodeset v(xref.gip)=0.95 v(xref.gin)=0.95 v(xref.gqp)=0.95 v(xref.gqn)=0.95
+* awake copy, woken through its own HOLD at the start of the record; its
+* steady tone and common mode at the end are the final values
 XREF VDD 0 RIP RIN RQP RQN ROIP ROIN ROQP ROQN RVCM RIREF REN RHOLD hoalif_channel
 XRFIX 0 RIP RIN RQP RQN ROIP ROIN ROQP ROQN RVCM hoalif_tb_fixture
-XRLOGIC DVDD 0 REN RHOLD hoalif_tb_static
+VRENI RENI 0 pwl(0 0 0.2u 0 0.201u {vdd})
+VRHOLDI RHOLDI 0 pwl(0 {vdd} 6u {vdd} 6.001u 0)
+XRBEN RENI 0 0 DVDD DVDD REN sky130_fd_sc_hd__buf_2
+XRBHOLD RHOLDI 0 0 DVDD DVDD RHOLD sky130_fd_sc_hd__buf_2
 IRREF VDD RIREF 5u
 RRREF VDD RIREF 10meg
 IRI RIN RIP dc 0 sin(0 0.4u 2meg 0 0 0)
 IRQ RQN RQP dc 0 sin(0 0.4u 2meg 125n 0 0)
 
-* bias held in HOLD, whose PRE is the preset's target; the capacitor stands
-* in for the four loop capacitors, which set the driver's dominant pole
-XPSET VDD 0 PIREF REN PHOLD RVCM VDD PPRE PNB PPB PNBO PVREP PPRE PENB PHOLDB PS PS PS PS hoalif_bias
+* bias held in HOLD with its own load top, whose PRE is the preset's target;
+* the capacitor stands in for the four loop capacitors, which set the
+* driver's dominant pole
+XPSET VDD 0 PIREF REN PHOLD RVCM PREPLICA PPRE PNB PPB PNBO PVREP PPRE PENB PHOLDB PS PS PS PS hoalif_bias
+XPTOP VDD 0 RVCM PPB REN PENB PFB PVTOP PFB PREPLICA hoalif_top
 CPSET PPRE 0 16p
 IPREF VDD PIREF 5u
 RPREF VDD PIREF 10meg
 VPHOLD PHOLD 0 {vdd}
 VPS PS 0 0.3
+
+* replica probes of the CG devices, whose drawn copies cannot be named
+.include probes.spice
+XCGIP OIP xdut.gip IIP 0 nfet_probe w=20 l=1 nf=2
+XCGIN OIN xdut.gin IIN 0 nfet_probe w=20 l=1 nf=2
+XCGQP OQP xdut.gqp IQP 0 nfet_probe w=20 l=1 nf=2
+XCGQN OQN xdut.gqn IQN 0 nfet_probe w=20 l=1 nf=2
 
 .control
 set wr_singlescale
@@ -44,10 +52,10 @@ set wr_vecnames
 * wake from power-down, no initial conditions
 * The co-simulated sequencer runs once a session, so this deck runs no other analysis.
 save vdd oip oin oqp oqn roip roin roqp roqn wake ready hold en xdut.xcore.holdi xdut.xcore.pre ppre
-+ @m.xdut.xcore.xquad.xmip.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xquad.xmin.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xquad.xmqp.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xquad.xmqn.msky130_fd_pr__nfet_01v8[id]
++ @m.xcgip.xm.msky130_fd_pr__nfet_01v8[id]
++ @m.xcgin.xm.msky130_fd_pr__nfet_01v8[id]
++ @m.xcgqp.xm.msky130_fd_pr__nfet_01v8[id]
++ @m.xcgqn.xm.msky130_fd_pr__nfet_01v8[id]
 tran 5n 45u
 let vdi = v(oip) - v(oin)
 let vcm = (v(oip) + v(oin) + v(oqp) + v(oqn)) / 4
@@ -65,10 +73,10 @@ echo "vcm = 1.0" >> wakeup_ref.txt
 * CG currents as the internal HOLD releases
 let half_supply = v(vdd)[0] / 2
 meas tran t_release when v(xdut.xcore.holdi) = $&half_supply fall = LAST
-meas tran icg_ip find @m.xdut.xcore.xquad.xmip.msky130_fd_pr__nfet_01v8[id] at = $&t_release
-meas tran icg_in find @m.xdut.xcore.xquad.xmin.msky130_fd_pr__nfet_01v8[id] at = $&t_release
-meas tran icg_qp find @m.xdut.xcore.xquad.xmqp.msky130_fd_pr__nfet_01v8[id] at = $&t_release
-meas tran icg_qn find @m.xdut.xcore.xquad.xmqn.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+meas tran icg_ip find @m.xcgip.xm.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+meas tran icg_in find @m.xcgin.xm.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+meas tran icg_qp find @m.xcgqp.xm.msky130_fd_pr__nfet_01v8[id] at = $&t_release
+meas tran icg_qn find @m.xcgqn.xm.msky130_fd_pr__nfet_01v8[id] at = $&t_release
 let release_us = t_release * 1e6
 let icg_ip_ua = icg_ip * 1e6
 let icg_in_ua = icg_in * 1e6

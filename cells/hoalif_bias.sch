@@ -262,12 +262,12 @@ C {devices/lab_pin.sym} 6620 -330 0 1 {name=l96 lab=XRC}
 C {devices/lab_pin.sym} 6620 -270 0 1 {name=l97 lab=SRD}
 C {devices/lab_pin.sym} 6620 -300 0 1 {name=l98 lab=VSS}
 T {Replica of the shunt.} 6660 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6000 -60 2 0 {name=RDR W=1.41 L=79.16 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 6000 -60 2 0 {name=RDR W=1.41 L=50.9 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 6000 -90 0 1 {name=l99 lab=SRD}
 C {devices/lab_pin.sym} 6000 -30 0 1 {name=l100 lab=SRF}
 C {devices/lab_pin.sym} 6020 -60 0 1 {name=l101 lab=VSS}
-T {Replica of the shunt degeneration.} 6060 -20 0 0 0.2 0.2 {}
+T {Replica of the shunt degeneration, RDEG.} 6060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6300 -60 0 0 {name=SRF W=10 L=0.15 nf=2 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -395,7 +395,7 @@ At the next HOLD the loop capacitors share
 their charge with it.} 7860 460 0 0 0.2 0.2 {}
 
 T {Delta current of R_X} 8360 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 8400 -300 0 0 {name=MDX W=3.3 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 8400 -300 0 0 {name=MDX W=3.6 L=2 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -404,9 +404,9 @@ C {devices/lab_pin.sym} 8420 -330 0 1 {name=l154 lab=DXD}
 C {devices/lab_pin.sym} 8420 -270 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 8420 -300 0 1 {name=l156 lab=VSS}
 T {Sets delta / R_X for the replica and the four HOLD
-sources: 0.66 of the delta sink, near the ratio of R_D / 4
-to R_X. The awake R_X current is 0.58 to 0.66 of the sink
-over the corners. Rescale it with R_X.} 8460 -260 0 0 0.2 0.2 {}
+sources: 0.72 of the delta sink, near the ratio of R_D / 4
+to R_X (0.70), set for a release within 10 mV at the four
+corners. Rescale it with R_X.} 8460 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8700 -300 0 0 {name=SDX W=1 L=0.15 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0

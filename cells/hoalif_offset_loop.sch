@@ -184,12 +184,13 @@ N 2520 -100 2600 -100 {lab=VSS}
 C {devices/lab_pin.sym} 2600 -100 0 1 {name=l54 lab=VSS}
 T {Shunt into the CG source. Wide, so that its V_dsat
 stays under the V_DS that R_deg leaves at 1.98 V.} 2680 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 60 2 0 {name=RDEG W=1.41 L=79.43 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 2520 60 2 0 {name=RDEG W=1.41 L=50.9 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l55 lab=SDEG}
 C {devices/lab_pin.sym} 2520 90 0 1 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 2540 60 0 1 {name=l57 lab=VSS}
-T {About 18 kohm, 0.12 R_L.} 2680 40 0 0 0.2 0.2 {}
+T {About 12 kohm, 0.17 R_L, which keeps 50 mV of
+shunt V_DS margin at ss and 1.98 V.} 2680 40 0 0 0.2 0.2 {}
 
 T {Rotation low-pass of this output} 2940 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 -100 2 0 {name=RLP W=0.35 L=550 model=res_high_po spiceprefix=X mult=1

@@ -448,9 +448,13 @@ proc offset_loop {} {
     set main {kind nfet w 1 l 4 pattern dABBAd dummy 0.5 body VSS}
     set rotation {kind nfet w 1 l 4 pattern dABBAd dummy 0.5 body VSS}
     set tails {kind nfet w 0.5 l 20 pattern BAC dummy 0 body VSS}
-    set switch {w 1 l 0.15 nf 1}
+    set switches {
+        pfet {w 1 l 0.15 nf 1} {d GATE g HOLDB s PRE b VDD}
+        nfet {w 2 l 0.15 nf 1} {d GATE g HOLD s PRE b VSS}
+        nfet {w 1 l 0.15 nf 1} {d GATE g ENB s VSS b VSS}
+    }
     set shunt {w 32 l 2 nf 4}
-    set degeneration {w 1.41 l 79.43}
+    set degeneration {w 1.41 l 50.9}
     set lowpass {w 0.35 l 550}
     set loop_capacitor {w 44 l 44}
     set lowpass_capacitor {w 22 l 22}
@@ -481,9 +485,9 @@ proc offset_loop {} {
         set devices [dict create A [list $w {d TL1 g NBO s VSS}] B [list $w {d TL2 g NBO s VSS}] C [list $w {d TL2 g NBO s VSS}]]
         set x [group $kind $l $pattern $devices $dummy $body $x]
     }
-    foreach {kind pins} {pfet {d GATE g HOLDB s PRE b VDD} nfet {d GATE g HOLD s PRE b VSS} nfet {d GATE g ENB s VSS b VSS}} {
+    foreach {kind size pins} $switches {
         incr x $gap
-        dict with switch {
+        dict with size {
             set x [mos $kind $w $l $nf $x $pins]
         }
     }
