@@ -395,7 +395,7 @@ At the next HOLD the loop capacitors share
 their charge with it.} 7860 460 0 0 0.2 0.2 {}
 
 T {Delta current of R_X} 8360 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 8400 -300 0 0 {name=MDX W=3.6 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 8400 -300 0 0 {name=MDX W=3.7 L=2 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -404,8 +404,8 @@ C {devices/lab_pin.sym} 8420 -330 0 1 {name=l154 lab=DXD}
 C {devices/lab_pin.sym} 8420 -270 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 8420 -300 0 1 {name=l156 lab=VSS}
 T {Sets delta / R_X for the replica and the four HOLD
-sources: 0.72 of the delta sink, near the ratio of R_D / 4
-to R_X (0.70), set for a release within 10 mV at the four
+sources: 0.74 of the delta sink, near the ratio of R_D / 4
+to R_X (0.72), set for a release within 10 mV at the four
 corners. Rescale it with R_X.} 8460 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8700 -300 0 0 {name=SDX W=1 L=0.15 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"

@@ -258,28 +258,29 @@ T {Sink switch, off while HOLD is high
 so that R_X carries no current.} 1500 120 0 0 0.2 0.2 {}
 
 T {Cross resistors, ring IP, QP, IN, QN} -60 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 360 2 0 {name=RXIP W=0.35 L=16.9 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l101 lab=FIP}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l102 lab=SQP}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 400 360 2 0 {name=RXIN W=0.35 L=16.9 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l106 lab=FIN}
 C {devices/lab_pin.sym} 400 390 0 1 {name=l107 lab=SQN}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 800 360 2 0 {name=RXQP W=0.35 L=16.9 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l111 lab=FQP}
 C {devices/lab_pin.sym} 800 390 0 1 {name=l112 lab=SIN}
 C {devices/lab_pin.sym} 820 360 0 1 {name=l113 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=0.35 L=17.4 model=res_high_po spiceprefix=X mult=1
+C {sky130_fd_pr/res_high_po.sym} 1200 360 2 0 {name=RXQN W=0.35 L=16.9 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l116 lab=FQN}
 C {devices/lab_pin.sym} 1200 390 0 1 {name=l117 lab=SIP}
 C {devices/lab_pin.sym} 1220 360 0 1 {name=l118 lab=VSS}
-T {R_X, about 18.2 kohm, so that R_X plus the follower's 1/gm
-puts the peak at 1.92 MHz. Narrow for the same reason as R_L.} 1500 320 0 0 0.2 0.2 {}
+T {R_X, about 17.8 kohm, so that R_X plus the follower's 1/gm
+centres the peak in the window with the drawn boosters' capacitance
+(1.90 MHz at tt). Narrow for the same reason as R_L.} 1500 320 0 0 0.2 0.2 {}
 T {No lead capacitor across R_X. Its capacitance at the CG source
 slowed the boosters' common mode and widened the f_c spread.} 1500 380 0 0 0.2 0.2 {}
 
