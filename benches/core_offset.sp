@@ -1,7 +1,7 @@
 Hoalif offset loop crossover
 .option num_threads=1
 
-* Bias as in the channel, with 200 nA in the tail diode, HOLD low and the
+* Bias as in the channel, with 350 nA in the tail diode, HOLD low and the
 * rotation inputs balanced at VCM
 VDD VDD 0 {vdd}
 VHOLD HOLD 0 0
@@ -9,7 +9,7 @@ VHOLDB HOLDB 0 {vdd}
 VENB ENB 0 0
 VPRE PRE 0 0.6
 VCM VCM 0 1.0
-IBIAS VDD NBO 200n
+IBIAS VDD NBO 350n
 XNBO NBO NBO 0 0 sky130_fd_pr__nfet_01v8 L=20 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XLOOP VDD 0 SENSE VCM VCM VCM VCM LP SH NBO PRE HOLD HOLDB ENB hoalif_offset_loop
 

@@ -99,6 +99,32 @@ proc encirclements {path ratio} {
     return [expr {round(2.0 * [lindex $phase end] / 360.0)}]
 }
 
+# Turning points of a record, each a change of direction by more than the
+# threshold, as {x y} pairs; the record's first sample is not one
+proc turning_points {xs ys threshold} {
+    set turns {}
+    set direction 0
+    set extreme_x [lindex $xs 0]
+    set extreme_y [lindex $ys 0]
+    foreach x [lrange $xs 1 end] y [lrange $ys 1 end] {
+        if {$direction >= 0 && $y > $extreme_y || $direction <= 0 && $y < $extreme_y} {
+            if {$direction == 0} {
+                set direction [expr {$y > $extreme_y ? 1 : -1}]
+            }
+            set extreme_x $x
+            set extreme_y $y
+        } elseif {abs($y - $extreme_y) > $threshold} {
+            if {$extreme_x != [lindex $xs 0]} {
+                lappend turns [list $extreme_x $extreme_y]
+            }
+            set direction [expr {-$direction}]
+            set extreme_x $x
+            set extreme_y $y
+        }
+    }
+    return $turns
+}
+
 # Damping ratio and residual of one kick response
 proc kick_response {path reference_path} {
     global pi
@@ -131,7 +157,32 @@ proc kick_response {path reference_path} {
     }
 
     # Ignore wiggles under 0.1 % of the largest excursion, which are solver noise
-    set lobes [measure::lobes $after_time $deviation [expr {1e-3 * $largest}]]
+    set threshold [expr {1e-3 * $largest}]
+    set turns [turning_points $after_time $deviation $threshold]
+    if {[llength $turns] >= 3} {
+        # Compare successive peak-to-peak swings, which cancel a slow drift of
+        # the operating point such as the offset loops' own settling. Start
+        # from the largest swing, because kicks spread in time (the sequence
+        # kicks) leave small turns before the free ring.
+        set levels [lmap turn $turns {lindex $turn 1}]
+        set start 0
+        set widest 0.0
+        for {set k 0} {$k < [llength $levels] - 1} {incr k} {
+            set swing [expr {abs([lindex $levels $k] - [lindex $levels $k+1])}]
+            if {$swing > $widest} {
+                set widest $swing
+                set start $k
+            }
+        }
+        set start [expr {min($start, [llength $levels] - 3)}]
+        lassign [lrange $levels $start $start+2] y0 y1 y2
+        set decrement [expr {2.0 * log(abs($y0 - $y1) / abs($y1 - $y2))}]
+        set damping [expr {$decrement / sqrt(4.0 * $pi * $pi + $decrement * $decrement)}]
+        set residual [expr {abs([measure::interp $time $x $check_time] - $operating_point)}]
+        return [list $damping [expr {$residual * 1e3}] [expr {$largest * 1e3}]]
+    }
+
+    set lobes [measure::lobes $after_time $deviation $threshold]
     set overshoot 0
     foreach lobe $lobes {
         if {[lindex $lobe 0] != [lindex $lobes 0 0]} {

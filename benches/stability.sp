@@ -49,7 +49,8 @@ set wr_vecnames
 * pair against the Q pair, and the wanted and image sequences, where the Q
 * kick follows the I kick by a quarter of 2 MHz with either sign. A kick lasts
 * 50 ns from 2 us; the large one swings the outputs by about 0.2 V, except in
-* the image sequence, which the filter rejects.
+* the image sequence, which the filter rejects. The small image kick is five
+* times the others, so that its ring stays well above the solver's noise.
 * Control-language vectors do not outlive a plot, so the settings are strings.
 foreach size 1 2
   foreach mode 1 2 3 4
@@ -61,6 +62,12 @@ foreach size 1 2
       set plus = 10u
       set minus = -10u
       set suffix = "_large"
+    end
+    if $size = 1
+      if $mode = 4
+        set plus = 2.5u
+        set minus = -2.5u
+      end
     end
     if $size = 2
       if $mode = 2

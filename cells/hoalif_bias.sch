@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 3620 -330 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 3620 -270 0 1 {name=l47 lab=NBOP}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l48 lab=VDD}
 T {mirror diode} 3660 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -300 0 0 {name=MO1 W=0.42 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -300 0 0 {name=MO1 W=0.7 L=2 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -151,7 +151,9 @@ C {devices/lab_pin.sym} 3880 -300 0 0 {name=l49 lab=NB}
 C {devices/lab_pin.sym} 3920 -330 0 1 {name=l50 lab=NBOP}
 C {devices/lab_pin.sym} 3920 -270 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 3920 -300 0 1 {name=l52 lab=VSS}
-T {1 uA from NB} 3960 -260 0 0 0.2 0.2 {}
+T {0.35 uA from NB, 70 nA in each transconductor
+tail, for an offset loop near 80 kHz at tt with
+R_L at 70 kohm and 12 kohm of shunt degeneration} 3960 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=MO3 W=2 L=2 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0

@@ -557,6 +557,16 @@ if {[catch {
                 set x [expr {$shape eq "cos" ? 0.9 + $amplitude * ($t - $t_kick) / ($t_end - $t_kick) : 0.9}]
             } elseif {$shape eq "sin"} {
                 set x [expr {0.9 + $amplitude * exp(-$decay * $since) * sin($ring * $since)}]
+            } elseif {$shape eq "late"} {
+                set delay 60e-9
+                if {$since < $delay} {
+                    set x [expr {0.9 + 0.05 * $amplitude * sin($pi * $since / $delay)}]
+                } else {
+                    set x [expr {0.9 + $amplitude * exp(-$decay * ($since - $delay)) * sin($ring * ($since - $delay))}]
+                }
+            } elseif {$shape eq "drift"} {
+                set x [expr {0.9 + $amplitude * exp(-$decay * $since) * sin($ring * $since)
+                        - 0.13 * $amplitude * (1.0 - exp(-$since / 3e-6))}]
             } elseif {$shape eq "cos"} {
                 set x [expr {0.9 + $amplitude * exp(-$decay * $since) * cos($ring * $since)}]
             } else {
@@ -651,6 +661,19 @@ if {[catch {
     write_loop $folder/loop_boost_flat.txt [log_grid 1e3 1e6 50] \
             {expr {1e3 / hypot(1.0, $f / 1e3)}} {expr {-atan($f / 1e3) * 180.0 / acos(-1)}}
     check_failure "return ratio not died away at the top of the sweep" [run_post post_stability.tcl $folder]
+
+    # A ring on a slow drift of the operating point, as the offset loops give
+    set folder [stability_variant stability_drift]
+    write_kick $folder kick_common 0.25 2e6 12e-3 drift
+    set result [run_post post_stability.tcl $folder]
+    check_figures "ring on a slow drift" $result [list kick_common_damping 0.25 0.01]
+
+    # A second kick 60 ns after the first, as in the sequence kicks, leaves a
+    # small turn before the free ring
+    set folder [stability_variant stability_late_ring]
+    write_kick $folder kick_common 0.25 2e6 12e-3 late
+    set result [run_post post_stability.tcl $folder]
+    check_figures "ring after a small first turn" $result [list kick_common_damping 0.25 0.01]
 
     # A well-damped kick that starts at its largest value and overshoots once
     set folder [stability_variant stability_single_overshoot]
