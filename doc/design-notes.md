@@ -73,11 +73,11 @@ Icarus runs once per ngspice session. Any analysis after the first one found the
 
 In the offset bench, an operating point solved right after another case's alter sometimes failed to converge. Each case now sets its offset by `alterparam` and starts from a fresh parse (`reset`).
 
-## The channel does not operate at ss_cold (open)
+## The channel did not operate at ss_cold
 
-At ss_cold (ss, 1.62 V, -40 °C) the outputs stay at VDD, during HOLD as well as after it. The CG currents at HOLD's release are 0.18 to 0.28 µA against 6 µA at tt (wakeup bench, ss_cold), and the always-awake copy in the same deck sits at VDD too. Until the wake-up measurement checked that copy against VCM, this run reported a wake-up time of 9 µs. The supply sweep at ss_cold and ff_cold shows the booster tails out of saturation from 1.70 V, where the sweep falls into the latched state.
+At ss_cold (ss, 1.62 V, -40 °C) the outputs stayed at VDD, during HOLD as well as after it. The CG currents at HOLD's release were 0.18 to 0.28 µA against 6 µA at tt (wakeup bench, ss_cold), and the always-awake copy in the same deck sat at VDD too. Until the wake-up measurement checked that copy against VCM, this run reported a wake-up time of 9 µs.
 
-The cause is not found yet. Two suspects have not been checked by a run: the booster tail and pair need more than 1.62 V at -40 °C on the slow corner, and the preset OTA's PMOS mirror leaves its input pair in triode at 1.62 V and -40 °C. The corner work starts here, and every row at ss_cold stands in `signoff/pending` until then.
+The review of the first cut found the causes. The preset OTA's 0.4 µA tail could not move the 16 pF on PRE within N_HOLD, and it reached the preset at tt only through the offset transconductors, which conduct like switches while the outputs sit at VDD. At 1.62 V and -40 °C that path stops short of the needed level. With the outputs at VDD the follower mean also lifts the boosters' reference out of the pair's range, which is a stable DC state. The HOLD preset driver, the HOLD feed into the CG sources and the window detector below fixed it, and the channel now wakes in 8 µs at ss_cold (wakeup bench).
 
 ## Node sets tuned at tt hid the latched states
 
@@ -92,3 +92,172 @@ Each AC-type bench now includes `benches/woken.spice`, which wakes the channel f
 ## A well-damped kick stopped the stability post
 
 A kick whose response falls from its value at the pulse's end and overshoots once left too few lobes for the decrement, and the post stopped with an error. A better-damped channel therefore failed where it improved. The post now compares that single overshoot with the value at the pulse's end, and its tests hold a damped cosine at a damping of 0.85 and an overdamped response.
+
+# Corner closure
+
+The entries below were met while the corners were closed and the core was drawn. Runs named by a bench and a corner are `signoff sim signoff/hoalif.toml BENCH --corner CORNER --samples 0`; runs named as trials were copies of those decks on edited netlists under `build/`, run by hand in ngspice, and are not committed.
+
+## The preset driver slewed at 2 µA instead of 10 µA
+
+The first driver had a 100 kΩ resistor between the sources of its input pair and an 8/1 PMOS mirror. In a trial of the wake-up deck at ss_cold, PRE rose at only 0.1 V/µs. The mirror diode needed 1.24 V at 10 µA, so the pair's drain sat at 0.38 V and its source could not rise far enough to steer the tail across the resistor. Only about 2 µA reached PRE.
+
+The mirror is now 20/1 in two fingers and the resistor about 30 kΩ. PRE settles within 1.3 µs of HOLD at ss_cold, and the preset bench still reads at least 81 degrees of margin at every corner.
+
+## The replica shunt carried more than the real shunts
+
+In the same trial the outputs sat 34 mV above VCM during HOLD. The replica shunt's drain was the lower end of the replica R_L, held at VCM, while the real shunts' drains sit at the CG sources, about 0.23 V at ss_cold. At the higher drain voltage the replica needs a lower gate voltage for the same current.
+
+A cascode with its gate on VCM, a copy of a follower, now holds the replica shunt's drain about a follower V_GS under VCM. The δ/R_X copy enters at the same node. The wake-up bench reads the mean during HOLD within 11 mV of VCM at every corner (table below).
+
+## The driver needs the loop capacitors to be stable
+
+A copy of the bias cell held in HOLD, added to the wake-up bench as the target for PRE, read a PRE 29 mV away from the channel's own (wakeup, ss_cold). With only the replica gate on PRE, the driver's dominant pole is gone and the loop does not settle. The driver only runs while HOLD is high, when the four loop capacitors are always on PRE, so the channel is not affected. The copy in the bench now carries 16 pF, and the preset bench measures the margin with the four offset loops in place.
+
+## Switching the offset transconductors off during HOLD kicked the shunts
+
+With the transconductors' mirror header and tails switched off during HOLD, so that they would not load PRE, the output common mode jumped by up to 190 mV at the release (trial of the wake-up deck, ff_cold) and the window detector entered HOLD again in a loop. When the tails turn on, the VCM-side device draws its half of the tail from the loop capacitor before the mirror diode has charged, which lowers the shunt gate by tens of millivolts.
+
+The transconductors now stay biased during HOLD, as in the first cut. Their output current into PRE falls to their own offset once the outputs reach VCM, and the 10 µA driver holds PRE against it. The wake-up bench reads PRE within 0.07 mV of its target at the release at every corner.
+
+## The working point at ss_hot falls into the lower latch
+
+A kick of -1 µA for 50 ns into all four CG sources (25 fC, about 25 mV at the outputs) sent the channel to the state with its outputs near 0.14 V at ss_hot (trial of the stability deck with the kick reversed, first-cut netlists). A kick of -0.1 µA returned. The stability bench kicks upwards, so it does not show this. The followers fall faster than the boosters move the CG sources, R_X stops feeding the sources, and the CG current rises.
+
+With the HOLD feed exact, the release from HOLD dipped downwards far enough to fall into this state at ss_hot (trial of the wake-up deck without the window detector). The feed was set at 0.66 of the δ sink, which gave a release within 6 mV at ss_hot, and the window detector returns the channel from the lower state if a blocker sends it there (recover bench). The small basin at ss_hot belongs to the booster and load, which the centre-frequency work is changing, and it is rechecked with a downward kick in the corner results below.
+
+## The needed HOLD feed changes over the corners
+
+At DC each R_X carries δ/R_X, but the boosters' systematic offsets of a few millivolts and the δ sink near the edge of saturation make the ratio of the R_X current to the δ sink 0.58 at ss_hot and 0.65 to 0.66 at the other corners (operating points of the awake channel, trial). The feed is one ratio for all corners, so the release moves the common mode by about ±10 mV. The offset loops remove the rest within a few microseconds.
+
+## The output-mean window fired on large signals
+
+The first window detector sensed the four outputs on the gates of four parallel devices. In weak inversion such a pair follows the highest output rather than the mean, and with the full ±0.2 V tone it read about 0.15 V above the mean. The review also showed that with the planned regulated top the outputs cannot rise 0.3 V above VCM when cold, while the channel still latches there.
+
+The detector now compares REF with VREP. Both sit near 0.29 V, and in either latched state REF is far from VREP (0.02 V low, 0.6 to 0.9 V high), while the quadrature signal does not move the follower mean. During HOLD, REF is VREP, so the detector clears at once and the timer alone sets the length of the internal HOLD.
+
+## The window detector held the awake copy in between
+
+The reference copy of the wake-up bench starts from an operating point. At ss_hot that point had the window's timer node half way and the internal HOLD half on, and the copy stayed at a common mode of 1.2 V for the whole record (wakeup, ss_hot). A Schmitt trigger on the timer node removes the state in between. The timer was also lengthened from 3 µs to about 7 µs, because the preset from the upper latched state (loop capacitors near VDD) had not finished within 3 µs.
+
+## The latched states could not be set by initial conditions
+
+The first recover bench held the outputs at VDD or 0.15 V with `.ic`. The operating point then failed to converge, ngspice fell back on a transient operating point, and the initial conditions were lost, so both channels started at their working point (recover, ss_hot). The bench now drives each channel into its latched state with a 5 µs pulse of current into (or out of) the CG sources and measures from the pulse's end.
+
+## The power-down bench with the reference kept on
+
+With the IREF pin opened during power-down, the bench's ideal 5 µA source would have driven the pin far above VDD (finding Q5 of the review). The bench's reference now saturates within 0.1 V of its supply, and a pfet in the bias cell holds the open pin at VDD while EN is low, so the generator carries nothing. A generator that shares the pin must tolerate VDD at its output.
+
+## The offset transconductor loses its rotation input above about 1.1 V
+
+A DC sweep of one offset loop at 1.62 V and -40 °C (trial, sf, ss and fs models) shows the shunt gate rising for any sense input above VCM and falling for any below it, from VSS to VDD, as long as both rotation inputs sit at or below 1.0 V. With both rotation inputs at 1.1 V (sf) or 1.2 V (ss), the rotation pair is in triode and holds the gate near 0.45 V whatever the sense input. The loop's transconductance at balance is 0.67 µS at sf, 0.35 µS at ss and 0.28 µS at fs (-40 °C, 1.62 V), and 0.41 µS at tt.
+
+The NMOS pairs were kept, because a PMOS pair cannot conduct with its input at VCM at 1.62 V and -40 °C (finding Q1 of the review). A common-mode rise of the other path large enough to disable the rotation pair moves REF by about the window's 0.12 V, so the window detector covers most of that range. A wider rotation pair made it worse (W = 4 and 8 µm, same trial), because it lowers V_GS. A narrower pair would move it into moderate inversion and change the rotation gain, so a folded load or degeneration (findings Q1 and Q10) is left for the next revision of the cell.
+
+## Reference-side booster input in triode at ss_hot
+
+With the booster tail 20 % larger, the ac bench at ss_hot (trial v2) put the reference-side input device at V_SD = 59 mV against a V_dsat of 68 mV, the booster's gain collapsed and f_c fell to 1.42 MHz. The degenerated mirror diode had risen with the tail current. Doubling the mirror width (MD, MO to W 16) brought V_SD to 125 mV. The vddsweep bench now prints a pair margin of 99 mV at ss_hot.
+
+## The first I0 generator latched the regulator
+
+The first temperature current came from a weak-inversion pair whose reference gate sat on the regulated node. A rise there lowered I0, which lowered the drop across R_REP and raised the node further, a local loop gain of about 1.15. The outputs' common mode oscillated near 1 MHz before any kick, and the stability bench at tt read a common residual of 26 mV (trial v7). Taking the reference gate to VCM made the local loop negative (trial v10, residual 0.16 mV). The committed cell uses a different temperature part, a current sink whose gate is biased from PB.
+
+## The pass device ran out of headroom at ss_hot
+
+With VTOP at 1.567 V (53 mV under VDD at ss_hot) the pass device entered triode and the regulator's loop break gave a unity-gain frequency of only 24 kHz (trial v11), under the offset loops' 80 kHz. Holding VTOP - VCM at 0.5 V at ss_hot leaves the pass device 0.12 V, and the regulator bench now reads 629 kHz there.
+
+## Wrong port order on the regulator instance
+
+The first channel wiring listed the regulator's ports as VTOP, FB, SENSE, while the symbol orders them SENSE, VTOP, FB. The regulator then drove its own sense node, VTOP sat at 37 mV and the ac bench at tt found the outputs at 9 mV. The instance follows the symbol now.
+
+## Power-down current of 39 to 72 µA
+
+The powerdown bench read 54 µA at tt and 72 µA at ff_cold. Two paths had opened. The replica R_L hung from VTOP, which sits at VDD in power-down, while the bias block holds its foot at VSS (20 µA). The pulled-down pass gate also drew about 19 µA from the amplifier's mirror through its input pair. A PMOS header on the amplifier and a PMOS switch between VTOP and the replica (REPLICA) removed both, and lengthening those switches and the fixed-part switch to 0.5 µm brought the leakage at ff and 85 C from 0.90 to 0.46 µA.
+
+## Booster noise testbench
+
+`benches/boostnoise.sp` instantiates the bias block directly and stopped at the new VTOP input. Its replica now hangs from VDD, which the booster's bias does not see.
+
+## Attempts at the centre-frequency target
+
+| # | What was tried | ss_hot | tt | ff_cold | Run |
+|---|---|---|---|---|---|
+| 1 | The plan's direction with an ideal top: R_L 80 kΩ (W 1.41), VTOP - VCM = I0·R_REP with I0 ∝ T and 0.5 V at ss_hot, booster 2.45 pF with 19 kΩ and a 20 % larger tail, mirror W 16, no lead capacitors, R_X 24 kΩ | 1.583 | 1.944 | 2.417 | v4/ac |
+| 1a | As 1, I0 ∝ T/R | 1.588 | | 2.556 | v4c/ac |
+| 2 | As 1, I0 from a weak-inversion pair with a divided offset (steeper than T, free of R), ideal | 1.583 | 1.915 | 2.270 | v5/ac |
+| 3 | As 2 with the real regulator and pair | 1.624 | 1.983 | 2.441 | v10/ac |
+| 4 | After the review: VTOP - VCM held between 0.4 and 0.5 V, ideal | 1.588 | | 2.621 | v13/ac |
+| 5 | As 4 with the real top (fixed part plus ΔV_GS part) and R_X at W 0.35 | 1.611 | 2.015 | 2.552 | v19/ac |
+| 6 | R_L 60 kΩ, more gate capacitance, tail back to the first cut | 1.758 | 2.133 | 2.653 | v22/ac |
+| 7 | R_L 70 kΩ at W 0.35, gate capacitor W 29 | 1.637 | 1.995 | 2.500 | v24/ac |
+| 8 | As 7 with 2.05 pF and 22.7 kΩ booster compensation | 1.696 | 2.055 | 2.555 | v26/ac |
+| 9 | As 8 with gate capacitor W 32 and the full 0.4 to 0.5 V range | 1.588 | 1.916 | 2.374 | v28/ac |
+| 10 | R_X L 17.4 to centre, schematic boosters | 1.583 | 1.910 | 2.367 | ac, signoff sim |
+| 11 | As 10 with the boosters drawn and extracted, shunt degeneration 12 kΩ | 1.545 | 1.869 | 2.325 | ac, signoff sim |
+| 12 | As 11 with R_X L 16.9 (17.8 kΩ) and 70 nA transconductor tails | 1.577 | 1.907 | 2.373 | ac, signoff sim |
+
+What decides the spread is the ratio f_c(ss_hot)/f_c(ff_cold), against the target's 1.575/2.375 = 0.663. Attempt 1 reached 0.655. Attempt 2 reached 0.697 only because its CG current fell to about 2.3 µA at ff_cold, which leaves too little room for the output swing (Q2). With VTOP - VCM held between 0.4 and 0.5 V the CG current no longer rises with temperature, and the spread had to come from elsewhere: attempt 4 gave 0.606, the narrow R_X 0.631, R_L 70 kΩ 0.655 and the faster booster 0.664 to 0.669. R_L 60 kΩ gave 0.663 as well but cost 6.75 dB of noise figure at tt and 206 µA. The drawn boosters add about 0.14 pF on each CG gate and lowered the peak by about 2 % at every corner (attempt 11), so R_X was shortened by 2.7 % to centre it again. Attempt 12 is the committed design, with 1.824 MHz at ss_cold, inside the target by 0.1 % at ss_hot and ff_cold.
+
+Trials 1 to 5 carried the first cut's gate capacitor (W 20) by a slip in the trial script, so their bandwidths (1.3 to 1.9 MHz at ff_cold) are not those of the committed cells.
+
+## Folded resistor shorter than drawn (LVS)
+
+The 550 um RLP, folded into 19 segments of 28.947 um, was extracted at 530.18 um and failed LVS by 3.6 %. A segment length off the 10 nm grid makes the generator draw uneven bends, and at 29.493 um it also broke poly.9 and P+poly.1a in DRC. The lengths are now kept on the 10 nm grid, and each folded resistor is extracted once inside the script and its segments corrected by the difference. RLP is now extracted at 549.94 um.
+
+## Lead resistor 1.02 % short (LVS)
+
+With grid lengths alone, RZ (63.92 um in three segments) was extracted at 63.27 um, because extraction counts the ends and bends of a fold apart from the drawn segments. The same correction by extraction mends it (63.93 um).
+
+## Resistors read as generic poly in the core (LVS of `hoalif_core`)
+
+Magic leaves the resistor marker (86/20) out of a cell that it writes to GDS a second time in one session, so the core's GDS, written after the booster's, held 20 res_generic_po. Every GDS is now written by its own Magic run, selected by `LAYOUT_CELL`.
+
+## Stale generated cells
+
+Magic loads a generated cell from its folder before generating it again, so a run over an old `build/layout` could draw an old resistor. The make rule empties the folder first.
+
+## Core reached VSS only through the substrate (LVS of `hoalif_core`)
+
+The placed cells are not wired to each other, so only the quad's VSS was labelled. VSS is now labelled on every cell's bus in the core, and the core's entry lists it as `joined`.
+
+## Offset-loop crossover was numerical noise at ff_cold (`core_offset`)
+
+The first bench broke the loop with 1 MH and 1 F. At ff_cold it printed 61.6 kHz extracted and 109.6 kHz from the schematic, and the loop gain rose and fell between 10 kHz and 200 kHz. That break puts 17 orders of magnitude between the impedances of one node, so the AC solution lost its digits. A series source between the ideal plant and the sense gate now breaks the loop, and the loop gain falls as 1/f (127 kHz at ff_cold). The figures at tt, ss_hot and ss_cold did not move. The booster bench used the same break, and its gain at 2 MHz moved by less than 0.1 % when it was changed to a series source.
+
+## Effect of extraction
+
+The drawn booster and offset loop give 7 to 12 % less than their schematics in their own rows.
+
+| Row | Corner | Schematic | Extracted |
+|---|---|---|---|
+| `booster_gain` | tt | 3.52 | 3.28 |
+| `booster_gain` | ss_hot | 3.27 | 3.05 |
+| `booster_gain` | ff_cold | 4.27 | 3.96 |
+| `booster_gain` | ss_cold | 4.13 | 3.86 |
+| `offset_loop_crossover` (kHz) | tt | 77.1 | 69.6 |
+| `offset_loop_crossover` (kHz) | ss_hot | 41.4 | 37.7 |
+| `offset_loop_crossover` (kHz) | ff_cold | 144.9 | 127.1 |
+| `offset_loop_crossover` (kHz) | ss_cold | 70.8 | 63.7 |
+
+The booster's output net runs the full length of the cell, past the pair, the mirror and the lead resistor, and carries about 0.14 pF of wiring. In the offset loop part of the change comes from the units. Its mirror and both pairs are W = 1 um devices, drawn as two units of 0.5 um for the common centroid, and narrow devices differ. The schematic with each of those six devices split into two 0.5 um devices gave 75.4 kHz at tt (against 77.1 kHz as one device and 69.6 kHz extracted), and moved the loop's own offset from -1.8 mV to -3.9 mV (`core_offset.sense_error_mv`), which is what the extracted cell gives. A transconductor whose matched devices are at least 2 um wide can be split into units of 1 um or more, which avoids this.
+
+In the channel, the ac bench at tt (`signoff sim signoff/hoalif.toml ac --corner tt --samples 0`) printed 1.905 MHz, 107.9 dBohm, 18.7 dB of image rejection and 0.867 MHz of bandwidth with the three cells extracted, against 1.941 MHz, 107.1 dBohm, 17.8 dB and 0.975 MHz from their schematics.
+
+## The preset's target in the wake-up bench read 152 mV off
+
+After the merge of the regulated load top, the wake-up bench printed a PRE error of -152 mV at tt while the channel woke normally. Its static copy of the bias block, which gives PRE's target, still hung its replica R_L from VDD, while the channel's replica hangs from the regulated top. The copy now has its own load-top regulator (wakeup, tt: 0.06 mV).
+
+## Outputs 200 mV low during HOLD
+
+Lowering the shunt degeneration from 18 to 12 kΩ, for the shunt's saturation margin at R_L = 70 kΩ, left the preset replica's degeneration at 18 kΩ. The preset gate then drove the real shunts 40 % too hard, the outputs sat 200 mV under VCM during HOLD and the wake-up took 29.5 µs at ss_hot (wakeup, all four corners). The replica degeneration follows RDEG now, and the mean during HOLD is within 13 mV of VCM at every corner.
+
+## The offset loops slowed with R_L
+
+The offset loop's unity-gain frequency scales with R_L/R_deg, which fell from 8.3 to 5.8. The core's own row read 26.9 kHz at ss_hot against at least 30 (`core_offset` with the real 70 kΩ load), and the channel's common-mode loop crossed at 40 kHz there. The transconductor tails rose from about 42 to 70 nA, and the channel's loop now crosses at 40 to 105 kHz over the corners (stability bench).
+
+## Drawn cells renumber their devices
+
+With the quad, boosters and offset loops extracted, the wake-up bench's CG currents and the supply sweep's saturation margins found no device, because extraction renames every device. These benches now read replica probes: a device of the same size whose terminals copy the real one's through voltage-controlled sources, which has the same operating point and V_dsat.
+
+## The image kick's damping read 0.13
+
+The stability bench at ss_hot printed a damping of 0.135 after the image-sequence kick, against 0.23 to 0.25 after the wanted one, although both sequences share one pair of complex poles. The kick's differential charge is removed by the slow offset loops, and that drift of a millivolt or two shifted the small ring's later lobes against the operating point. The post now takes the damping from successive peak-to-peak swings, starting at the largest, which cancel a slow drift, and reads 0.27 to 0.29 for the image kicks. Its tests hold a ring on a slow drift and a ring behind a small first turn, both of which the old measurement read wrongly.
