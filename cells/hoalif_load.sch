@@ -318,8 +318,9 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l134 lab=MEAN}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l135 lab=KDL}
 N 20 900 100 900 {lab=VSS}
 C {devices/lab_pin.sym} 100 900 0 1 {name=l136 lab=VSS}
-T {2.5 uA gives delta = 31 mV
-across the divider.} 200 880 0 0 0.2 0.2 {}
+T {About 2.4 uA into the divider's 12.8 kohm,
+so delta is near 28 mV; the sink sits close to
+the edge of saturation.} 200 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MHDL W=1 L=0.15 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
