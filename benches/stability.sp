@@ -59,8 +59,8 @@ foreach size 1 2
       set minus = -0.5u
       set suffix = ""
     else
-      set plus = 10u
-      set minus = -10u
+      set plus = 13u
+      set minus = -13u
       set suffix = "_large"
     end
     if $size = 1
@@ -71,8 +71,8 @@ foreach size 1 2
     end
     if $size = 2
       if $mode = 2
-        set plus = 15u
-        set minus = -15u
+        set plus = 18u
+        set minus = -18u
       end
     end
     set a_in = $plus
