@@ -2,12 +2,12 @@
 
 Hoalif is the quadrature low-IF baseband of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It takes the I and Q currents of a passive mixer into four gm-boosted common-gate (CG) inputs and forms a first-order complex band-pass at 2 MHz with 1 MHz of bandwidth on a resistor and capacitor load. A slow offset loop per output sinks the mixer's DC current in a shunt device at the CG source, so that a few millivolts at an input do not unbalance the loads. A SystemVerilog sequencer wakes the channel from power-down in a defined time.
 
-This release is the first cut at transistor level, designed and checked at the typical corner. The corners, mismatch, layout, the real-number model and the sequencer's own sign-off come next, and `signoff/pending` lists what they still owe.
+This release closes the corners. The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by itself from its latched states, and meets every transistor row of the specification at the four corners and over 20 mismatch samples each, with the input quad, boosters and offset loops drawn in Magic and simulated extracted. The real-number model and the sequencer's own sign-off come next, and `signoff/pending` lists what they still owe.
 
 ## Block diagram
 
 ```
-                   VDD
+                  VTOP (regulated, VCM + 0.40 to 0.50 V)
                     |
                    R_L        C (nfet gate + MIM)
                     |         |
@@ -20,18 +20,26 @@ This release is the first cut at transistor level, designed and checked at the t
       shunt <---- offset loop <---- OIP - VCM, plus Q times the Q outputs, low-passed
 
   The ring runs IP -> QP -> IN -> QN -> IP; each path is drawn once above.
-  hoalif_bias makes every bias, the HOLD references and the EN power-down.
+  hoalif_top regulates VTOP, hoalif_bias makes every bias, the HOLD preset and
+  the EN power-down, and hoalif_window re-enters HOLD while REF is out of range.
 ```
 
-| Block | Source | Contents |
-|---|---|---|
-| Input quad | `cells/hoalif_input_quad.sch` | four nfet_01v8 CG devices, 20/1 µm |
-| Booster (x4) | `cells/hoalif_booster.sch` | 300/1 µm pfet pair with its well on the tail, degenerated nfet mirror, 5 pF compensation with a lead resistor |
-| Complex load | `cells/hoalif_load.sch` | 150 kΩ R_L, MOS and MIM load capacitors, followers with drain and sink switches, R_X with lead capacitors, the follower-mean divider with its δ sink and HOLD selector |
-| Offset loop (x4) | `cells/hoalif_offset_loop.sch` | 20 nA transconductor with a rotation pair, 3.9 pF loop capacitor, HOLD preset, degenerated shunt, 300 kHz low-pass of its own output |
-| Bias | `cells/hoalif_bias.sch` | IREF mirrors, the HOLD reference replica, the preset replica with its OTA, EN and HOLD inverters, power-down switches |
-| Channel | `spice/hoalif_channel.spice` | hand-written top that wires the blocks |
-| Sequencer | `rtl/hoalif_seq.sv` | two-flop wake synchroniser, N_HOLD = 5 and N_SETTLE = 12 counts at 1 MHz |
+| Block | Source | Contents | Layout |
+|---|---|---|---|
+| Input quad | `cells/hoalif_input_quad.sch` | four nfet_01v8 CG devices, 20/1 µm | drawn, common centroid with dummies |
+| Booster (x4) | `cells/hoalif_booster.sch` | 300/1 µm pfet pair with its well on the tail, degenerated 16/4 µm nfet mirror, 2.05 pF compensation with a 22.7 kΩ lead resistor | drawn, interdigitated pair and mirror |
+| Complex load | `cells/hoalif_load.sch` | 70 kΩ R_L from VTOP, nfet gate load capacitors, followers with drain and sink switches, 17.8 kΩ R_X, the follower-mean divider with its δ sink and HOLD selector | schematic |
+| Offset loop (x4) | `cells/hoalif_offset_loop.sch` | transconductor with a rotation pair at 70 nA tails, 3.9 pF loop capacitor, HOLD preset switch, 32/2 µm shunt with 12 kΩ degeneration, 300 kHz low-pass of its own output | drawn, common-centroid pairs |
+| Load top | `cells/hoalif_top.sch` | regulator (error amplifier and PMOS pass device) for VTOP, its fixed and temperature-rising parts, the switched copy for the preset replica | schematic |
+| Bias | `cells/hoalif_bias.sch` | IREF mirrors, the HOLD reference replica, the 10 µA HOLD preset driver with its replica shunt, the HOLD feed into the CG sources, EN and HOLD inverters, power-down switches | schematic |
+| Window detector | `cells/hoalif_window.sch` | two comparators on REF against VREP, a 7 µs timer with a Schmitt trigger, the internal HOLD | schematic |
+| Channel | `spice/hoalif_channel.spice`, `spice/hoalif_channel_body.spice` | hand-written top that wires the blocks | — |
+| Core | `layout/hoalif_core.tcl` | Magic script that draws the quad, the booster and the offset loop and places them as `hoalif_core` | — |
+| Sequencer | `rtl/hoalif_seq.sv` | two-flop wake synchroniser, N_HOLD = 5 and N_SETTLE = 12 counts at 1 MHz | — |
+
+![Drawn core](doc/plots/layout.png)
+
+The layout plot is drawn by `make layout-plot` from the GDS that `make layout` builds.
 
 ## Ports
 
@@ -47,39 +55,48 @@ This release is the first cut at transistor level, designed and checked at the t
 
 ## Results
 
-All figures are from the schematic netlists with the kit's models; nothing is drawn or extracted yet. They come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`), at the typical corner, on the committed sources. The other corners of that run are in `signoff/pending`, row by row.
+The figures below come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`) on the committed sources, at the specification's four corners. The input quad, the boosters and the offset loops are simulated from their extracted layout (capacitance only), and the load, load top, bias, window detector and the kit's logic buffers from their schematics. Every bench that starts from an operating point reaches it from a woken channel and holds each output within 20 mV of VCM (at most 6.6 mV in this run).
 
-| Figure | Limit | tt | Bench |
-|---|---|---|---|
-| Centre frequency | 1.5 to 2.5 MHz | 1.94 MHz | ac |
-| Image rejection | ≥ 14 dB | 17.8 dB (17.6 to 18.0 over 20 mismatch samples) | ac |
-| Centre gain | ≥ 100 dBΩ | 107.1 dBΩ | ac |
-| -3 dB bandwidth (own row) | 0.7 to 1.4 MHz | 0.98 MHz | ac |
-| Noise figure, 1.5 to 2.5 MHz | ≤ 7 dB (stretch 5 dB) | 6.03 dB | noise |
-| Gain shift, 5 mV on one leg | ±0.5 dB | 0.0004 dB at worst | offset |
-| Wake-up time | ≤ 25 µs | 13 µs | wakeup |
-| Ready after wake (own rows) | ≤ 25 µs, after settling | 19.3 µs, 6.3 µs after | wakeup |
-| Supply current | ≤ 200 µA | 182.0 µA | supply |
-| Power-down current at 85 °C | ≤ 1 µA | 0.22 µA | powerdown |
-| Booster phase margin, worst break | ≥ 45 degrees | 49.8 degrees (both boosters of a path), 74.4 (one) | stability |
-| Offset-loop phase margin, worst break | ≥ 45 degrees | 77.6 degrees (all four together) | stability |
-| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.64 and 0.85 | stability |
-| Settling after HOLD's release with 5 mV on one leg (own row) | ≤ 10 µs | 6.2 µs | offsetstep |
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
+|---|---|---|---|---|---|---|
+| Centre frequency, MHz | 1.5 to 2.5 | 1.907 | 1.577 | 2.373 | 1.824 | ac |
+| Image rejection, dB | ≥ 14 | 17.9 | 17.8 | 17.5 | 17.5 | ac |
+| Image rejection over 20 mismatch samples, dB | ≥ 14 | 17.6 to 18.4 | 17.5 to 18.2 | 17.2 to 18.0 | 17.2 to 18.0 | ac |
+| Centre gain, dBΩ | ≥ 98 (≥ 100 at tt) | 106.4 | 107.4 | 104.7 | 106.3 | ac |
+| -3 dB bandwidth, MHz (own row) | 0.7 to 1.4 | 0.89 | 0.74 | 1.17 | 0.91 | ac |
+| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7 (stretch 5 at tt) | 6.54 | 6.55 | 6.37 | 5.94 | noise |
+| Gain shift, 5 mV on one leg, worst, dB | ±0.5 | 0.004 | 0.0002 | 0.004 | 0.0003 | offset |
+| Wake-up time, µs | ≤ 25 | 8.0 | 8.0 | 7.5 | 8.0 | wakeup |
+| Ready after wake, µs (own rows) | ≤ 25, after settling | 19.3 | 19.3 | 19.3 | 19.3 | wakeup |
+| Supply current, µA | ≤ 200 at tt | 184.5 | — | — | — | supply |
+| Power-down current at 85 °C, µA | ≤ 1 | 0.048 | 0.011 | 0.38 | 0.011 | powerdown |
+| Booster phase margin, both boosters of a path, deg | ≥ 45 | 53.8 | 61.9 | 48.0 | 56.5 | stability |
+| Offset-loop phase margin, all four together, deg | ≥ 45 | 81.8 | 84.2 | 79.1 | 82.8 | stability |
+| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.80, 0.84 | 0.72, 0.86 | 0.66, 0.82 | 0.74, 0.85 | stability |
+| Return from the latched states, µs (own row) | ≤ 25 | 5 | 3.5 | 3 | 5 | recover |
+| Settling after HOLD's release, 5 mV on one leg, µs (own row) | ≤ 10 | 3.8 | 5.5 | 2.6 | 4.7 | offsetstep |
+| Load-top regulator margin, deg (own row) | ≥ 45 | 67.5 | 68.5 | 67.8 | 62.9 | regulator |
+| HOLD preset driver margin, deg (own row) | ≥ 45 | 95.2 | 99.7 | 93.5 | 114.6 | preset |
+
+The ff_cold mismatch range is from `signoff sim signoff/hoalif.toml ac --corner ff_cold --samples 20` on the committed sources, because in the sign-off run before the last change one sample's operating point fell into the latch through ngspice's source stepping (see `doc/design-notes.md`). The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`, which also holds one row on each drawn block at the four corners. The core measures 677.7 by 177.5 µm (120,300 µm², `make layout`), of which the four offset loops take 44 % and the four boosters 26 %.
 
 ![Wanted and image transimpedance at tt](doc/plots/ac_response.png)
 
-The plot is the ac bench at tt on the schematic, drawn by `make plots` (which needs gnuplot) from that run.
+The plot is the ac bench at tt, drawn by `make plots` (which needs gnuplot) from the run that `make` makes.
 
-Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet. That list gives each one with its best figures and the reason. At ss_cold the channel does not operate at all, and at ss_hot and ff_cold the centre frequency and bandwidth leave their windows.
+Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` (the model and the sequencer's own sign-off) are not built yet.
 
 ## Using it
 
-You need the tools of a SKY130 analog flow on PATH (ngspice 45 with XSPICE and its Icarus co-simulation, xschem, Icarus Verilog, Tcl 8.6), the SKY130 kit at `$PDK_ROOT` (default `/opt/pdk`, variant `$PDK`, default `sky130A`), and the project's sign-off tool `signoff`, which the project does not ship.
+You need the tools of a SKY130 analog flow on PATH (ngspice 45 with XSPICE and its Icarus co-simulation, xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6), the SKY130 kit at `$PDK_ROOT` (default `/opt/pdk`, variant `$PDK`, default `sky130A`), and the project's sign-off tool `signoff`, which the project does not ship.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells into `build/`, compiles the sequencer and runs every bench once at the typical corner |
-| `make test` | builds from source, runs the measurement tests, runs `signoff run signoff/hoalif.toml` over every corner and prints `signoff/pending` |
+| `make` | netlists the cells into `build/`, compiles the sequencer, draws the core and runs every bench once at the typical corner |
+| `make test` | builds from source, runs the measurement tests, runs `signoff run` on `signoff/hoalif_core.toml` and `signoff/hoalif.toml` over every corner and prints `signoff/pending` |
+| `make layout` | draws the input quad, the booster, the offset loop and the core into `build/layout/` with Magic |
+| `make core` | signs off the drawn cells alone (DRC, LVS and one row on each block) |
+| `make crossings` | runs the ac, stability, wakeup and vddsweep benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
 | `make vddsweep` | the supply sweep of the saturation margins, at the typical corner |
 
 `.ci/run` installs the Debian packages the build needs, checks the tools and runs `make test`.
@@ -88,5 +105,7 @@ To run one bench at one corner while you design, use `signoff sim signoff/hoalif
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the run that covers each finding.
-- `doc/design-notes.md`: the failures met while designing, with causes and fixes.
+- `doc/corner-closure.md`: the preset driver, the window detector and the regulated load top that close the corners.
+- `doc/design_review.rst`: the reviews of the plan, the first cut and the corner closure, with the run that covers each finding.
+- `doc/design-notes.md`: the failures met while designing, with causes and fixes, and the recorded attempts at the centre frequency.
+- `doc/corners.md`: the crossings of the supply, temperature and process ranges.
