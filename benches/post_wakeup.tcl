@@ -66,33 +66,15 @@ measure::run {
         error "ready never rises through VDD/2 after the wake edge"
     }
 
-    # Measure each whole tone period from the wake edge
+    # Settle from the wake edge, then read the last whole tone period
+    set settle [expr {$wake_edge + [measure::settle_time $time $vdi $vcm $ftone $wake_edge \
+            $expected_amplitude $vcm_op $gain_tolerance_db $cm_tolerance]}]
     set count [expr {int(floor(($record_end - $wake_edge) / $period + 1e-9))}]
-    if {$count < 1} {
-        error "the record holds no whole tone period after the wake edge"
-    }
-    set last_bad -1
-    for {set k 0} {$k < $count} {incr k} {
-        set start [expr {$wake_edge + $k * $period}]
-        set stop [expr {min($start + $period, $record_end)}]
-        set amplitude [measure::tone_amplitude $time $vdi $ftone $start $stop]
-        set cm [measure::mean $time $vcm $start $stop]
-        set good [expr {$amplitude > 0
-                && abs(20.0 * log10($amplitude / $expected_amplitude)) <= $gain_tolerance_db
-                && abs($cm - $vcm_op) <= $cm_tolerance}]
-        if {!$good} {
-            set last_bad $k
-        }
-    }
+    set last_start [expr {$wake_edge + ($count - 1) * $period}]
+    set amplitude [measure::tone_amplitude $time $vdi $ftone $last_start [expr {$last_start + $period}]]
+    set cm [measure::mean $time $vcm $last_start [expr {$last_start + $period}]]
     if {$amplitude <= 0} {
         error "no tone in the last period"
-    }
-
-    # Report a channel that never settles against the record end
-    if {$last_bad == $count - 1} {
-        set settle $record_end
-    } else {
-        set settle [expr {$wake_edge + ($last_bad + 1) * $period}]
     }
 
     measure::figure t_wake_us [expr {($settle - $wake_edge) * 1e6}]
