@@ -12,7 +12,7 @@
 + seed27 = 0 seed28 = 0 seed29 = 0 seed30 = 0 seed31 = 0 seed32 = 0 seed33 = 0 seed34 = 0 seed35 = 0
 + seed36 = 0 seed37 = 0 seed38 = 0
 + seed39 = 0 seed40 = 0 seed41 = 0 seed42 = 0 seed43 = 0 seed44 = 0 seed45 = 0 seed46 = 0 seed47 = 0
-+ seed48 = 0 seed49 = 0 seed50 = 0 seed51 = 0 seed52 = 0 seed53 = 0 seed54 = 0 seed55 = 0 seed56 = 0
++ seed48 = 0 seed49 = 0 seed50 = 0 seed51 = 0 seed52 = 0 seed53 = 0 seed54 = 0 seed55 = 0
 .nodeset v(oip) = {seed0} v(oin) = {seed1} v(oqp) = {seed2} v(oqn) = {seed3} v(iip) = {seed4}
 + v(iin) = {seed5} v(iqp) = {seed6} v(iqn) = {seed7} v(xdut.gip) = {seed8} v(xdut.gin) = {seed9}
 + v(xdut.gqp) = {seed10} v(xdut.gqn) = {seed11} v(xdut.xcore.ref) = {seed12}
@@ -28,14 +28,14 @@
 + v(xdut.xcore.xbqn.tail) = {seed34} v(xdut.xcore.xbip.dio) = {seed35}
 + v(xdut.xcore.xbin.dio) = {seed36} v(xdut.xcore.xbqp.dio) = {seed37}
 + v(xdut.xcore.xbqn.dio) = {seed38}
-+ v(xdut.xcore.vtop) = {seed39} v(xdut.xcore.fb) = {seed40} v(xdut.xcore.replica) = {seed41}
-+ v(xdut.xcore.holdi) = {seed42} v(xdut.xcore.holdb) = {seed43} v(xdut.xcore.xwin.tim) = {seed44}
-+ v(xdut.xcore.xwin.timb) = {seed45} v(xdut.xcore.xwin.holdn) = {seed46}
-+ v(xdut.xcore.xwin.thi) = {seed47} v(xdut.xcore.xwin.tlo) = {seed48}
-+ v(xdut.xcore.xwin.scn) = {seed49} v(xdut.xcore.xwin.scp) = {seed50}
-+ v(xdut.xcore.xtop.gate) = {seed51} v(xdut.xcore.xtop.bias) = {seed52}
-+ v(xdut.xcore.xtop.mirror) = {seed53} v(xdut.xcore.xtop.tail) = {seed54}
-+ v(xdut.xcore.xtop.miller) = {seed55} v(xdut.xcore.xtop.fixed) = {seed56}
++ v(xdut.xcore.vtop) = {seed39} v(xdut.xcore.replica) = {seed40}
++ v(xdut.xcore.holdi) = {seed41} v(xdut.xcore.holdb) = {seed42} v(xdut.xcore.xwin.tim) = {seed43}
++ v(xdut.xcore.xwin.timb) = {seed44} v(xdut.xcore.xwin.holdn) = {seed45}
++ v(xdut.xcore.xwin.thi) = {seed46} v(xdut.xcore.xwin.tlo) = {seed47}
++ v(xdut.xcore.xwin.scn) = {seed48} v(xdut.xcore.xwin.scp) = {seed49}
++ v(xdut.xcore.xtop.gate) = {seed50} v(xdut.xcore.xtop.bias) = {seed51}
++ v(xdut.xcore.xtop.mirror) = {seed52} v(xdut.xcore.xtop.tail) = {seed53}
++ v(xdut.xcore.xtop.miller) = {seed54} v(xdut.xcore.xtop.fixed) = {seed55}
 
 * supplies, EN and HOLD through kit buffers, reference current
 VDD VDD 0 {vdd}
@@ -53,7 +53,7 @@ tran 20n 40u
 
 * seed the operating point from the woken state
 let index = 0
-foreach node oip oin oqp oqn iip iin iqp iqn xdut.gip xdut.gin xdut.gqp xdut.gqn xdut.xcore.ref xdut.xcore.pb xdut.xcore.nb xdut.xcore.nbo xdut.xcore.pre xdut.xcore.vrep xdut.xcore.lip xdut.xcore.lin xdut.xcore.lqp xdut.xcore.lqn xdut.xcore.xoip.gate xdut.xcore.xoin.gate xdut.xcore.xoqp.gate xdut.xcore.xoqn.gate xdut.xcore.xload.fip xdut.xcore.xload.fin xdut.xcore.xload.fqp xdut.xcore.xload.fqn xdut.xcore.xload.mean xdut.xcore.xbip.tail xdut.xcore.xbin.tail xdut.xcore.xbqp.tail xdut.xcore.xbqn.tail xdut.xcore.xbip.dio xdut.xcore.xbin.dio xdut.xcore.xbqp.dio xdut.xcore.xbqn.dio xdut.xcore.vtop xdut.xcore.fb xdut.xcore.replica xdut.xcore.holdi xdut.xcore.holdb xdut.xcore.xwin.tim xdut.xcore.xwin.timb xdut.xcore.xwin.holdn xdut.xcore.xwin.thi xdut.xcore.xwin.tlo xdut.xcore.xwin.scn xdut.xcore.xwin.scp xdut.xcore.xtop.gate xdut.xcore.xtop.bias xdut.xcore.xtop.mirror xdut.xcore.xtop.tail xdut.xcore.xtop.miller xdut.xcore.xtop.fixed
+foreach node oip oin oqp oqn iip iin iqp iqn xdut.gip xdut.gin xdut.gqp xdut.gqn xdut.xcore.ref xdut.xcore.pb xdut.xcore.nb xdut.xcore.nbo xdut.xcore.pre xdut.xcore.vrep xdut.xcore.lip xdut.xcore.lin xdut.xcore.lqp xdut.xcore.lqn xdut.xcore.xoip.gate xdut.xcore.xoin.gate xdut.xcore.xoqp.gate xdut.xcore.xoqn.gate xdut.xcore.xload.fip xdut.xcore.xload.fin xdut.xcore.xload.fqp xdut.xcore.xload.fqn xdut.xcore.xload.mean xdut.xcore.xbip.tail xdut.xcore.xbin.tail xdut.xcore.xbqp.tail xdut.xcore.xbqn.tail xdut.xcore.xbip.dio xdut.xcore.xbin.dio xdut.xcore.xbqp.dio xdut.xcore.xbqn.dio xdut.xcore.vtop xdut.xcore.replica xdut.xcore.holdi xdut.xcore.holdb xdut.xcore.xwin.tim xdut.xcore.xwin.timb xdut.xcore.xwin.holdn xdut.xcore.xwin.thi xdut.xcore.xwin.tlo xdut.xcore.xwin.scn xdut.xcore.xwin.scp xdut.xcore.xtop.gate xdut.xcore.xtop.bias xdut.xcore.xtop.mirror xdut.xcore.xtop.tail xdut.xcore.xtop.miller xdut.xcore.xtop.fixed
   let final = v($node)[length(v($node)) - 1]
   set seed = "seed$&index"
   alterparam $seed = $&final

@@ -83,7 +83,7 @@ The review of the first cut found the causes. The preset OTA's 0.4 µA tail coul
 
 The AC-type benches started Newton from `.nodeset` values chosen at tt. At ss_cold the noise bench still landed in the latched state with the outputs at VDD and printed 49.8 dB as a noise figure, and only the ac bench checked its operating point, on OIP alone. A DC operating point in ngspice ignores the state that a preceding transient left behind (a bistable test deck returned to its metastable point after a transient had settled it), and `reset` does not reread an included file.
 
-Each AC-type bench now includes `benches/woken.spice`, which wakes the channel from EN low through a 6 µs HOLD in a 40 µs transient, copies the end values of 39 nodes into parameters by `alterparam`, holds EN high and HOLD low, and solves the operating point after `reset` with those parameters as node sets. It prints the output common mode, the largest distance of any output from VCM (`op_worst_mv`) and the four CG currents, read from the R_L currents. The project's `operating_point_*` rows hold every output within 20 mV of VCM in the ac, noise, offset, stability and vddsweep benches. A node set on a node that no longer exists is silently ignored by ngspice, so the list must follow the cells.
+Each AC-type bench now includes `benches/woken.spice`, which wakes the channel from EN low through a 6 µs HOLD in a 40 µs transient, copies the end values of 56 nodes into parameters by `alterparam`, holds EN high and HOLD low, and solves the operating point after `reset` with those parameters as node sets. It prints the output common mode, the largest distance of any output from VCM (`op_worst_mv`) and the four CG currents, read from the R_L currents. The project's `operating_point_*` rows hold every output within 20 mV of VCM in the ac, noise, offset, stability and vddsweep benches. A node set on a node that does not exist is either ignored or stops the run with a syntax error (the regulator bench, whose FB is a port), so the list must follow the cells and hold only nodes that every bench's hierarchy has.
 
 ## `make` stopped at the stability bench
 
