@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With followers, every link of the ring is positive for the common mode, so the outputs latch within a microsecond.
      - Serious
      - All four boosters take their reference from the mean of the follower outputs less δ.
-     - ``stability`` kicks in all four ring modes (C5): the common kick returns with a damping of at least 0.66 and at most 0.18 mV left after 5 µs, the I-against-Q kick with at least 0.82 and 0.03 mV. ``wakeup`` reaches its final values at every corner.
+     - ``stability`` kicks in all four ring modes (C5): the common kick returns with a damping of at least 0.66 and at most 0.17 mV left after 5 µs, the I-against-Q kick with at least 0.82 and 0.03 mV. ``wakeup`` reaches its final values at every corner.
    * - D3
      - Poly resistance and MIM together spread R·C by 1.80 against the window's 1.67.
      - Serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - At 16 µA the boosters alone give an F - 1 of 3.0.
      - Serious
      - 24 µA boosters with long, degenerated mirror loads.
-     - ``boostnoise``: 11.1 to 18.5 nV/√Hz at 2 MHz over the corners, above the plan's 10 nV/√Hz. ``noise``: 5.94 to 6.55 dB.
+     - ``boostnoise``: 11.1 to 18.5 nV/√Hz at 2 MHz over the corners, above the plan's 10 nV/√Hz. ``noise``: 5.94 to 6.54 dB.
    * - D5
      - A preset fixed by IREF leaves 0.3 V to settle and misses 25 µs.
      - Serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A plain transconductor makes the offset loop several MHz wide.
      - Serious
      - About 0.5 µS from pairs at 20 nA a side.
-     - ``stability``: the four offset loops broken together cross at 40 kHz (ss_hot) to 105 kHz (ff_cold) with at least 79 degrees. The transconductor tails rose to 70 nA when R_L fell to 70 kΩ.
+     - ``stability``: the four offset loops broken together cross at 40 kHz (ss_hot) to 104 kHz (ff_cold) with at least 79 degrees. The transconductor tails rose to 70 nA when R_L fell to 70 kΩ.
    * - D7
      - Per-output integrators see a 76 degree rotated plant and ring slowly.
      - Serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The boosters' common mode is weakly damped and a single break hides it.
      - Serious
      - 5 pF with a 15 kΩ lead resistor, found by kicking the common mode and breaking both boosters of a path. The first cut with 1 pF oscillated.
-     - ``stability``: 48.0 degrees (ff_cold) to 61.9 degrees (ss_hot) with both boosters of a path broken, a break whose open loop encircles -1 twice, and 65 to 79 degrees for one booster, whose open loop is stable. The compensation is now 2.05 pF with 22.7 kΩ.
+     - ``stability``: 48.0 degrees (ff_cold) to 62.0 degrees (ss_hot) with both boosters of a path broken, a break whose open loop encircles -1 twice, and 65 to 79 degrees for one booster, whose open loop is stable. The compensation is now 2.05 pF with 22.7 kΩ.
    * - D11
      - The follower sink and the CG leave saturation below VCM - 0.2 V.
      - Minor
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - Every bench that starts from a DC operating point lands in the latch at ss_cold, and the noise bench printed 49.8 dB there. Only the ac bench checked its operating point, on OIP alone, with node sets tuned at tt.
      - Serious
      - Each AC-type bench wakes the channel from EN low through HOLD in a 40 µs transient and seeds the operating point from its end (``benches/woken.spice``). It prints the four outputs' common mode, the largest distance of any output from VCM and the CG currents.
-     - Project rows ``operating_point_ac``, ``_noise``, ``_offset``, ``_stability``, ``_vddsweep`` and ``_regulator``: every output within 6.6 mV of VCM at every corner. A mismatch sample at ff_cold first landed in the latch through ngspice's source stepping, and the seeds now cover the regulator and window nets (``signoff sim signoff/hoalif.toml ac --corner ff_cold --samples 20``: 17.2 to 18.0 dB).
+     - Project rows ``operating_point_ac``, ``_noise``, ``_offset``, ``_stability``, ``_vddsweep`` and ``_regulator``: every output within 5.8 mV of VCM at every corner. A mismatch sample at ff_cold first landed in the latch through ngspice's source stepping, and the seeds now cover the regulator and window nets (17.2 to 18.0 dB over that corner's 20 samples).
    * - C4
      - f_c follows the CG current split k, not only R·C: k spans 0.61 to 0.88 because the booster gain at 2 MHz is 3.6 and the CG current (VDD - VCM)/R_L spans 3.5 to 7.7 µA.
      - Serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The booster margins came from breaks whose open loop is unstable, and the kicks excited only two of the four ring modes.
      - Serious
      - Kicks in all four ring modes, small and large (about 0.2 V at the outputs), with damping rows at every corner. Each loop margin is printed with the number of times its return ratio encircles -1, counted over the whole frequency axis.
-     - ``stability``: a single booster break has a stable open loop (no encirclement) and 65 to 79 degrees. The path-pair break encircles -1 twice, as its two open-loop poles in the right half-plane require of a stable closed loop. Damping of at least 0.66 (common), 0.82 (I against Q), 0.23 (wanted) and 0.27 (image), the sequence modes being the filter's own complex pole.
+     - ``stability``: a single booster break has a stable open loop (no encirclement) and 65 to 79 degrees. The path-pair break encircles -1 twice, as its two open-loop poles in the right half-plane require of a stable closed loop. Damping of at least 0.66 (common), 0.82 (I against Q), 0.23 (wanted) and 0.28 (image), the sequence modes being the filter's own complex pole.
    * - C6
      - ``make`` failed on a fresh clone: the stability bench's 0.035 mV residual seemed to lack its unit's prefix, and a met row stood in the pending list.
      - Serious

@@ -55,22 +55,22 @@ The layout plot is drawn by `make layout-plot` from the GDS that `make layout` b
 
 ## Results
 
-The figures below come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`) on the committed sources, at the specification's four corners. The input quad, the boosters and the offset loops are simulated from their extracted layout (capacitance only), and the load, load top, bias, window detector and the kit's logic buffers from their schematics. Every bench that starts from an operating point reaches it from a woken channel and holds each output within 20 mV of VCM (at most 6.6 mV in this run).
+The figures below come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`) on the committed sources, at the specification's four corners. The input quad, the boosters and the offset loops are simulated from their extracted layout (capacitance only), and the load, load top, bias, window detector and the kit's logic buffers from their schematics. Every bench that starts from an operating point reaches it from a woken channel and holds each output within 20 mV of VCM (at most 5.8 mV in this run).
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
 | Centre frequency, MHz | 1.5 to 2.5 | 1.907 | 1.577 | 2.373 | 1.824 | ac |
 | Image rejection, dB | ≥ 14 | 17.9 | 17.8 | 17.5 | 17.5 | ac |
-| Image rejection over 20 mismatch samples, dB | ≥ 14 | 17.6 to 18.4 | 17.5 to 18.2 | 17.2 to 18.0 | 17.2 to 18.0 | ac |
-| Centre gain, dBΩ | ≥ 98 (≥ 100 at tt) | 106.4 | 107.4 | 104.7 | 106.3 | ac |
+| Image rejection over 20 mismatch samples, dB | ≥ 14 | 17.6 to 18.3 | 17.5 to 18.2 | 17.2 to 18.0 | 17.2 to 17.9 | ac |
+| Centre gain, dBΩ | ≥ 98 (≥ 100 at tt) | 106.4 | 107.3 | 104.7 | 106.3 | ac |
 | -3 dB bandwidth, MHz (own row) | 0.7 to 1.4 | 0.89 | 0.74 | 1.17 | 0.91 | ac |
-| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7 (stretch 5 at tt) | 6.54 | 6.55 | 6.37 | 5.94 | noise |
-| Gain shift, 5 mV on one leg, worst, dB | ±0.5 | 0.004 | 0.0002 | 0.004 | 0.0003 | offset |
+| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7 (stretch 5 at tt) | 6.54 | 6.54 | 6.37 | 5.94 | noise |
+| Gain shift, 5 mV on one leg, worst, dB | ±0.5 | 0.0001 | 0.0002 | < 0.0001 | 0.0001 | offset |
 | Wake-up time, µs | ≤ 25 | 8.0 | 8.0 | 7.5 | 8.0 | wakeup |
 | Ready after wake, µs (own rows) | ≤ 25, after settling | 19.3 | 19.3 | 19.3 | 19.3 | wakeup |
 | Supply current, µA | ≤ 200 at tt | 184.5 | — | — | — | supply |
 | Power-down current at 85 °C, µA | ≤ 1 | 0.048 | 0.011 | 0.38 | 0.011 | powerdown |
-| Booster phase margin, both boosters of a path, deg | ≥ 45 | 53.8 | 61.9 | 48.0 | 56.5 | stability |
+| Booster phase margin, both boosters of a path, deg | ≥ 45 | 53.8 | 62.0 | 48.0 | 56.5 | stability |
 | Offset-loop phase margin, all four together, deg | ≥ 45 | 81.8 | 84.2 | 79.1 | 82.8 | stability |
 | Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.80, 0.84 | 0.72, 0.86 | 0.66, 0.82 | 0.74, 0.85 | stability |
 | Return from the latched states, µs (own row) | ≤ 25 | 5 | 3.5 | 3 | 5 | recover |
@@ -78,7 +78,7 @@ The figures below come from the sign-off run that `make test` makes (`signoff ru
 | Load-top regulator margin, deg (own row) | ≥ 45 | 67.5 | 68.5 | 67.8 | 62.9 | regulator |
 | HOLD preset driver margin, deg (own row) | ≥ 45 | 95.2 | 99.7 | 93.5 | 114.6 | preset |
 
-The ff_cold mismatch range is from `signoff sim signoff/hoalif.toml ac --corner ff_cold --samples 20` on the committed sources, because in the sign-off run before the last change one sample's operating point fell into the latch through ngspice's source stepping (see `doc/design-notes.md`). The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`, which also holds one row on each drawn block at the four corners. The core measures 677.7 by 177.5 µm (120,300 µm², `make layout`), of which the four offset loops take 44 % and the four boosters 26 %.
+The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`, which also holds one row on each drawn block at the four corners. The core measures 677.7 by 177.5 µm (120,300 µm², `make layout`), of which the four offset loops take 44 % and the four boosters 26 %.
 
 ![Wanted and image transimpedance at tt](doc/plots/ac_response.png)
 
