@@ -125,6 +125,58 @@ proc turning_points {xs ys threshold} {
     return $turns
 }
 
+# Full-cycle log decrement from the levels of successive turning points
+#
+# Peak-to-peak swings cancel a slow drift of the operating point, such as the
+# offset loops' own settling. Start from the largest swing, because kicks
+# spread in time (the sequence kicks) leave small turns before the free ring.
+proc swing_decrement {levels} {
+    set start 0
+    set widest 0.0
+    for {set k 0} {$k < [llength $levels] - 1} {incr k} {
+        set swing [expr {abs([lindex $levels $k] - [lindex $levels $k+1])}]
+        if {$swing > $widest} {
+            set widest $swing
+            set start $k
+        }
+    }
+    set start [expr {min($start, [llength $levels] - 3)}]
+    lassign [lrange $levels $start $start+2] y0 y1 y2
+    return [expr {2.0 * log(abs($y0 - $y1) / abs($y1 - $y2))}]
+}
+
+# Full-cycle log decrement from the lobes of a response with fewer than three
+# turns, or an empty string where it never overshoots
+proc lobe_decrement {path lobes} {
+    set overshoot 0
+    foreach lobe $lobes {
+        if {[lindex $lobe 0] != [lindex $lobes 0 0]} {
+            set overshoot 1
+        }
+    }
+    if {!$overshoot} {
+        return ""
+    }
+
+    # Skip a lobe whose peak is the sample at t_end, not a true extreme
+    set first 0
+    while {$first < [llength $lobes] && ![lindex $lobes $first 3]} {
+        incr first
+    }
+    set peak [lindex $lobes $first 2]
+    if {$first + 2 < [llength $lobes] && [lindex $lobes $first+2 3]} {
+        return [expr {log(abs($peak / [lindex $lobes $first+2 2]))}]
+    } elseif {$first + 1 < [llength $lobes] && [lindex $lobes $first+1 3]} {
+        # A heavily damped response leaves one overshoot, so take the half-cycle decrement
+        return [expr {2.0 * log(abs($peak / [lindex $lobes $first+1 2]))}]
+    } elseif {$first == 1 && [llength $lobes] == 2} {
+        # A well-damped response falls from its value at t_end and overshoots
+        # once, so compare that overshoot with the value at t_end
+        return [expr {2.0 * log(abs([lindex $lobes 0 2] / [lindex $lobes 1 2]))}]
+    }
+    error "$path: the overshoot after t_end has no peak within the record"
+}
+
 # Damping ratio and residual of one kick response
 proc kick_response {path reference_path} {
     global pi
@@ -160,57 +212,13 @@ proc kick_response {path reference_path} {
     set threshold [expr {1e-3 * $largest}]
     set turns [turning_points $after_time $deviation $threshold]
     if {[llength $turns] >= 3} {
-        # Compare successive peak-to-peak swings, which cancel a slow drift of
-        # the operating point such as the offset loops' own settling. Start
-        # from the largest swing, because kicks spread in time (the sequence
-        # kicks) leave small turns before the free ring.
-        set levels [lmap turn $turns {lindex $turn 1}]
-        set start 0
-        set widest 0.0
-        for {set k 0} {$k < [llength $levels] - 1} {incr k} {
-            set swing [expr {abs([lindex $levels $k] - [lindex $levels $k+1])}]
-            if {$swing > $widest} {
-                set widest $swing
-                set start $k
-            }
-        }
-        set start [expr {min($start, [llength $levels] - 3)}]
-        lassign [lrange $levels $start $start+2] y0 y1 y2
-        set decrement [expr {2.0 * log(abs($y0 - $y1) / abs($y1 - $y2))}]
-        set damping [expr {$decrement / sqrt(4.0 * $pi * $pi + $decrement * $decrement)}]
-        set residual [expr {abs([measure::interp $time $x $check_time] - $operating_point)}]
-        return [list $damping [expr {$residual * 1e3}] [expr {$largest * 1e3}]]
+        set decrement [swing_decrement [lmap turn $turns {lindex $turn 1}]]
+    } else {
+        set decrement [lobe_decrement $path [measure::lobes $after_time $deviation $threshold]]
     }
-
-    set lobes [measure::lobes $after_time $deviation $threshold]
-    set overshoot 0
-    foreach lobe $lobes {
-        if {[lindex $lobe 0] != [lindex $lobes 0 0]} {
-            set overshoot 1
-        }
-    }
-
-    if {!$overshoot} {
+    if {$decrement eq ""} {
         set damping 1.0
     } else {
-        # Skip a lobe whose peak is the sample at t_end, not a true extreme
-        set first 0
-        while {$first < [llength $lobes] && ![lindex $lobes $first 3]} {
-            incr first
-        }
-        set peak [lindex $lobes $first 2]
-        if {$first + 2 < [llength $lobes] && [lindex $lobes $first+2 3]} {
-            set decrement [expr {log(abs($peak / [lindex $lobes $first+2 2]))}]
-        } elseif {$first + 1 < [llength $lobes] && [lindex $lobes $first+1 3]} {
-            # A heavily damped response leaves one overshoot, so take the half-cycle decrement
-            set decrement [expr {2.0 * log(abs($peak / [lindex $lobes $first+1 2]))}]
-        } elseif {$first == 1 && [llength $lobes] == 2} {
-            # A well-damped response falls from its value at t_end and overshoots
-            # once, so compare that overshoot with the value at t_end
-            set decrement [expr {2.0 * log(abs([lindex $lobes 0 2] / [lindex $lobes 1 2]))}]
-        } else {
-            error "$path: the overshoot after t_end has no peak within the record"
-        }
         set damping [expr {$decrement / sqrt(4.0 * $pi * $pi + $decrement * $decrement)}]
     }
 
