@@ -51,6 +51,13 @@ proc flow_report::read_corner {path} {
     if {![string is integer -strict [dict get $values antenna_nets]] || [dict get $values antenna_nets] < 0} {
         error "antenna_nets in $path is not a count"
     }
+
+    # OpenSTA gives 1e30 s where no path was timed (no clock, say)
+    foreach key {setup_ns hold_ns} {
+        if {abs([dict get $values $key]) >= 1e6} {
+            error "no path was timed for $key in $path"
+        }
+    }
     return $values
 }
 

@@ -38,6 +38,7 @@ check_error "corner report missing" {flow_report::read_corner [file join $cases 
 check_error "corner report garbled" {flow_report::read_corner [file join $cases flow_corner_garbled.txt]}
 check_error "corner report without hold" {flow_report::read_corner [file join $cases flow_corner_no_hold.txt]}
 check_error "corner report with nan" {flow_report::read_corner [file join $cases flow_corner_nan.txt]}
+check_error "corner report with nothing timed" {flow_report::read_corner [file join $cases flow_corner_untimed.txt]}
 check_error "corner report with a key twice" {flow_report::read_corner [file join $cases flow_corner_twice.txt]}
 
 # Read the router's final count, not an iteration's
