@@ -90,6 +90,8 @@ Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the r
 
 You need the tools of a SKY130 analog flow on PATH (ngspice 45 with XSPICE and its Icarus co-simulation, xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6), the SKY130 kit at `$PDK_ROOT` (default `/opt/pdk`, variant `$PDK`, default `sky130A`), and the project's sign-off tool `signoff`, which the project does not ship.
 
+The sequencer also needs Yosys, OpenROAD and the stock OpenROAD flow scripts at `$FLOW_HOME` (default `/opt/orfs/flow`).
+
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells into `build/`, compiles the sequencer, draws the core and runs every bench once at the typical corner |
@@ -98,6 +100,9 @@ You need the tools of a SKY130 analog flow on PATH (ngspice 45 with XSPICE and i
 | `make core` | signs off the drawn cells alone (DRC, LVS and one row on each block) |
 | `make crossings` | runs the ac, stability, wakeup and vddsweep benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
 | `make vddsweep` | the supply sweep of the saturation margins, at the typical corner |
+| `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow/` and writes the routed netlist that the wake-up bench co-simulates (`make rtl` does this too) |
+| `make logic` | runs the sequencer's self-checking testbench around the model in Icarus |
+| `make reset` | runs the reset test on the sequencer's RTL and routed netlist in Icarus |
 
 `.ci/run` installs the Debian packages the build needs, checks the tools and runs `make test`.
 
