@@ -176,3 +176,35 @@ test: netlists rtl layout
 
 clean:
 	rm -rf build
+
+# Real-number model: its tests run with `make check` and `make test`, and its
+# sweeps over the band and over mismatch are recorded in model/results outside CI
+MODEL_CHECK = tclsh tests/model_test.tcl
+MODEL_CORNERS = tt,ss_hot,ff_cold,ss_cold
+MODEL_SWEEPS = build/model-sweeps
+MODEL_SAMPLES = 20
+
+.PHONY: model-check model model-sweeps
+
+check test: model-check
+
+model-check:
+	$(call require,tclsh iverilog vvp)
+	$(MODEL_CHECK)
+
+model: netlists layout
+	$(call require,signoff ngspice iverilog vvp tclsh)
+	$(SIM) model $(SIM_FLAGS)
+
+# Band sweep at every corner, then 20 fixed-seed mismatch samples a corner;
+# every run is collected, failed ones too, before the target fails
+model-sweeps: netlists layout
+	$(call require,signoff ngspice iverilog vvp tclsh)
+	@rm -rf $(MODEL_SWEEPS) && mkdir -p $(MODEL_SWEEPS) model/results
+	@status=0; \
+	$(SIM) model --corner $(MODEL_CORNERS) --samples 0 -j 2 --out $(MODEL_SWEEPS)/band \
+	  2>&1 | tee $(MODEL_SWEEPS)/band.log || status=1; \
+	$(SIM) model --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j 2 --out $(MODEL_SWEEPS)/mismatch \
+	  2>&1 | tee $(MODEL_SWEEPS)/mismatch.log || status=1; \
+	tclsh model/collect_sweeps.tcl $(MODEL_SWEEPS)/band $(MODEL_SWEEPS)/mismatch model/results || status=1; \
+	exit $$status
