@@ -206,5 +206,6 @@ model-sweeps: netlists layout
 	  2>&1 | tee $(MODEL_SWEEPS)/band.log || status=1; \
 	$(SIM) model --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j 2 --out $(MODEL_SWEEPS)/mismatch \
 	  2>&1 | tee $(MODEL_SWEEPS)/mismatch.log || status=1; \
+	tclsh model/write_corners.tcl $(MODEL_SWEEPS)/band model/hoalif_model_corners.svh || status=1; \
 	tclsh model/collect_sweeps.tcl $(MODEL_SWEEPS)/band $(MODEL_SWEEPS)/mismatch model/results || status=1; \
 	exit $$status

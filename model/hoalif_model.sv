@@ -7,74 +7,88 @@
 // (model/hoalif_model_corners.svh holds every corner's set).
 module hoalif_model #(
     // load: R_L, C_L and the CG's own output conductance, per output
-    parameter real R_L_IP = 75.0e3,
-    parameter real R_L_QP = 75.0e3,
-    parameter real R_L_IN = 75.0e3,
-    parameter real R_L_QN = 75.0e3,
-    parameter real C_L_IP = 2.5e-12,
-    parameter real C_L_QP = 2.5e-12,
-    parameter real C_L_IN = 2.5e-12,
-    parameter real C_L_QN = 2.5e-12,
-    parameter real G_DS_IP = 0.6e-6,
-    parameter real G_DS_QP = 0.6e-6,
-    parameter real G_DS_IN = 0.6e-6,
-    parameter real G_DS_QN = 0.6e-6,
+    parameter real R_L_IP = 62414.5977,
+    parameter real R_L_QP = 62414.601,
+    parameter real R_L_IN = 62414.601,
+    parameter real R_L_QN = 62414.6059,
+    parameter real C_L_IP = 2.62018977e-12,
+    parameter real C_L_QP = 2.61974952e-12,
+    parameter real C_L_IN = 2.61932365e-12,
+    parameter real C_L_QN = 2.61890011e-12,
+    parameter real G_DS_IP = 7.77475336e-07,
+    parameter real G_DS_QP = 7.77476074e-07,
+    parameter real G_DS_IN = 7.77476745e-07,
+    parameter real G_DS_QN = 7.77477551e-07,
 
     // follower gain and G_X = 1/R_X', per output
-    parameter real A_F_IP = 0.78,
-    parameter real A_F_QP = 0.78,
-    parameter real A_F_IN = 0.78,
-    parameter real A_F_QN = 0.78,
-    parameter real G_X_IP = 42.0e-6,
-    parameter real G_X_QP = 42.0e-6,
-    parameter real G_X_IN = 42.0e-6,
-    parameter real G_X_QN = 42.0e-6,
+    parameter real A_F_IP = 0.762122227,
+    parameter real A_F_QP = 0.762122391,
+    parameter real A_F_IN = 0.762122546,
+    parameter real A_F_QN = 0.762122912,
+    parameter real G_X_IP = 4.7638443e-05,
+    parameter real G_X_QP = 4.76384276e-05,
+    parameter real G_X_IN = 4.76384126e-05,
+    parameter real G_X_QN = 4.76383977e-05,
 
     // boosted CG at 1, 2 and 3 MHz: drain current per source volt (Y_CG)
     // and the current the source takes per volt (Y_IN), real and imaginary
-    parameter real Y_CG_IP_1_RE = 4.7e-4, parameter real Y_CG_IP_1_IM = -9.8e-4,
-    parameter real Y_CG_IP_2_RE = 4.0e-4, parameter real Y_CG_IP_2_IM = -5.5e-4,
-    parameter real Y_CG_IP_3_RE = 3.7e-4, parameter real Y_CG_IP_3_IM = -4.2e-4,
-    parameter real Y_CG_QP_1_RE = 4.7e-4, parameter real Y_CG_QP_1_IM = -9.8e-4,
-    parameter real Y_CG_QP_2_RE = 4.0e-4, parameter real Y_CG_QP_2_IM = -5.5e-4,
-    parameter real Y_CG_QP_3_RE = 3.7e-4, parameter real Y_CG_QP_3_IM = -4.2e-4,
-    parameter real Y_CG_IN_1_RE = 4.7e-4, parameter real Y_CG_IN_1_IM = -9.8e-4,
-    parameter real Y_CG_IN_2_RE = 4.0e-4, parameter real Y_CG_IN_2_IM = -5.5e-4,
-    parameter real Y_CG_IN_3_RE = 3.7e-4, parameter real Y_CG_IN_3_IM = -4.2e-4,
-    parameter real Y_CG_QN_1_RE = 4.7e-4, parameter real Y_CG_QN_1_IM = -9.8e-4,
-    parameter real Y_CG_QN_2_RE = 4.0e-4, parameter real Y_CG_QN_2_IM = -5.5e-4,
-    parameter real Y_CG_QN_3_RE = 3.7e-4, parameter real Y_CG_QN_3_IM = -4.2e-4,
-    parameter real Y_IN_IP_1_RE = 4.8e-4, parameter real Y_IN_IP_1_IM = -9.7e-4,
-    parameter real Y_IN_IP_2_RE = 4.1e-4, parameter real Y_IN_IP_2_IM = -5.4e-4,
-    parameter real Y_IN_IP_3_RE = 3.8e-4, parameter real Y_IN_IP_3_IM = -4.0e-4,
-    parameter real Y_IN_QP_1_RE = 4.8e-4, parameter real Y_IN_QP_1_IM = -9.7e-4,
-    parameter real Y_IN_QP_2_RE = 4.1e-4, parameter real Y_IN_QP_2_IM = -5.4e-4,
-    parameter real Y_IN_QP_3_RE = 3.8e-4, parameter real Y_IN_QP_3_IM = -4.0e-4,
-    parameter real Y_IN_IN_1_RE = 4.8e-4, parameter real Y_IN_IN_1_IM = -9.7e-4,
-    parameter real Y_IN_IN_2_RE = 4.1e-4, parameter real Y_IN_IN_2_IM = -5.4e-4,
-    parameter real Y_IN_IN_3_RE = 3.8e-4, parameter real Y_IN_IN_3_IM = -4.0e-4,
-    parameter real Y_IN_QN_1_RE = 4.8e-4, parameter real Y_IN_QN_1_IM = -9.7e-4,
-    parameter real Y_IN_QN_2_RE = 4.1e-4, parameter real Y_IN_QN_2_IM = -5.4e-4,
-    parameter real Y_IN_QN_3_RE = 3.8e-4, parameter real Y_IN_QN_3_IM = -4.0e-4,
+    parameter real Y_CG_IP_1_RE = 0.000515558245, parameter real Y_CG_IP_1_IM = -0.00144179098,
+    parameter real Y_CG_IP_2_RE = 0.000445226335, parameter real Y_CG_IP_2_IM = -0.000775159698,
+    parameter real Y_CG_IP_3_RE = 0.000417436726, parameter real Y_CG_IP_3_IM = -0.000570439756,
+    parameter real Y_CG_QP_1_RE = 0.000516394565, parameter real Y_CG_QP_1_IM = -0.00144169498,
+    parameter real Y_CG_QP_2_RE = 0.000445699512, parameter real Y_CG_QP_2_IM = -0.000774952169,
+    parameter real Y_CG_QP_3_RE = 0.000417794052, parameter real Y_CG_QP_3_IM = -0.000570174323,
+    parameter real Y_CG_IN_1_RE = 0.000516585486, parameter real Y_CG_IN_1_IM = -0.00144199992,
+    parameter real Y_CG_IN_2_RE = 0.000445871425, parameter real Y_CG_IN_2_IM = -0.000775102188,
+    parameter real Y_CG_IN_3_RE = 0.000417971016, parameter real Y_CG_IN_3_IM = -0.000570273314,
+    parameter real Y_CG_QN_1_RE = 0.000516836376, parameter real Y_CG_QN_1_IM = -0.00144234357,
+    parameter real Y_CG_QN_2_RE = 0.000446084118, parameter real Y_CG_QN_2_IM = -0.000775261786,
+    parameter real Y_CG_QN_3_RE = 0.000418183063, parameter real Y_CG_QN_3_IM = -0.000570370088,
+    parameter real Y_IN_IP_1_RE = 0.000524248731, parameter real Y_IN_IP_1_IM = -0.00143480272,
+    parameter real Y_IN_IP_2_RE = 0.000454487257, parameter real Y_IN_IP_2_IM = -0.000762030363,
+    parameter real Y_IN_IP_3_RE = 0.000427525441, parameter real Y_IN_IP_3_IM = -0.000551239545,
+    parameter real Y_IN_QP_1_RE = 0.000525090794, parameter real Y_IN_QP_1_IM = -0.00143470284,
+    parameter real Y_IN_QP_2_RE = 0.000454970477, parameter real Y_IN_QP_2_IM = -0.000761819538,
+    parameter real Y_IN_QP_3_RE = 0.000427896625, parameter real Y_IN_QP_3_IM = -0.000550971388,
+    parameter real Y_IN_IN_1_RE = 0.000525281308, parameter real Y_IN_IN_1_IM = -0.00143500775,
+    parameter real Y_IN_IN_2_RE = 0.000455139648, parameter real Y_IN_IN_2_IM = -0.000761969745,
+    parameter real Y_IN_IN_3_RE = 0.000428068426, parameter real Y_IN_IN_3_IM = -0.000551070602,
+    parameter real Y_IN_QN_1_RE = 0.000525534141, parameter real Y_IN_QN_1_IM = -0.00143535255,
+    parameter real Y_IN_QN_2_RE = 0.000455353931, parameter real Y_IN_QN_2_IM = -0.000762132108,
+    parameter real Y_IN_QN_3_RE = 0.000428281594, parameter real Y_IN_QN_3_IM = -0.000551171545,
 
-    // offset loop unity-gain frequency, each through its own R_L
-    parameter real F_OL_IP = 70.0e3,
-    parameter real F_OL_QP = 70.0e3,
-    parameter real F_OL_IN = 70.0e3,
-    parameter real F_OL_QN = 70.0e3,
+    // offset loop: low-pass of its own output, unity-gain frequency through
+    // its own R_L, its rotation input's gain against its sense input (complex), and its
+    // shunt current per volt on the sense input at 2 MHz
+    parameter real F_LP_IP = 300.0e3,
+    parameter real F_LP_QP = 300.0e3,
+    parameter real F_LP_IN = 300.0e3,
+    parameter real F_LP_QN = 300.0e3,
+    parameter real F_OL_IP = 58728.1804,
+    parameter real F_OL_QP = 58728.1827,
+    parameter real F_OL_IN = 58728.1827,
+    parameter real F_OL_QN = 58728.1861,
+    parameter real K_ROT_IP_RE = -0.9, parameter real K_ROT_IP_IM = -0.4,
+    parameter real K_ROT_QP_RE = -0.9, parameter real K_ROT_QP_IM = -0.4,
+    parameter real K_ROT_IN_RE = -0.9, parameter real K_ROT_IN_IM = -0.4,
+    parameter real K_ROT_QN_RE = -0.9, parameter real K_ROT_QN_IM = -0.4,
+    parameter real Y_OL_IP_RE = 0.0, parameter real Y_OL_IP_IM = -0.4e-6,
+    parameter real Y_OL_QP_RE = 0.0, parameter real Y_OL_QP_IM = -0.4e-6,
+    parameter real Y_OL_IN_RE = 0.0, parameter real Y_OL_IN_IM = -0.4e-6,
+    parameter real Y_OL_QN_RE = 0.0, parameter real Y_OL_QN_IM = -0.4e-6,
 
     // mixer source: 10 kohm across each path, 2 pF and the wire on each input
     parameter real R_MIX = 10.0e3,
     parameter real C_MIX = 2.03e-12,
 
     // wake-up: time constants in us, levels in V
-    parameter real T_BIAS_US    = 0.3,
-    parameter real T_WINDOW_US  = 0.0,
-    parameter real T_PRESET_US  = 0.5,
-    parameter real T_RELEASE_US = 2.3,
-    parameter real CM_ASLEEP    = 0.8,
-    parameter real CM_HELD      = 0.005,
-    parameter real CM_STEP      = 0.0
+    parameter real T_BIAS_US    = 0.261998646,
+    parameter real T_WINDOW_US  = 0,
+    parameter real T_PRESET_US  = 0.545913659,
+    parameter real T_RELEASE_US = 2.71002669,
+    parameter real CM_ASLEEP    = 0.802855441,
+    parameter real CM_HELD      = 0.00766478711,
+    parameter real CM_STEP      = -0.00850848716
 ) (
     input  wire  en,
     input  wire  hold,
@@ -92,7 +106,7 @@ module hoalif_model #(
   // Paths in ring order: each follower feeds the next path's CG source
   localparam int IP = 0, QP = 1, IN = 2, QN = 3;
 
-  real r_l [0:3], c_l [0:3], g_ds [0:3], a_f [0:3], g_x [0:3], f_ol [0:3];
+  real r_l [0:3], c_l [0:3], g_ds [0:3], a_f [0:3], g_x [0:3], f_lp [0:3], f_ol [0:3], rot_re [0:3], rot_im [0:3], ol_re [0:3], ol_im [0:3];
   real cg1_re [0:3], cg1_im [0:3], cg2_re [0:3], cg2_im [0:3], cg3_re [0:3], cg3_im [0:3];
   real in1_re [0:3], in1_im [0:3], in2_re [0:3], in2_im [0:3], in3_re [0:3], in3_im [0:3];
 
@@ -102,7 +116,12 @@ module hoalif_model #(
     g_ds = '{G_DS_IP, G_DS_QP, G_DS_IN, G_DS_QN};
     a_f = '{A_F_IP, A_F_QP, A_F_IN, A_F_QN};
     g_x = '{G_X_IP, G_X_QP, G_X_IN, G_X_QN};
+    f_lp = '{F_LP_IP, F_LP_QP, F_LP_IN, F_LP_QN};
     f_ol = '{F_OL_IP, F_OL_QP, F_OL_IN, F_OL_QN};
+    rot_re = '{K_ROT_IP_RE, K_ROT_QP_RE, K_ROT_IN_RE, K_ROT_QN_RE};
+    rot_im = '{K_ROT_IP_IM, K_ROT_QP_IM, K_ROT_IN_IM, K_ROT_QN_IM};
+    ol_re = '{Y_OL_IP_RE, Y_OL_QP_RE, Y_OL_IN_RE, Y_OL_QN_RE};
+    ol_im = '{Y_OL_IP_IM, Y_OL_QP_IM, Y_OL_IN_IM, Y_OL_QN_IM};
     cg1_re = '{Y_CG_IP_1_RE, Y_CG_QP_1_RE, Y_CG_IN_1_RE, Y_CG_QN_1_RE};
     cg1_im = '{Y_CG_IP_1_IM, Y_CG_QP_1_IM, Y_CG_IN_1_IM, Y_CG_QN_1_IM};
     cg2_re = '{Y_CG_IP_2_RE, Y_CG_QP_2_RE, Y_CG_IN_2_RE, Y_CG_QN_2_RE};
@@ -122,8 +141,10 @@ module hoalif_model #(
   //
   // With v_k an output and s_k its CG source, each path obeys
   //   (1/R_L + g_ds + jwC_L) v_k = Y_CG s_k
-  //   (Y_IN + G_X + Y_MIX) s_k = i_k + a G_X v_(k-1) + g_ds v_k - Y_OL v_k
-  // so the split k = Y_CG / (Y_IN + G_X + Y_MIX) multiplies the mixer's
+  //   (Y_IN + G_X + Y_MIX) s_k = i_k + a G_X v_(k-1) + g_ds v_k - i_OL
+  // where the offset loop sinks i_OL = Y_OL (v_k + K_ROT (lp_(k+1) - lp_(k+3)))
+  // from its own output and the other path's low-passed outputs lp. Its
+  // capacitor integrates, so Y_OL is taken at 2 MHz and scaled by 2 MHz / f. The split k = Y_CG / (Y_IN + G_X + Y_MIX) multiplies the mixer's
   // current and the R_X current alike, with the booster's lag in both.
   // Eliminating s_k gives the plan's C dv_k/dt = k i_k - v_k/R_L + k a G_X v_(k-1).
   // ---------------------------------------------------------------------
@@ -152,8 +173,9 @@ module hoalif_model #(
   real out_re [0:7], out_im [0:7];
 
   function automatic void solve_nodes(input real f, input real order);
-    real w, yc_re, yc_im, yi_re, yi_im, g_mix, tr, ti, pr, pi_, best;
-    int p, row, col, pivot, prev, other;
+    real w, yc_re, yc_im, yi_re, yi_im, g_mix, tr, ti, pr, pi_, best, yo_re, yo_im, x, h_re, h_im;
+    real yr_re, yr_im;
+    int p, row, col, pivot, prev, other, rotation;
     w = 2.0 * PI * f;
     g_mix = 1.0 / R_MIX;
     for (row = 0; row < 8; row++)
@@ -183,8 +205,22 @@ module hoalif_model #(
       m_im[4 + p][4 + p] = yi_im + w * C_MIX;
       m_re[4 + p][4 + other] = -g_mix;
       m_re[4 + p][prev] = -ring * a_f[prev] * g_x[prev];
-      m_re[4 + p][p] = -g_ds[p];
-      m_im[4 + p][p] = -f_ol[p] / (f * r_l[p]);
+      yo_re = ol_re[p] * 2.0e6 / f;
+      yo_im = ol_im[p] * 2.0e6 / f;
+      m_re[4 + p][p] = yo_re - g_ds[p];
+      m_im[4 + p][p] = yo_im;
+
+      // offset loop rotation: +lp of the next path, -lp of the one after it
+      yr_re = yo_re * rot_re[p] - yo_im * rot_im[p];
+      yr_im = yo_re * rot_im[p] + yo_im * rot_re[p];
+      for (int side = 1; side <= 3; side = side + 2) begin
+        rotation = (p + side) % 4;
+        x = f / f_lp[rotation];
+        h_re = 1.0 / (1.0 + x * x);
+        h_im = -x / (1.0 + x * x);
+        m_re[4 + p][rotation] = m_re[4 + p][rotation] + (2 - side) * (yr_re * h_re - yr_im * h_im);
+        m_im[4 + p][rotation] = m_im[4 + p][rotation] + (2 - side) * (yr_re * h_im + yr_im * h_re);
+      end
     end
 
     // Norton drive, 1 A on each path

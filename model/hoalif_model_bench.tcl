@@ -230,7 +230,11 @@ let id_ip = i(vdip)
 let id_in = i(vdin)
 let id_qp = i(vdqp)
 let id_qn = i(vdqn)
-wrdata load_drive.txt vo_ip vo_in vo_qp vo_qn ix_ip ix_in ix_qp ix_qn id_ip id_in id_qp id_qn
+let lp_ip = v(lip) / v(oip)
+let lp_in = v(lin) / v(oin)
+let lp_qp = v(lqp) / v(oqp)
+let lp_qn = v(lqn) / v(oqn)
+wrdata load_drive.txt vo_ip vo_in vo_qp vo_qn ix_ip ix_in ix_qp ix_qn id_ip id_in id_qp id_qn lp_ip lp_in lp_qp lp_qn
 
 * 1 V on every CG source: the current that each cross resistor takes
 alter ioip acmag = 0
@@ -343,10 +347,10 @@ VHOLDB HOLDB 0 {vdd}
 VNBO NBO 0 @NBO@
 VPRE PRE 0 @GATE_IP@
 VCM VCM 0 @VCM@
-XOIP VDD 0 SIP VCM VCM VCM VCM LIP HIP NBO PRE HOLD HOLDB 0 hoalif_offset_loop
-XOIN VDD 0 SIN VCM VCM VCM VCM LIN HIN NBO PRE HOLD HOLDB 0 hoalif_offset_loop
-XOQP VDD 0 SQP VCM VCM VCM VCM LQP HQP NBO PRE HOLD HOLDB 0 hoalif_offset_loop
-XOQN VDD 0 SQN VCM VCM VCM VCM LQN HQN NBO PRE HOLD HOLDB 0 hoalif_offset_loop
+XOIP VDD 0 SIP VCM RIP VCM VCM LIP HIP NBO PRE HOLD HOLDB 0 hoalif_offset_loop
+XOIN VDD 0 SIN VCM RIN VCM VCM LIN HIN NBO PRE HOLD HOLDB 0 hoalif_offset_loop
+XOQP VDD 0 SQP VCM RQP VCM VCM LQP HQP NBO PRE HOLD HOLDB 0 hoalif_offset_loop
+XOQN VDD 0 SQN VCM RQN VCM VCM LQN HQN NBO PRE HOLD HOLDB 0 hoalif_offset_loop
 
 * shunts sink from the CG source level, R_L turns their current into the output
 VHIP HDIP HIP 0
@@ -365,6 +369,12 @@ VBIP SIP PIP dc 0 ac 1
 VBIN SIN PIN dc 0 ac 1
 VBQP SQP PQP dc 0 ac 1
 VBQN SQN PQN dc 0 ac 1
+
+* rotation inputs, driven one side at a time
+VRIP RIP 0 dc @VCM@ ac 0
+VRIN RIN 0 dc @VCM@ ac 0
+VRQP RQP 0 dc @VCM@ ac 0
+VRQN RQN 0 dc @VCM@ ac 0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -375,12 +385,36 @@ let t_in = v(pin) / v(sin)
 let t_qp = v(pqp) / v(sqp)
 let t_qn = v(pqn) / v(sqn)
 wrdata offset.txt t_ip t_in t_qp t_qn
+
+* loop gain at 2 MHz, then the shunt current for 1 V on the rotation input
+ac lin 3 1meg 3meg
+let t_ip = v(pip) / v(sip)
+let t_in = v(pin) / v(sin)
+let t_qp = v(pqp) / v(sqp)
+let t_qn = v(pqn) / v(sqn)
+wrdata offset_loop.txt t_ip t_in t_qp t_qn
+alter vbip acmag = 0
+alter vbin acmag = 0
+alter vbqp acmag = 0
+alter vbqn acmag = 0
+alter vrip acmag = 1
+alter vrin acmag = 1
+alter vrqp acmag = 1
+alter vrqn acmag = 1
+ac lin 3 1meg 3meg
+let r_ip = i(vhip)
+let r_in = i(vhin)
+let r_qp = i(vhqp)
+let r_qn = i(vhqn)
+wrdata offset_rotation.txt r_ip r_in r_qp r_qn
 .endc
 .end
 }]
     write_file [file join $folder offset.sp] $offset_deck
     run_ngspice $folder offset.sp
-    set offset [model::offset_parameters [measure::read_wrdata [file join $folder offset.txt]]]
+    set offset [model::offset_parameters [measure::read_wrdata [file join $folder offset.txt]] \
+            [measure::read_wrdata [file join $folder offset_loop.txt]] \
+            [measure::read_wrdata [file join $folder offset_rotation.txt]] $load]
 
     # Model: compile with this run's parameters and read its figures
     set parameters [model::parameter_list $load $cg $offset $wake]

@@ -39,6 +39,12 @@ proc model::at_frequencies {table name frequencies} {
     return $result
 }
 
+proc model::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
 proc model::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -52,8 +58,9 @@ proc model::cdiv {a b} {
 # Load, follower and cross resistor of each path, at 2 MHz
 #
 # The drive table holds each output's voltage for 1 A into it (vo_PATH), the
-# current that its R_X delivers into the next CG source held still (ix_PATH)
-# and its CG device's source current (id_PATH). The source table holds the
+# current that its R_X delivers into the next CG source held still (ix_PATH),
+# its CG device's source current (id_PATH) and its offset loop's low-passed
+# output (lp_PATH). The source table holds the
 # current that each R_X takes from a CG source driven with 1 V (is_PATH).
 proc model::load_parameters {drive source} {
     variable paths
@@ -65,6 +72,7 @@ proc model::load_parameters {drive source} {
         lassign [at_frequencies $drive ix_$path $f] ix
         lassign [at_frequencies $drive id_$path $f] id
         lassign [at_frequencies $source is_$path $f] is
+        lassign [at_frequencies $drive lp_$path $f] lp
         lassign [cdiv {1.0 0.0} $vo] yl_re yl_im
         lassign [cdiv $ix $vo] transfer
         lassign [cdiv $id $vo] g_ds
@@ -79,6 +87,11 @@ proc model::load_parameters {drive source} {
         dict set result $path g_ds $g_ds
         dict set result $path g_x $g_x
         dict set result $path a_f [expr {$transfer / $g_x}]
+        lassign [cdiv {1.0 0.0} $lp] lp_re lp_im
+        if {$lp_im <= 0} {
+            error "offset loop low-pass of path $path does not lag"
+        }
+        dict set result $path f_lp [expr {$f / $lp_im}]
     }
     return $result
 }
@@ -128,14 +141,24 @@ proc model::unity_crossing {frequencies magnitudes} {
     error "the loop gain never falls through 1"
 }
 
-# Unity-gain frequency of each offset loop from its loop gain t_PATH
-proc model::offset_parameters {table} {
+# Offset loops: the unity-gain frequency of each, from its loop gain t_PATH
+# through its own R_L, and at 2 MHz its shunt current per volt on its sense
+# input and the gain of its rotation input against its sense input. With the loop closed, 1 V on the rotation input gives the
+# shunt current r = Y_ROT / (1 - t), and the sense input's Y = -t / R_L.
+proc model::offset_parameters {sweep loop rotation load} {
     variable paths
     set result [dict create]
-    set frequencies [measure::scale $table]
+    set frequencies [measure::scale $sweep]
     foreach path $paths {
-        set gain [measure::magnitude [measure::complex $table t_$path]]
+        set gain [measure::magnitude [measure::complex $sweep t_$path]]
         dict set result $path f_ol [unity_crossing $frequencies $gain]
+        lassign [at_frequencies $loop t_$path 2e6] t
+        lassign [at_frequencies $rotation r_$path 2e6] r
+        lassign $t t_re t_im
+        set y_rot [cmul $r [list [expr {1.0 - $t_re}] [expr {-$t_im}]]]
+        set y_sense [list [expr {-$t_re / [dict get $load $path r_l]}] [expr {-$t_im / [dict get $load $path r_l]}]]
+        dict set result $path k_rot [cdiv $y_rot $y_sense]
+        dict set result $path y_ol $y_sense
     }
     return $result
 }
@@ -289,7 +312,7 @@ proc model::wake_parameters {table vdd vcm_op} {
 proc model::parameter_list {load cg offset wake} {
     variable paths
     set items {}
-    foreach {name key} {R_L r_l C_L c_l G_DS g_ds A_F a_f G_X g_x} {
+    foreach {name key} {R_L r_l C_L c_l G_DS g_ds A_F a_f G_X g_x F_LP f_lp} {
         foreach path $paths {
             lappend items [format ".%s_%s(%.9g)" $name [string toupper $path] [dict get $load $path $key]]
         }
@@ -305,6 +328,13 @@ proc model::parameter_list {load cg offset wake} {
     }
     foreach path $paths {
         lappend items [format ".F_OL_%s(%.9g)" [string toupper $path] [dict get $offset $path f_ol]]
+    }
+    foreach {name key} {K_ROT k_rot Y_OL y_ol} {
+        foreach path $paths {
+            lassign [dict get $offset $path $key] re im
+            lappend items [format ".%s_%s_RE(%.9g)" $name [string toupper $path] $re]
+            lappend items [format ".%s_%s_IM(%.9g)" $name [string toupper $path] $im]
+        }
     }
     foreach {name key} {T_BIAS_US t_bias_us T_WINDOW_US t_window_us T_PRESET_US t_preset_us
             CM_ASLEEP cm_asleep CM_HELD cm_held CM_STEP cm_step} {

@@ -76,8 +76,9 @@ proc write_load {folder r_l c_l g_ds a_f g_x {frequencies {1e6 2e6 3e6}}} {
         set vo [cinv [list [expr {1.0 / $r_l + $g_ds}] [expr {2.0 * $pi * $f * $c_l}]]]
         set ix [cmul $vo [list [expr {$a_f * $g_x}] 0.0]]
         set id [cmul $vo [list $g_ds 0.0]]
+        set lp [cinv [list 1.0 [expr {$f / 300e3}]]]
         set row [list $f]
-        foreach vector [list $vo $ix $id] {
+        foreach vector [list $vo $ix $id $lp] {
             foreach path {ip in qp qn} {
                 lappend row {*}$vector
             }
@@ -89,7 +90,7 @@ proc write_load {folder r_l c_l g_ds a_f g_x {frequencies {1e6 2e6 3e6}}} {
         }
         lappend source $row
     }
-    write_table $folder/load_drive.txt frequency {vo_ip vo_in vo_qp vo_qn ix_ip ix_in ix_qp ix_qn id_ip id_in id_qp id_qn} $drive
+    write_table $folder/load_drive.txt frequency {vo_ip vo_in vo_qp vo_qn ix_ip ix_in ix_qp ix_qn id_ip id_in id_qp id_qn lp_ip lp_in lp_qp lp_qn} $drive
     write_table $folder/load_source.txt frequency {is_ip is_in is_qp is_qn} $source
 }
 
@@ -147,6 +148,27 @@ proc write_woken {path tau_preset tau_bias release_us {timer_start {}} {timer_en
     close $channel
 }
 
+# Compile and run the model's testbench with a parameter list
+proc run_model {folder items} {
+    global root
+    set channel [open $folder/hoalif_model_parameters.svh w]
+    puts $channel "`define HOALIF_MODEL_PARAMETERS #([join $items {, }])"
+    close $channel
+    exec iverilog -g2012 -Wall -I $folder -s hoalif_model_tb -o $folder/tb.vvp \
+            [file join $root model hoalif_model.sv] [file join $root model hoalif_model_tb.sv] 2>@1
+    return [model::parse_model_output [exec vvp -n $folder/tb.vvp 2>@1] {fc_hz gain_dbohm irr_db wake_us}]
+}
+
+# Image rejection of a band at one frequency
+proc band_at {values f} {
+    foreach {g irr} [dict get $values band] {
+        if {abs($g - $f) < 1.0} {
+            return $irr
+        }
+    }
+    error "no band point at $f Hz"
+}
+
 # Run every section, counting a crash as a failure
 if {[catch {
     puts "== load block"
@@ -160,6 +182,7 @@ if {[catch {
     check_near "CG output conductance" [dict get $load in g_ds] 0.6e-6 1e-15
     check_near "follower gain" [dict get $load qp a_f] 0.76 1e-9
     check_near "G_X" [dict get $load ip g_x] 45e-6 1e-15
+    check_near "offset loop low-pass" [dict get $load qp f_lp] 300e3 1e-3
     write_load $folder 70e3 2.6e-12 0.6e-6 0.76 -45e-6
     check_error "reversed cross resistor current" {model::load_parameters \
             [measure::read_wrdata $folder/load_drive.txt] [measure::read_wrdata $folder/load_source.txt]}
@@ -198,12 +221,40 @@ if {[catch {
 
     puts "== offset loop crossover"
     write_offset $folder/offset.txt {50e3 70e3 35e3 140e3}
-    set offset [model::offset_parameters [measure::read_wrdata $folder/offset.txt]]
+    # At 2 MHz the loop gain is t = -R_L Y with Y = 0.4 uS - j 0.3 uS, and the
+    # rotation input has -0.9 + j 0.4 times the sense input's gain
+    set y {0.4e-6 -0.3e-6}
+    set rho {-0.9 0.4}
+    set t [list [expr {-70e3 * 0.4e-6}] [expr {70e3 * 0.3e-6}]]
+    set r [model::cdiv [cmul $rho $y] [list [expr {1.0 - [lindex $t 0]}] [expr {-[lindex $t 1]}]]]
+    set loop_rows {}
+    set rotation_rows {}
+    foreach f {1e6 2e6 3e6} {
+        set row [list $f]
+        set rrow [list $f]
+        foreach path {ip in qp qn} {
+            lappend row {*}$t
+            lappend rrow {*}$r
+        }
+        lappend loop_rows $row
+        lappend rotation_rows $rrow
+    }
+    write_table $folder/offset_loop.txt frequency {t_ip t_in t_qp t_qn} $loop_rows
+    write_table $folder/offset_rotation.txt frequency {r_ip r_in r_qp r_qn} $rotation_rows
+    set offset [model::offset_parameters [measure::read_wrdata $folder/offset.txt] \
+            [measure::read_wrdata $folder/offset_loop.txt] [measure::read_wrdata $folder/offset_rotation.txt] $load]
     check_near "crossover of an integrator" [dict get $offset ip f_ol] 50e3 1.0
     check_near "crossover off the grid" [dict get $offset in f_ol] 70e3 1.0
     check_near "crossover, Q negative path" [dict get $offset qn f_ol] 140e3 1.0
+    check_near "sense transadmittance, real" [lindex [dict get $offset qp y_ol] 0] 0.4e-6 1e-12
+    check_near "sense transadmittance, imaginary" [lindex [dict get $offset qp y_ol] 1] -0.3e-6 1e-12
+    check_near "rotation gain, real" [lindex [dict get $offset in k_rot] 0] -0.9 1e-6
+    check_near "rotation gain, imaginary" [lindex [dict get $offset in k_rot] 1] 0.4 1e-6
     check_error "loop gain never falls through 1" {model::unity_crossing {1e3 1e4 1e5} {0.5 0.3 0.1}}
     check_error "zero loop gain" {model::unity_crossing {1e3 1e4 1e5} {2 0 0.1}}
+    file delete $folder/offset_rotation.txt
+    check_error "missing rotation run" {model::offset_parameters [measure::read_wrdata $folder/offset.txt] \
+            [measure::read_wrdata $folder/offset_loop.txt] [measure::read_wrdata $folder/offset_rotation.txt] $load}
 
     puts "== channel figures"
     set wanted {}
@@ -278,7 +329,8 @@ if {[catch {
     set items {}
     foreach path {IP QP IN QN} {
         lappend items .R_L_$path\($r_l\) .C_L_$path\($c_l\) .G_DS_$path\(0\) .A_F_$path\(1\) \
-                .G_X_$path\($g_x\) .F_OL_$path\(1e-3\)
+                .G_X_$path\($g_x\) .F_OL_$path\(1e-3\) .F_LP_$path\(300e3\) \
+                .Y_OL_${path}_RE\(0\) .Y_OL_${path}_IM\(0\) .K_ROT_${path}_RE\(0\) .K_ROT_${path}_IM\(0\)
         foreach kind {CG IN} {
             foreach index {1 2 3} {
                 lappend items .Y_${kind}_${path}_${index}_RE\(1.0\) .Y_${kind}_${path}_${index}_IM\(0.0\)
@@ -287,12 +339,7 @@ if {[catch {
     }
     lappend items .T_BIAS_US(0.3) .T_WINDOW_US(0) .T_PRESET_US(0.5) .T_RELEASE_US(2.0) \
             .CM_ASLEEP(0.8) .CM_HELD(0.005) .CM_STEP(0)
-    set channel [open $folder/hoalif_model_parameters.svh w]
-    puts $channel "`define HOALIF_MODEL_PARAMETERS #([join $items {, }])"
-    close $channel
-    exec iverilog -g2012 -Wall -I $folder -s hoalif_model_tb -o $folder/tb.vvp \
-            [file join $root model hoalif_model.sv] [file join $root model hoalif_model_tb.sv] 2>@1
-    set values [model::parse_model_output [exec vvp -n $folder/tb.vvp 2>@1] {fc_hz gain_dbohm irr_db wake_us}]
+    set values [run_model $folder $items]
     check_near "ideal pole centre" [dict get $values fc_hz] 2e6 2e3
     check_near "ideal pole gain, 2 R_L" [dict get $values gain_dbohm] [expr {20.0 * log10(2.0 * $r_l)}] 0.01
     check_near "ideal pole image rejection" [dict get $values irr_db] [expr {10.0 * log10(65.0)}] 0.01
@@ -304,9 +351,25 @@ if {[catch {
     check_near "wake from the wake edge" [dict get $values wake_us] \
             [expr {7.3 + log((1.0 - 1.0 / sqrt(17.0)) / (1.0 - 10.0 ** (-1.0 / 20.0))) / $pi}] 0.03
 
+    # An offset loop of G_L at 2 MHz, with its rotation input at unit gain and
+    # no low-pass, sinks G_L (v - 2j v) in the wanted sequence and G_L (v + 2j v)
+    # in the image: at 2 MHz the image rejection is then sqrt(104 / 8)
+    set loop_items [lmap item $items {
+        if {[regexp {^\.(Y_OL_.._RE)\(} $item -> name]} {
+            set item .$name\([expr {1.0 / $r_l}]\)
+        } elseif {[regexp {^\.(K_ROT_.._RE)\(} $item -> name]} {
+            set item .$name\(1.0\)
+        } elseif {[regexp {^\.(F_LP_..)\(} $item -> name]} {
+            set item .$name\(1e15\)
+        }
+        set item
+    }]
+    set values [run_model $folder $loop_items]
+    check_near "offset loop and rotation at 2 MHz" [band_at $values 2e6] [expr {10.0 * log10(13.0)}] 0.01
+
     puts "== parameter list"
     set items [model::parameter_list $load $cg $offset $wake]
-    check "parameter count" [expr {[llength $items] == 20 + 48 + 4 + 7}] ([llength $items])
+    check "parameter count" [expr {[llength $items] == 24 + 48 + 4 + 16 + 7}] ([llength $items])
     check "R_L override" [expr {[lsearch -exact $items .R_L_IP(70000)] >= 0}]
     check "release time constant" [expr {[lsearch -glob $items .T_RELEASE_US(*)] >= 0}]
 
