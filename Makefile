@@ -189,7 +189,7 @@ MODEL_SAMPLES = 20
 check test: model-check
 
 model-check:
-	$(call require,tclsh iverilog vvp)
+	$(call require,tclsh iverilog vvp ngspice)
 	$(MODEL_CHECK)
 
 model: netlists layout

@@ -58,24 +58,24 @@ module hoalif_model #(
     parameter real Y_IN_QN_3_RE = 0.000428281594, parameter real Y_IN_QN_3_IM = -0.000551171545,
 
     // offset loop: low-pass of its own output, unity-gain frequency through
-    // its own R_L, its rotation input's gain against its sense input (complex), and its
+    // its own R_L, gain of its rotation input against its sense input, and
     // shunt current per volt on the sense input at 2 MHz
-    parameter real F_LP_IP = 300.0e3,
-    parameter real F_LP_QP = 300.0e3,
-    parameter real F_LP_IN = 300.0e3,
-    parameter real F_LP_QN = 300.0e3,
+    parameter real F_LP_IP = 268649.014,
+    parameter real F_LP_QP = 268649.158,
+    parameter real F_LP_IN = 268647.249,
+    parameter real F_LP_QN = 268647.393,
     parameter real F_OL_IP = 58728.1804,
     parameter real F_OL_QP = 58728.1827,
     parameter real F_OL_IN = 58728.1827,
     parameter real F_OL_QN = 58728.1861,
-    parameter real K_ROT_IP_RE = -0.9, parameter real K_ROT_IP_IM = -0.4,
-    parameter real K_ROT_QP_RE = -0.9, parameter real K_ROT_QP_IM = -0.4,
-    parameter real K_ROT_IN_RE = -0.9, parameter real K_ROT_IN_IM = -0.4,
-    parameter real K_ROT_QN_RE = -0.9, parameter real K_ROT_QN_IM = -0.4,
-    parameter real Y_OL_IP_RE = 0.0, parameter real Y_OL_IP_IM = -0.4e-6,
-    parameter real Y_OL_QP_RE = 0.0, parameter real Y_OL_QP_IM = -0.4e-6,
-    parameter real Y_OL_IN_RE = 0.0, parameter real Y_OL_IN_IM = -0.4e-6,
-    parameter real Y_OL_QN_RE = 0.0, parameter real Y_OL_QN_IM = -0.4e-6,
+    parameter real K_ROT_IP_RE = -0.884439069, parameter real K_ROT_IP_IM = -0.202531026,
+    parameter real K_ROT_QP_RE = -0.884439066, parameter real K_ROT_QP_IM = -0.202531027,
+    parameter real K_ROT_IN_RE = -0.884439068, parameter real K_ROT_IN_IM = -0.202531028,
+    parameter real K_ROT_QN_RE = -0.884439065, parameter real K_ROT_QN_IM = -0.202531027,
+    parameter real Y_OL_IP_RE = -1.91345362e-07, parameter real Y_OL_IP_IM = -2.42739972e-07,
+    parameter real Y_OL_QP_RE = -1.9134536e-07, parameter real Y_OL_QP_IM = -2.42739969e-07,
+    parameter real Y_OL_IN_RE = -1.9134536e-07, parameter real Y_OL_IN_IM = -2.42739969e-07,
+    parameter real Y_OL_QN_RE = -1.91345356e-07, parameter real Y_OL_QN_IM = -2.42739964e-07,
 
     // mixer source: 10 kohm across each path, 2 pF and the wire on each input
     parameter real R_MIX = 10.0e3,

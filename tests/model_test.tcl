@@ -377,6 +377,21 @@ if {[catch {
     set code [catch {exec env -i PATH=$::env(PATH) [info nameofexecutable] \
             [file join $root model hoalif_model_bench.tcl] 2>@1} output]
     check "bench fails without SIGNOFF_DIR" [expr {$code == 1 && ![regexp {(?n)^\w+ = } $output]}] ($output)
+
+    puts "== bench with a failing simulation"
+    set folder [file join $scratch failing]
+    file mkdir $folder
+    set channel [open $folder/header.spice w]
+    puts $channel ".include /nokit/models/missing.spice"
+    close $channel
+    close [open $folder/cells.spice w]
+    set code [catch {exec env PATH=$::env(PATH) SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice \
+            SIGNOFF_NETLIST=$folder/cells.spice SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt \
+            [info nameofexecutable] [file join $root model hoalif_model_bench.tcl] 2>@1} output]
+    check "bench fails when ngspice does" [expr {$code == 1 && ![regexp {(?n)^\w+ = } $output]}] ($output)
+    if {$code == 1} {
+        puts "     [lindex [split [string trim $output] \n] end-1]"
+    }
 } message]} {
     check "test script completes" 0 "($::errorInfo)"
 }
