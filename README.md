@@ -98,6 +98,7 @@ You need the tools of a SKY130 analog flow on PATH (ngspice 45 with XSPICE and i
 | `make core` | signs off the drawn cells alone (DRC, LVS and one row on each block) |
 | `make crossings` | runs the ac, stability, wakeup and vddsweep benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
 | `make vddsweep` | the supply sweep of the saturation margins, at the typical corner |
+| `make model-sweeps` | the real-number model's image rejection across the band at every corner and over 20 mismatch samples a corner, outside CI (results in `model/results/`) |
 
 `.ci/run` installs the Debian packages the build needs, checks the tools and runs `make test`.
 
@@ -109,3 +110,4 @@ To run one bench at one corner while you design, use `signoff sim signoff/hoalif
 - `doc/design_review.rst`: the reviews of the plan, the first cut and the corner closure, with the run that covers each finding.
 - `doc/design-notes.md`: the failures met while designing, with causes and fixes, and the recorded attempts at the centre frequency.
 - `doc/corners.md`: the crossings of the supply, temperature and process ranges.
+- `model/README.md`: the real-number model, its block decks and its agreement with the channel.
