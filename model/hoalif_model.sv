@@ -2,9 +2,9 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are the tt block values printed by
-// `signoff sim signoff/hoalif.toml model --corner tt --samples 0`
-// (model/hoalif_model_corners.svh holds every corner's set).
+// The defaults are the tt set that the band run of `make model-sweeps` wrote
+// (signoff sim signoff/hoalif.toml model --corner tt --samples 0), and
+// model/hoalif_model_corners.svh holds every corner's set.
 module hoalif_model #(
     // load: R_L, C_L and the CG's own output conductance, per output
     parameter real R_L_IP = 62414.5977,
@@ -106,7 +106,8 @@ module hoalif_model #(
   // Paths in ring order: each follower feeds the next path's CG source
   localparam int IP = 0, QP = 1, IN = 2, QN = 3;
 
-  real r_l [0:3], c_l [0:3], g_ds [0:3], a_f [0:3], g_x [0:3], f_lp [0:3], f_ol [0:3], rot_re [0:3], rot_im [0:3], ol_re [0:3], ol_im [0:3];
+  real r_l [0:3], c_l [0:3], g_ds [0:3], a_f [0:3], g_x [0:3];
+  real f_lp [0:3], f_ol [0:3], rot_re [0:3], rot_im [0:3], ol_re [0:3], ol_im [0:3];
   real cg1_re [0:3], cg1_im [0:3], cg2_re [0:3], cg2_im [0:3], cg3_re [0:3], cg3_im [0:3];
   real in1_re [0:3], in1_im [0:3], in2_re [0:3], in2_im [0:3], in3_re [0:3], in3_im [0:3];
 
@@ -136,18 +137,17 @@ module hoalif_model #(
     in3_im = '{Y_IN_IP_3_IM, Y_IN_QP_3_IM, Y_IN_IN_3_IM, Y_IN_QN_3_IM};
   end
 
-  // ---------------------------------------------------------------------
   // Complex pole
   //
   // With v_k an output and s_k its CG source, each path obeys
   //   (1/R_L + g_ds + jwC_L) v_k = Y_CG s_k
   //   (Y_IN + G_X + Y_MIX) s_k = i_k + a G_X v_(k-1) + g_ds v_k - i_OL
-  // where the offset loop sinks i_OL = Y_OL (v_k + K_ROT (lp_(k+1) - lp_(k+3)))
-  // from its own output and the other path's low-passed outputs lp. Its
-  // capacitor integrates, so Y_OL is taken at 2 MHz and scaled by 2 MHz / f. The split k = Y_CG / (Y_IN + G_X + Y_MIX) multiplies the mixer's
-  // current and the R_X current alike, with the booster's lag in both.
-  // Eliminating s_k gives the plan's C dv_k/dt = k i_k - v_k/R_L + k a G_X v_(k-1).
-  // ---------------------------------------------------------------------
+  //   i_OL = Y_OL (v_k + K_ROT (lp_(k+1) - lp_(k+3)))
+  // where the offset loop's shunt sinks i_OL from its own output and the
+  // other path's low-passed outputs lp. Eliminating s_k gives
+  //   C_L dv_k/dt = k i_k - v_k/R_L + k a G_X v_(k-1),  k = Y_CG / (Y_IN + G_X + Y_MIX)
+  // so the complex split k carries the booster's lag into the R_X current too.
+  // The loop capacitor integrates, so Y_OL is taken at 2 MHz and scaled by 2 MHz / f.
 
   // The booster integrates, so f*Y varies slowly; interpolate it quadratically
   // between the block frequencies. Outside 1 to 3 MHz the model is not fitted.
@@ -283,11 +283,11 @@ module hoalif_model #(
   function automatic real split_magnitude(input int p, input real f);
     real yc_re, yc_im, yi_re, yi_im, d_re, d_im;
     admittance(cg1_re[p], cg1_im[p], cg2_re[p], cg2_im[p], cg3_re[p], cg3_im[p], f);
-      yc_re = adm_re;
-      yc_im = adm_im;
+    yc_re = adm_re;
+    yc_im = adm_im;
     admittance(in1_re[p], in1_im[p], in2_re[p], in2_im[p], in3_re[p], in3_im[p], f);
-      yi_re = adm_re;
-      yi_im = adm_im;
+    yi_re = adm_re;
+    yi_im = adm_im;
     d_re = yi_re + g_x[(p + 3) % 4] + 2.0 / R_MIX;
     d_im = yi_im + 2.0 * PI * f * C_MIX;
     return $sqrt((yc_re ** 2 + yc_im ** 2) / (d_re ** 2 + d_im ** 2));
@@ -296,11 +296,11 @@ module hoalif_model #(
   function automatic real split_phase_deg(input int p, input real f);
     real yc_re, yc_im, yi_re, yi_im, d_re, d_im;
     admittance(cg1_re[p], cg1_im[p], cg2_re[p], cg2_im[p], cg3_re[p], cg3_im[p], f);
-      yc_re = adm_re;
-      yc_im = adm_im;
+    yc_re = adm_re;
+    yc_im = adm_im;
     admittance(in1_re[p], in1_im[p], in2_re[p], in2_im[p], in3_re[p], in3_im[p], f);
-      yi_re = adm_re;
-      yi_im = adm_im;
+    yi_re = adm_re;
+    yi_im = adm_im;
     d_re = yi_re + g_x[(p + 3) % 4] + 2.0 / R_MIX;
     d_im = yi_im + 2.0 * PI * f * C_MIX;
     return ($atan2(yc_im, yc_re) - $atan2(d_im, d_re)) * 180.0 / PI;
@@ -311,7 +311,7 @@ module hoalif_model #(
   real centre_hz, centre_gain_dbohm, centre_irr_db;
 
   task automatic find_centre(input real f_low, input real f_high);
-    real f, g, best_f, best_g, below, above, x0, x1, x2, a, b, u, step;
+    real f, g, best_f, best_g, below, above, x0, x2, a, b, u, step;
     step = 1.0e3;
     best_g = -1.0e9;
     best_f = f_low;
@@ -351,14 +351,12 @@ module hoalif_model #(
     return held / awake;
   endfunction
 
-  // ---------------------------------------------------------------------
   // Wake-up
   //
   // Bias settles after en, the internal HOLD (the pin, or the window
   // detector's timer counted from en) presets the common mode, and the
   // offset loops pull it in after the release. The tone's amplitude follows
   // the complex pole's envelope, at its HOLD level until the release.
-  // ---------------------------------------------------------------------
   real bias, cm_error, amplitude, held_ratio, ring_tau_us, en_time_us, now_us;
   logic window_hold, was_held;
 

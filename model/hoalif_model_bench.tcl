@@ -53,6 +53,8 @@ measure::run {
         }
     }
     cd $folder
+
+    # Take the sign-off tool's ngspice settings, so that the channel reads as in the ac bench
     write_file [file join $folder .spiceinit] \
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
     write_file [file join $folder buffer.spice] "[buffer_subcircuit]\n"
