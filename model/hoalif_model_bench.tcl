@@ -120,13 +120,8 @@ wrdata channel_woken.txt cm holdi timb pb en
 .end
 }]
     set log [run_ngspice $folder channel.sp]
-    foreach name {vcm_op op_worst_mv} {
-        if {[regexp -all "(?n)^$name = " $log] != 1
-                || ![regexp "(?n)^$name = (\\S+)\$" $log -> $name]} {
-            error "the woken channel printed no single $name"
-        }
-        set $name [measure::number [set $name] $name]
-    }
+    set vcm_op [model::printed_value $log vcm_op]
+    set op_worst_mv [model::printed_value $log op_worst_mv]
     set required {}
     foreach {name node} $nodes {
         lappend required $name

@@ -18,6 +18,15 @@ proc model::read_text {path} {
     return $text
 }
 
+# The one value that an ngspice log printed as "name = value"
+proc model::printed_value {log name} {
+    set values [regexp -all -inline "(?n)^$name = (\\S*)\$" $log]
+    if {[llength $values] != 2} {
+        error "the log printed [expr {[llength $values] / 2}] values of $name, not one"
+    }
+    return [measure::number [lindex $values 1] $name]
+}
+
 # Values of a complex vector at each frequency of a wrdata table
 proc model::at_frequencies {table name frequencies} {
     set scale [measure::scale $table]

@@ -289,6 +289,14 @@ if {[catch {
     check_error "model output twice" {model::parse_model_output "model fc_hz 1\nmodel fc_hz 2\n" {fc_hz}}
     check_error "empty model output" {model::parse_model_output "" {fc_hz}}
 
+    puts "== operating point from the log"
+    set log "Note: something\nvcm_op = 0.99712\nop_worst_mv = 2.8786\nicg_ip_ua = 6.4\n"
+    check_near "common mode" [model::printed_value $log vcm_op] 0.99712 0
+    check_near "worst output" [model::printed_value $log op_worst_mv] 2.8786 0
+    check_error "worst output missing" {model::printed_value "vcm_op = 1.0\n" op_worst_mv}
+    check_error "worst output twice" {model::printed_value "op_worst_mv = 1\nop_worst_mv = 2\n" op_worst_mv}
+    check_error "worst output garbled" {model::printed_value "op_worst_mv = 2.8O\n" op_worst_mv}
+
     puts "== band minimum"
     check "minimum first" [expr {[model::band_minimum {1.5e6 13.9 2.0e6 18.0 2.5e6 14.2}] eq {1.5e6 13.9}}]
     check "minimum last" [expr {[model::band_minimum {1.5e6 14.2 2.0e6 18.0 2.5e6 13.9}] eq {2.5e6 13.9}}]
