@@ -30,11 +30,11 @@ Every parameter is given per output, so that mismatch can enter.
 | `T_BIAS_US`, `T_PRESET_US`, `T_WINDOW_US`, `CM_*` | wake-up time constants and common-mode levels | channel's woken record |
 | `T_RELEASE_US` | offset loops' release, 1/(2π·F_OL) averaged over the paths | offset |
 
-The defaults are the tt set, and `hoalif_model_corners.svh` defines each corner's set as a macro, used as
+`hoalif_model_corners.svh` defines each corner's set as a macro, written by `make model-sweeps` from its band runs, and is used as
 
     hoalif_model `HOALIF_MODEL_SS_HOT model (.en(en), .hold(hold), ...);
 
-Both are generated from the band runs of `make model-sweeps`.
+The defaults in `hoalif_model.sv` are its tt set, so a testbench with no corner (such as the sequencer's) runs the typical channel. After a new `make model-sweeps` they must be copied again.
 
 ## Block decks
 
