@@ -103,6 +103,7 @@ The sequencer also needs Yosys, OpenROAD and the stock OpenROAD flow scripts at 
 | `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow/` and writes the routed netlist that the wake-up bench co-simulates (`make rtl` does this too) |
 | `make logic` | runs the sequencer's self-checking testbench around the model in Icarus |
 | `make reset` | runs the reset test on the sequencer's RTL and routed netlist in Icarus |
+| `make model-sweeps` | the real-number model's image rejection across the band at every corner and over 20 mismatch samples a corner, outside CI (results in `model/results/`) |
 
 `.ci/run` installs the Debian packages the build needs, checks the tools and runs `make test`.
 
@@ -114,3 +115,4 @@ To run one bench at one corner while you design, use `signoff sim signoff/hoalif
 - `doc/design_review.rst`: the reviews of the plan, the first cut and the corner closure, with the run that covers each finding.
 - `doc/design-notes.md`: the failures met while designing, with causes and fixes, and the recorded attempts at the centre frequency.
 - `doc/corners.md`: the crossings of the supply, temperature and process ranges.
+- `model/README.md`: the real-number model, its block decks and its agreement with the channel.
