@@ -204,9 +204,8 @@ signoff: netlists rtl layout
 
 # Build, test the measurements and sign off. The pending rows are printed
 # even when sign-off fails, because they explain most of what failed.
-test: netlists rtl layout
+test: netlists rtl layout check
 	$(call require,tclsh signoff ngspice)
-	$(CHECK)
 	@status=0; \
 	$(CORE_RUN) || status=$$?; \
 	$(SIGNOFF_RUN) || status=$$?; \
@@ -227,7 +226,7 @@ MODEL_SAMPLES = 20
 
 .PHONY: model-check model model-sweeps
 
-check test: model-check
+check: model-check
 
 model-check:
 	$(call require,tclsh iverilog vvp ngspice)
