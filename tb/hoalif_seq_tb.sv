@@ -1,6 +1,7 @@
 // Hoalif sequencer testbench
 
 `timescale 1ns / 1ps
+`include "hoalif_model_corners.svh"
 
 module hoalif_seq_tb;
 
@@ -17,7 +18,7 @@ module hoalif_seq_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic wake = 1'b0;
-  wire en, hold, ready, settled;
+  wire en, hold, ready;
 
   hoalif_seq dut (
       .clk(clk),
@@ -28,11 +29,23 @@ module hoalif_seq_tb;
       .ready(ready)
   );
 
-  hoalif_model channel (
-      .en(en),
-      .hold(hold),
-      .settled(settled)
-  );
+  // Channel model at each corner's block parameters
+  localparam int CORNERS = 4;
+  wire [CORNERS-1:0] settled;
+
+  function automatic string corner_name(input int corner);
+    case (corner)
+      0: return "tt";
+      1: return "ss_hot";
+      2: return "ff_cold";
+      default: return "ss_cold";
+    endcase
+  endfunction
+
+  hoalif_model `HOALIF_MODEL_TT channel_tt (.en(en), .hold(hold), .settled(settled[0]));
+  hoalif_model `HOALIF_MODEL_SS_HOT channel_ss_hot (.en(en), .hold(hold), .settled(settled[1]));
+  hoalif_model `HOALIF_MODEL_FF_COLD channel_ff_cold (.en(en), .hold(hold), .settled(settled[2]));
+  hoalif_model `HOALIF_MODEL_SS_COLD channel_ss_cold (.en(en), .hold(hold), .settled(settled[3]));
 
   always #(PERIOD / 2.0) clk = ~clk;
 
@@ -88,8 +101,11 @@ module hoalif_seq_tb;
     compare("en", en, en_due);
     compare("hold", hold, hold_due);
     compare("ready", ready, ready_due);
-    if (ready === 1'b1 && settled !== 1'b1)
-      fail($sformatf("ready is high while the channel's settled is %b", settled));
+    if (ready === 1'b1)
+      for (int corner = 0; corner < CORNERS; corner++)
+        if (settled[corner] !== 1'b1)
+          fail($sformatf("ready is high while the %s channel's settled is %b",
+                         corner_name(corner), settled[corner]));
   end
 
   // Check the reset state as soon as reset is asserted
@@ -109,8 +125,8 @@ module hoalif_seq_tb;
   int ready_rises = 0;
   always @(posedge ready) begin
     ready_rises++;
-    if (settled !== 1'b1) fail("ready rose while the channel's settled was low");
-    else $display("%0t ns: ready rose at count %0d, channel settled", $realtime, count);
+    if (settled !== '1) fail($sformatf("ready rose while the channels' settled were %b", settled));
+    else $display("%0t ns: ready rose at count %0d, channel settled at every corner", $realtime, count);
   end
 
   always @(posedge en) $display("%0t ns: en rose at count %0d", $realtime, count);

@@ -31,7 +31,7 @@ file mkdir $work
 set cell_models [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 switch $bench {
     logic {
-        set options {}
+        set options [list -I [file join $root model]]
         set sources [list tb/hoalif_seq_tb.sv rtl/hoalif_seq.sv model/hoalif_model.sv]
     }
     reset {
