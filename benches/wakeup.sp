@@ -63,7 +63,7 @@ let vdr = v(roip) - v(roin)
 let vcmr = (v(roip) + v(roin) + v(roqp) + v(roqn)) / 4
 let wake = v(wake)
 let ready = v(ready)
-wrdata wakeup_tran.txt wake ready vdi vcm vdr vcmr
+wrdata wakeup_tran.txt wake ready vdi vcm vdr vcmr en hold xdut.xcore.holdi
 let supply = v(vdd)[0]
 echo "vdd = $&supply" > wakeup_ref.txt
 echo "itone = 0.4e-6" >> wakeup_ref.txt
