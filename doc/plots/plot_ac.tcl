@@ -1,48 +1,61 @@
 # AC response plot
-#
-# Writes doc/plots/ac_response.png from the ac bench's run at the typical
-# corner. Run `make plots` after `make`; the PNG is committed with this script.
 
-source [file join [file dirname [info script]] .. .. benches measure.tcl]
+source [file join [file dirname [info script]] plot_data.tcl]
 
-set run [lindex $argv 0]
-set output [lindex $argv 1]
-if {$run eq "" || $output eq ""} {
-    puts stderr "usage: tclsh doc/plots/plot_ac.tcl RUN_FOLDER OUTPUT.png"
-    exit 1
-}
-if {[auto_execok gnuplot] eq ""} {
-    puts stderr "plot_ac.tcl: gnuplot is not on PATH"
-    exit 1
-}
+plot::run {
+    set output [lindex $argv 0]
+    if {$output eq "" || [llength $argv] < 2} {
+        error "usage: tclsh doc/plots/plot_ac.tcl OUTPUT.png CORNER=RUN_FOLDER ..."
+    }
+    set runs [plot::corner_folders [lrange $argv 1 end]]
 
-# Convert both sweeps to dB ohm
-set data [file join [file dirname $output] ac_response.dat]
-set channel [open $data w]
-set wanted [measure::read_wrdata [file join $run ac_wanted.txt]]
-set image [measure::read_wrdata [file join $run ac_image.txt]]
-foreach f [measure::scale $wanted] w [measure::magnitude [measure::complex $wanted vdi]] \
-        i [measure::magnitude [measure::complex $image vdi]] {
-    puts $channel [format "%g %g %g" [expr {$f / 1e6}] [measure::db $w] [measure::db $i]]
-}
-close $channel
+    # Convert each corner's sweeps to dB ohm
+    set curves {}
+    foreach {corner folder} $runs {
+        set wanted [measure::read_wrdata [file join $folder ac_wanted.txt]]
+        set image [measure::read_wrdata [file join $folder ac_image.txt]]
+        measure::require_scale $wanted frequency
+        measure::require_scale $image frequency
+        if {[measure::scale $wanted] ne [measure::scale $image]} {
+            error "$folder: the wanted and image sweeps have different frequencies"
+        }
+        set rows [lmap f [measure::scale $wanted] \
+                w [measure::magnitude [measure::complex $wanted vdi]] \
+                i [measure::magnitude [measure::complex $image vdi]] {
+            list [expr {$f / 1e6}] [measure::db $w] [measure::db $i]
+        }]
+        set data [file join [file dirname $output] ac_$corner.dat]
+        plot::write_rows $data $rows
+        lappend curves $corner $data
+        puts "plot_ac: $corner from $folder"
+    }
 
-# Draw with gnuplot
-puts "plot_ac.tcl: writing $output"
-set script [string map [list @OUT@ $output @DATA@ $data] {
-set terminal pngcairo size 720,420 font ",10"
+    # Draw wanted solid and image dashed, one colour a corner
+    set lines {}
+    foreach {corner data} $curves {
+        set colour [plot::colour $corner]
+        lappend lines "\"$data\" using 1:2 with lines lw 2 lc rgb \"$colour\" dt 1 title \"$corner wanted\""
+        lappend lines "\"$data\" using 1:3 with lines lw 2 lc rgb \"$colour\" dt 2 title \"$corner image\""
+    }
+    set script [string map [list @OUT@ $output] {
+set terminal pngcairo size 800,500 font ",10" noenhanced
 set output "@OUT@"
 set logscale x
 set xrange [0.3:10]
 set yrange [60:115]
+set xtics (0.3, 0.5, 1, 1.5, 2, 2.5, 3, 5, 10)
 set grid
+set key outside right top
 set xlabel "Frequency (MHz)"
-set ylabel "Transimpedance (dB ohm)"
-set title "Hoalif differential I transimpedance, schematic, tt"
-plot "@DATA@" using 1:2 with lines lw 2 title "wanted sequence", \
-     "@DATA@" using 1:3 with lines lw 2 title "image sequence"
+set ylabel "Differential I transimpedance (dBohm)"
+set title "Wanted and image response, extracted core"
 }]
-set pipe [open "|gnuplot" w]
-puts $pipe $script
-close $pipe
-file delete $data
+    append script "plot [join $lines {, }]\n"
+    try {
+        plot::draw $script $output
+    } finally {
+        foreach {corner data} $curves {
+            file delete $data
+        }
+    }
+}
