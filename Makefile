@@ -148,10 +148,8 @@ crossings: netlists rtl
 	signoff sim crossings/hoalif_crossings.toml ac stability wakeup vddsweep \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 
-# Redraw the committed plots from the typical ac run of `make`
-plots:
-	$(call require,tclsh gnuplot)
-	tclsh doc/plots/plot_ac.tcl build/signoff/hoalif.sim.ac/spec/ac/tt doc/plots/ac_response.png
+# Redraw the committed plots from runs of their own, outside CI
+plots: plot-corners plot-wakeup plot-irr
 
 check:
 	$(call require,tclsh)
@@ -176,3 +174,53 @@ test: netlists rtl layout
 
 clean:
 	rm -rf build
+
+# Datasheet results, outside CI: every bench of the datasheet's table at the
+# four corners, once on the extracted core and once on its schematics
+DATASHEET_BENCHES = ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep
+DATASHEET_CORNERS = tt,ss_hot,ff_cold,ss_cold
+DATASHEET_SIM = $(SIM) $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) --samples 0 -j 2
+
+.PHONY: datasheet-results datasheet-extracted datasheet-schematic
+
+datasheet-extracted: netlists rtl layout
+	$(call require,signoff ngspice tclsh)
+	@rm -rf build/datasheet/extracted
+	@mkdir -p build/datasheet
+	$(DATASHEET_SIM) --out build/datasheet/extracted 2>&1 | tee build/datasheet/extracted.log
+
+datasheet-schematic: netlists rtl layout
+	$(call require,signoff ngspice tclsh)
+	@rm -rf build/datasheet/schematic
+	@mkdir -p build/datasheet
+	$(DATASHEET_SIM) --schematic --out build/datasheet/schematic 2>&1 | tee build/datasheet/schematic.log
+
+# Run the extracted and schematic sets one after the other, then write the table
+datasheet-results: datasheet-extracted datasheet-schematic
+	tclsh doc/datasheet_results.tcl build/datasheet/schematic build/datasheet/extracted doc/datasheet.md
+
+# Datasheet plots
+PLOT_CORNERS = tt ss_hot ff_cold ss_cold
+IRR_BAND = model/results/irr_band.csv
+
+.PHONY: plot-corners plot-wakeup plot-irr
+
+plot-corners: netlists rtl layout
+	$(call require,signoff ngspice tclsh gnuplot)
+	@rm -rf build/plots/corners
+	$(SIM) ac noise --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out build/plots/corners
+	tclsh doc/plots/plot_ac.tcl doc/plots/ac_response.png \
+	  $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/corners/spec/ac/$(corner))
+	tclsh doc/plots/plot_noise.tcl doc/plots/noise_figure.png \
+	  $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/corners/spec/noise/$(corner))
+
+plot-wakeup: netlists rtl layout
+	$(call require,signoff ngspice tclsh gnuplot)
+	@rm -rf build/plots/wakeup
+	$(SIM) wakeup --corner tt --samples 0 --out build/plots/wakeup
+	tclsh doc/plots/plot_wakeup.tcl doc/plots/wakeup.png build/plots/wakeup/spec/wakeup/tt
+
+plot-irr:
+	$(call require,tclsh gnuplot)
+	@test -f $(IRR_BAND) || { echo "error: $(IRR_BAND) not found (the model's image-rejection sweep)" >&2; exit 1; }
+	tclsh doc/plots/plot_irr.tcl doc/plots/irr_band.png $(IRR_BAND)

@@ -1032,6 +1032,212 @@ if {[catch {
     check "test script completes" 0 "($::errorInfo)"
 }
 
+# Datasheet plot data
+if {[catch {
+    source [file join $root doc plots plot_data.tcl]
+
+    # Write noise and AC sweeps whose spot figure is 10 log10(1 + f / 1 MHz)
+    # at -40 C, with |Z_II| = 100 kohm and |Z_QI| = 50 kohm
+    proc write_noise_case {folder temperature_c {noise_scale 1.0} {ac_start 1e6}} {
+        global boltzmann
+        set source_power [expr {4.0 * $boltzmann * ($temperature_c + 273.15) / 10e3 * (1e10 + 2.5e9)}]
+        write_wrdata $folder/noise_onoise.txt {frequency onoise_spectrum} [lmap f [log_grid 1e6 4e6 200] {
+            list $f [expr {$noise_scale * sqrt($source_power * (1.0 + $f / 1e6))}]
+        }]
+        set ac_grid [log_grid $ac_start 4e6 100]
+        write_wrdata $folder/noise_zii.txt {frequency vdi vdi} [lmap f $ac_grid {list $f 6e4 8e4}]
+        write_wrdata $folder/noise_zqi.txt {frequency vdi vdi} [lmap f $ac_grid {list $f 3e4 -4e4}]
+    }
+
+    proc spectrum_of {folder temperature_c} {
+        return [plot::noise_figure_spectrum $folder/noise_onoise.txt $folder/noise_zii.txt \
+                $folder/noise_zqi.txt $temperature_c]
+    }
+
+    set folder [new_folder noise_spectrum]
+    write_noise_case $folder -40
+    set spectrum [spectrum_of $folder -40]
+    check_near "spot noise figure at 1 MHz" [lindex $spectrum 0 1] [expr {10.0 * log10(2.0)}] 0.005
+    set last_frequency [lindex $spectrum end 0]
+    check_near "spot noise figure at the top of the sweep" [lindex $spectrum end 1] \
+            [expr {10.0 * log10(1.0 + $last_frequency / 1e6)}] 0.005
+    check_near "spot noise figure, grid of the noise run" [llength $spectrum] 121 0
+    check_near "spot noise figure at 27 C on the same run" [lindex [spectrum_of $folder 27] 0 1] \
+            [expr {10.0 * log10(2.0 * 233.15 / 300.15)}] 0.005
+
+    set folder [new_folder noise_spectrum_quiet]
+    write_noise_case $folder -40 0.5
+    check_error "output noise under the sources' own part" {spectrum_of $folder -40}
+
+    set folder [new_folder noise_spectrum_short]
+    write_noise_case $folder -40 1.0 1.2e6
+    check_error "AC sweep that misses the noise grid" {spectrum_of $folder -40}
+
+    set folder [new_folder noise_spectrum_garbled]
+    write_noise_case $folder -40
+    copy_case wrdata_non_numeric.txt $folder noise_zqi.txt
+    check_error "garbled transimpedance sweep" {spectrum_of $folder -40}
+    file delete $folder/noise_onoise.txt
+    check_error "missing noise sweep" {spectrum_of $folder -40}
+
+    set folder [new_folder noise_spectrum_swapped]
+    write_noise_case $folder -40
+    file copy -force $folder/noise_zii.txt $folder/noise_onoise.txt
+    check_error "transimpedance sweep given as the noise sweep" {spectrum_of $folder -40}
+
+    # Read the simulation temperature from a deck
+    set folder [new_folder decks]
+    set channel [open $folder/cold.sp w]
+    puts $channel "* run at ss_cold\n.option seed=1\n.temp -40\n.param vdd=1.62\n.end"
+    close $channel
+    check_near "deck temperature" [plot::simulation_temperature $folder/cold.sp] -40 0
+    check_error "deck with two .temp lines" {plot::simulation_temperature [file join $cases deck_two_temps.sp]}
+    set channel [open $folder/none.sp w]
+    puts $channel "* run\n.param vdd=1.8\n.end"
+    close $channel
+    check_error "deck without .temp" {plot::simulation_temperature $folder/none.sp}
+    set channel [open $folder/word.sp w]
+    puts $channel "* run\n.temp hot\n.end"
+    close $channel
+    check_error "deck with a word for .temp" {plot::simulation_temperature $folder/word.sp}
+    check_error "missing deck" {plot::simulation_temperature $folder/absent.sp}
+
+    # Read the model's image rejection table
+    set curves [plot::read_irr_band [file join $cases irr_band_sweep.csv]]
+    check_near "image rejection table corners" [dict size $curves] 4 0
+    check_near "image rejection at tt, 2 MHz" [lindex [dict get $curves tt] 2 1] 17.82 1e-9
+    check_near "image rejection at ss_hot, first frequency" [lindex [dict get $curves ss_hot] 0 0] 1.5 1e-9
+    check_near "image rejection at ff_cold, last point" [lindex [dict get $curves ff_cold] end 1] 17.36 1e-9
+    check_error "image rejection table with another header" {plot::read_irr_band [file join $cases irr_band_bad_header.csv]}
+    check_error "image rejection table with nan" {plot::read_irr_band [file join $cases irr_band_garbled.csv]}
+    check_error "image rejection table with a falling frequency" {plot::read_irr_band [file join $cases irr_band_falling.csv]}
+    check_error "missing image rejection table" {plot::read_irr_band [file join $cases absent.csv]}
+    check_error "image rejection table without ss_cold" {
+        plot::require_corners [dict remove $curves ss_cold] {tt ss_hot ff_cold ss_cold} table
+    }
+    set channel [open $folder/extra.csv w]
+    puts $channel "corner,f_mhz,irr_db\ntt,1.5,16.6,1\ntt,2.0,17.8,1"
+    close $channel
+    check_error "image rejection table with a fourth column" {plot::read_irr_band $folder/extra.csv}
+
+    # Place the wake-up marks from a record with wake crossing VDD/2 at
+    # 2.25 us and ready at 21.55 us, both on 100 ns ramps
+    proc ramp {t start} {
+        return [expr {1.8 * min(1.0, max(0.0, ($t - $start) / 100e-9))}]
+    }
+    proc wakeup_case {ready_at} {
+        return [lmap t [uneven_grid 45e-6 {10e-9 7e-9 13e-9}] {
+            list $t [ramp $t 2.2e-6] [ramp $t $ready_at]
+        }]
+    }
+    set folder [new_folder wakeup_marks]
+    write_wrdata $folder/wakeup_tran.txt {time wake ready} [wakeup_case 21.5e-6]
+    set record [measure::read_wrdata $folder/wakeup_tran.txt]
+    set marks [plot::wakeup_marks $record 1.8 {t_wake_us 8.0 t_ready_us 19.3}]
+    check_near "wake-up mark, wake edge" [dict get $marks wake] 2.25e-6 1e-10
+    check_near "wake-up mark, settled" [dict get $marks settled] 10.25e-6 1e-10
+    check_near "wake-up mark, ready" [dict get $marks ready] 21.55e-6 1e-10
+    check_error "ready figure of another run" {plot::wakeup_marks $record 1.8 {t_wake_us 8.0 t_ready_us 18.3}}
+    check_error "settling after the record" {plot::wakeup_marks $record 1.8 {t_wake_us 50.0 t_ready_us 19.3}}
+    write_wrdata $folder/wakeup_tran.txt {time wake ready} [wakeup_case 50e-6]
+    check_error "ready never rises" {
+        plot::wakeup_marks [measure::read_wrdata $folder/wakeup_tran.txt] 1.8 {t_wake_us 8.0 t_ready_us 19.3}
+    }
+} message]} {
+    check "datasheet plot tests complete" 0 "($::errorInfo)"
+}
+
+# Datasheet results table
+if {[catch {
+    source [file join $root doc datasheet_results.tcl]
+    set schematic [datasheet::read_values [file join $cases datasheet_values_schematic.csv]]
+    set extracted [datasheet::read_values [file join $cases datasheet_values_extracted.csv]]
+
+    check_near "results, one value" [datasheet::pick $extracted centre_frequency tt single] 1.907 0
+    check_near "results, least phase margin, low first" [datasheet::pick $schematic boost_stability tt least] 53.8 0
+    check_near "results, least phase margin, low last" [datasheet::pick $schematic boost_stability ss_hot least] 62.0 0
+    check_near "results, largest gain shift, negative last" [datasheet::pick $schematic offset_gain_shift tt magnitude] -0.0003 0
+    check_near "results, largest gain shift, negative first" [datasheet::pick $schematic offset_gain_shift ss_hot magnitude] -0.0003 0
+    check_near "results, power-down at 85 C filed under tt" [datasheet::pick $schematic powerdown_current tt single] 0.048 0
+    check "results, no value where the run gave none" [expr {[datasheet::pick $schematic noise_figure tt single] eq ""}]
+    check "results, tiny value printed as a bound" [expr {[datasheet::cell 0.00001 %.4f] eq "< 0.0001"}] "(got '[datasheet::cell 0.00001 %.4f]')"
+    check "results, missing value printed plainly" [expr {[datasheet::cell {} %.1f] eq "no figure"}]
+
+    lassign [datasheet::results_tables $schematic $extracted] body missing
+    check "results table, tt centre frequency line" \
+            [string match "*\n| Centre frequency, MHz | 1.5 to 2.5 | 1.950 | 1.907 | ac |\n*" $body]
+    check "results table, one heading a corner" [expr {[regexp -all {(?n)^### } $body] == 4}]
+    check "results table, missing figures listed" [expr {"noise_figure at tt (extracted)" in $missing}]
+
+    set folder [new_folder results_table]
+    set single [file join $folder twice.csv]
+    set channel [open $single w]
+    puts $channel "row,where,value,unit,netlist\ncentre_frequency,tt,1.9,MHz,schematic\ncentre_frequency,tt,2.0,MHz,schematic"
+    close $channel
+    check_error "results, two values for a one-value row" {
+        datasheet::pick [datasheet::read_values $single] centre_frequency tt single
+    }
+    check_error "results, garbled value" {datasheet::read_values [file join $cases datasheet_values_garbled.csv]}
+    check_error "results, missing file" {datasheet::read_values [file join $folder absent.csv]}
+    check_error "results, other header" {datasheet::read_values [file join $cases irr_band_sweep.csv]}
+    set channel [open [file join $folder corner.csv] w]
+    puts $channel "row,where,value,unit,netlist\ncentre_frequency,ff_hot,1.9,MHz,schematic"
+    close $channel
+    check_error "results, unknown corner" {datasheet::read_values [file join $folder corner.csv]}
+
+    # Tell the two runs apart by the cells they simulated
+    proc fake_run {folder netlists} {
+        foreach {bench corner text} $netlists {
+            file mkdir [file join $folder spec $bench $corner]
+            set channel [open [file join $folder spec $bench $corner cells.spice] w]
+            puts $channel "* The cells of bench $bench\n$text\n.subckt hoalif_booster VDD VSS INP INN OUT PB ENB\n.ends"
+            close $channel
+        }
+        file copy -force [file join $::cases datasheet_values_extracted.csv] [file join $folder spec values.csv]
+    }
+    set extracted_run [new_folder run_extracted]
+    fake_run $extracted_run {ac tt "* hoalif_booster, extracted by Magic" ac ss_hot "* hoalif_booster, extracted by Magic"}
+    set schematic_run [new_folder run_schematic]
+    fake_run $schematic_run {ac tt "* hoalif_booster" ac ss_hot "* hoalif_booster"}
+    set mixed_run [new_folder run_mixed]
+    fake_run $mixed_run {ac tt "* hoalif_booster, extracted by Magic" ac ss_hot "* hoalif_booster"}
+    check "results, extracted run read" [expr {[datasheet::run_kind $extracted_run] eq "extracted"}]
+    check "results, schematic run read" [expr {[datasheet::run_kind $schematic_run] eq "schematic"}]
+    check_near "results, run read through its folder" \
+            [datasheet::pick [datasheet::read_run $extracted_run extracted] centre_frequency tt single] 1.907 0
+    check_error "results, extracted run given as the schematic run" {datasheet::read_run $extracted_run schematic}
+    check_error "results, schematic run given as the extracted run" {datasheet::read_run $schematic_run extracted}
+    check_error "results, run with and without extracted cells" {datasheet::run_kind $mixed_run}
+    check_error "results, folder without runs" {datasheet::run_kind [new_folder run_empty]}
+
+    # Write between the markers, twice, and refuse a document without them
+    set document [file join $folder datasheet.md]
+    set channel [open $document w]
+    puts $channel "# Sheet\n\n$datasheet::begin_marker\nold table\n$datasheet::end_marker\n\nAfter."
+    close $channel
+    datasheet::replace_between $document $body
+    set channel [open $document r]
+    set first [read $channel]
+    close $channel
+    datasheet::replace_between $document $body
+    set channel [open $document r]
+    set second [read $channel]
+    close $channel
+    check "results written between the markers" [expr {[string first "old table" $first] < 0
+            && [string first "| 1.950 | 1.907 |" $first] > 0 && [string match "*\n\nAfter.\n" $first]}]
+    check "results rewritten in place" [expr {$first eq $second}]
+    set channel [open $document w]
+    puts $channel "# Sheet\n\n$datasheet::begin_marker\n"
+    close $channel
+    check_error "results, document without its end marker" {datasheet::replace_between $document $body}
+    set channel [open $document w]
+    puts $channel "$datasheet::begin_marker\n$datasheet::end_marker\n$datasheet::begin_marker\n$datasheet::end_marker"
+    close $channel
+    check_error "results, document with the markers twice" {datasheet::replace_between $document $body}
+} message]} {
+    check "datasheet results tests complete" 0 "($::errorInfo)"
+}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
