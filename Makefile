@@ -195,7 +195,9 @@ datasheet-schematic: netlists rtl layout
 	@mkdir -p build/datasheet
 	$(DATASHEET_SIM) --schematic --out build/datasheet/schematic 2>&1 | tee build/datasheet/schematic.log
 
-# Run the extracted and schematic sets one after the other, then write the table
+# Run the extracted and schematic sets one after the other, even under make -j,
+# so that no more than two simulations run at once, then write the table
+.NOTPARALLEL: datasheet-results plots
 datasheet-results: datasheet-extracted datasheet-schematic
 	tclsh doc/datasheet_results.tcl build/datasheet/schematic build/datasheet/extracted doc/datasheet.md
 

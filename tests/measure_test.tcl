@@ -1143,6 +1143,27 @@ if {[catch {
     check_error "ready never rises" {
         plot::wakeup_marks [measure::read_wrdata $folder/wakeup_tran.txt] 1.8 {t_wake_us 8.0 t_ready_us 19.3}
     }
+
+    # Stop each plot script on a missing input, before it draws anything
+    proc plot_fails {label script arguments} {
+        global root scratch
+        set output [file join $scratch plot_failure.png]
+        set code [catch {exec [info nameofexecutable] [file join $root doc plots $script] $output {*}$arguments} message]
+        check "$label fails" [expr {$code == 1 && ![file exists $output]}] "(exit $code: $message)"
+        if {$code == 1} {
+            puts "     [lindex [split [string trim $message] \n] end]"
+        }
+    }
+    plot_fails "image rejection plot without its table" plot_irr.tcl [list [file join $cases absent.csv]]
+    plot_fails "image rejection plot without ss_cold" plot_irr.tcl [list [file join $cases irr_band_no_ss_cold.csv]]
+    set folder [new_folder plot_wakeup_no_post]
+    write_wrdata $folder/wakeup_tran.txt {time wake ready} [wakeup_case 21.5e-6]
+    write_reference $folder/wakeup_ref.txt {vdd 1.8 itone 0.4e-6 ftone 2e6 vcm 1.0}
+    plot_fails "wake-up plot without the post's figures" plot_wakeup.tcl [list $folder]
+    plot_fails "response plot without its run folder" plot_ac.tcl [list tt=[file join $scratch absent]]
+    set folder [new_folder plot_noise_no_deck]
+    write_noise_case $folder -40
+    plot_fails "noise plot without the run's deck" plot_noise.tcl [list tt=$folder]
 } message]} {
     check "datasheet plot tests complete" 0 "($::errorInfo)"
 }
