@@ -54,13 +54,14 @@ set arrow 3 from %3$g, graph 0 to %3$g, graph 1 nohead dashtype 2 lc rgb "#1f5fb
 
     set script [string map [list @OUT@ $output @DATA@ $data @MARKS@ $marks_script @TICS@ [join $tics ", "] \
             @T_WAKE@ [format %.1f [dict get $figures t_wake_us]] @T_READY@ [format %.1f [dict get $figures t_ready_us]] \
-            @SETTLED@ $settled @READY@ $ready @CM@ $vcm_column @DI@ $vdi_column @TOP@ [expr {1.5 * $count}]] {
+            @SETTLED@ $settled @READY@ $ready @LAST@ [expr {$count + 1}] @CM@ $vcm_column @DI@ $vdi_column \
+            @TOP@ [expr {1.5 * $count}] @END@ [lindex $columns 0 end]] {
 set terminal pngcairo size 800,560 font ",10" noenhanced
 set output "@OUT@"
 set multiplot
 set lmargin at screen 0.11
 set rmargin at screen 0.97
-set xrange [0:45]
+set xrange [0:@END@]
 set grid xtics
 unset key
 @MARKS@
@@ -74,7 +75,7 @@ set yrange [-0.3:@TOP@]
 set ytics (@TICS@)
 set label 1 "t_wake = @T_WAKE@ us" at @SETTLED@, graph 1.02 center textcolor rgb "#c0392b"
 set label 2 "ready = @T_READY@ us" at @READY@, graph 1.02 center textcolor rgb "#1f5fbf"
-plot for [column=2:6] "@DATA@" using 1:column with lines lw 1.5 lc rgb "#000000"
+plot for [column=2:@LAST@] "@DATA@" using 1:column with lines lw 1.5 lc rgb "#000000"
 unset label 1
 unset label 2
 unset title
