@@ -195,11 +195,23 @@ datasheet-schematic: netlists rtl layout
 	@mkdir -p build/datasheet
 	$(DATASHEET_SIM) --schematic --out build/datasheet/schematic 2>&1 | tee build/datasheet/schematic.log
 
-# Run the extracted and schematic sets one after the other, even under make -j,
-# so that no more than two simulations run at once, then write the table
-.NOTPARALLEL: datasheet-results plots
-datasheet-results: datasheet-extracted datasheet-schematic
-	tclsh doc/datasheet_results.tcl build/datasheet/schematic build/datasheet/extracted doc/datasheet.md
+# Run the extracted and schematic sets one after the other, so that no more
+# than two simulations run at once, and write the tables. signoff sim exits
+# non-zero on a missed row too, so the tables are written whatever the runs
+# return, and the status is passed on after them.
+datasheet-results: netlists rtl layout
+	$(call require,signoff ngspice tclsh)
+	@status=0; \
+	$(MAKE) --no-print-directory datasheet-extracted || status=$$?; \
+	$(MAKE) --no-print-directory datasheet-schematic || status=$$?; \
+	tclsh doc/datasheet_results.tcl build/datasheet/schematic build/datasheet/extracted doc/datasheet.md || status=$$?; \
+	if [ $$status -ne 0 ]; then \
+	  echo "error: a datasheet run exited with status $$status (a missed row or a failed run, see build/datasheet/*.log)" >&2; \
+	fi; \
+	exit $$status
+
+# Run the plots' simulations one set at a time, even under make -j
+.NOTPARALLEL: plots
 
 # Datasheet plots
 PLOT_CORNERS = tt ss_hot ff_cold ss_cold

@@ -217,7 +217,7 @@ proc datasheet::replace_between {path body} {
     if {$stop < $start} {
         error "$path: the end marker comes before the begin marker"
     }
-    set updated "[string range $text 0 $start-1]\n$body\n[string range $text $stop end]"
+    set updated "[string range $text 0 $start-1]\n\n$body\n\n[string range $text $stop end]"
     set channel [open $path w]
     puts -nonewline $channel $updated
     close $channel

@@ -80,9 +80,9 @@ The figures below come from the sign-off run that `make test` makes (`signoff ru
 
 The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`, which also holds one row on each drawn block at the four corners. The core measures 677.7 by 177.5 µm (120,300 µm², `make layout`), of which the four offset loops take 44 % and the four boosters 26 %.
 
-![Wanted and image transimpedance at tt](doc/plots/ac_response.png)
+![Wanted and image transimpedance at the four corners](doc/plots/ac_response.png)
 
-The plot is the ac bench at tt, drawn by `make plots` (which needs gnuplot) from the run that `make` makes.
+The plot is the ac bench at the four corners with the core extracted, drawn by `make plots` from its own run (`signoff sim signoff/hoalif.toml ac noise --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2`). The datasheet has the other curves and the results per corner.
 
 Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` (the model and the sequencer's own sign-off) are not built yet.
 
@@ -98,6 +98,8 @@ You need the tools of a SKY130 analog flow on PATH (ngspice 45 with XSPICE and i
 | `make core` | signs off the drawn cells alone (DRC, LVS and one row on each block) |
 | `make crossings` | runs the ac, stability, wakeup and vddsweep benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
 | `make vddsweep` | the supply sweep of the saturation margins, at the typical corner |
+| `make plots` | runs the ac and noise benches at the four corners and the wake-up bench at tt, and redraws the datasheet's curves in `doc/plots/` from those runs and from the model's image-rejection sweep (`model/results/irr_band.csv`), outside CI. It needs gnuplot with its cairo PNG terminal (Debian's `gnuplot-nox`) |
+| `make datasheet-results` | runs the datasheet's benches at the four corners, with the core extracted and then with `--schematic`, two simulations at a time, and writes the results tables into `doc/datasheet.md` even where a row is missed, outside CI. It takes about 35 minutes, and the runs stay in `build/datasheet/` |
 
 `.ci/run` installs the Debian packages the build needs, checks the tools and runs `make test`.
 
@@ -105,6 +107,7 @@ To run one bench at one corner while you design, use `signoff sim signoff/hoalif
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet for the integrator, with the ports, operating conditions, wake-up sequence and timing diagram, and the results at each corner from the schematic and the extracted core.
 - `doc/corner-closure.md`: the preset driver, the window detector and the regulated load top that close the corners.
 - `doc/design_review.rst`: the reviews of the plan, the first cut and the corner closure, with the run that covers each finding.
 - `doc/design-notes.md`: the failures met while designing, with causes and fixes, and the recorded attempts at the centre frequency.

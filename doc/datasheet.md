@@ -1,0 +1,294 @@
+# Hoalif datasheet
+
+Hoalif is the quadrature low-IF baseband of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It takes the I and Q currents of a passive mixer into four gm-boosted common-gate (CG) inputs and gives you four voltage outputs for an ADC, filtered by a first-order complex band-pass centred at 2 MHz with 1 MHz of bandwidth. The band-pass passes the wanted sideband and rejects its image. A slow offset loop on each output sinks the mixer's DC current at the CG input, so a few millivolts of offset at the mixer do not unbalance the loads. Between packets you power the channel down, and a small sequencer (`hoalif_seq`) wakes it in a defined time.
+
+You connect the mixer's four current outputs straight to IIP, IIN, IQP and IQN, the ADC to OIP, OIN, OQP and OQN, a 1.00 V reference to VCM and a 5 µA reference current to IREF. The inputs are DC-coupled, because the offset loops absorb the mixer's DC current (5 mV in series with one source leg drives about 0.5 µA). The sequencer drives EN and HOLD, and its ready output tells your receiver when the outputs can be used. Every figure below comes from ngspice runs of the SKY130 models at the four corners of the specification, and each figure names its run.
+
+## Block diagram
+
+```
+                 VTOP (regulated, VCM + 0.40 to 0.50 V)
+                   |
+                  R_L 70k      C_L (nfet gate capacitor)
+                   |           |
+ IIP --+-------- CG ------+--- OIP ----> to ADC
+       |          | gate  |
+       |       booster    +--- follower --- R_X 17.8k ---> IQP (next CG source)
+       |          ^ REF = follower mean - delta
+       +----------+
+       |
+     shunt <----- offset loop <---- OIP - VCM, plus the rotated Q term
+       |
+      VSS
+
+ Ring of the complex pole: IP -> QP -> IN -> QN -> IP, one path drawn.
+
+ hoalif_top      regulates VTOP from VCM
+ hoalif_bias     IREF mirrors, HOLD preset driver, EN power-down
+ hoalif_window   re-enters HOLD while REF is out of range (internal HOLD)
+ hoalif_seq      wake -> en, hold, ready, clocked at 1 MHz
+```
+
+Each output node carries its load resistor R_L to the regulated top and its load capacitor. A source follower on each output drives the cross resistor R_X into the CG source of the next path, which rotates the pole to 2 MHz. All four boosters take their reference from the mean of the followers less a small shift δ, so that the ring does not latch in the common mode.
+
+## Ports
+
+| Port | Type | Level | Meaning |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | analog supply |
+| IIP, IIN, IQP, IQN | analog in | about 0.29 to 0.45 V DC | mixer currents into the CG sources |
+| OIP, OIN, OQP, OQN | analog out | VCM ± 0.2 V | to the ADC inputs |
+| VCM | analog in | 1.00 V | output common-mode reference, gates only |
+| IREF | analog in | 5 µA into the pin | reference current from the chip's bias generator |
+| EN | digital in | 1.8 V CMOS | bias enable, low for power-down |
+| HOLD | digital in | 1.8 V CMOS | presets the loop capacitors while high |
+
+The sequencer has its own ports:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | 1 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| wake | in | wake request, asynchronous, synchronised by two flops |
+| en | out | to EN |
+| hold | out | to HOLD |
+| ready | out | high once the channel has settled |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | −40 to 85 °C |
+| VCM | 1.00 V |
+| IREF | 5 µA into the pin while EN is high |
+| Source, each path | 10 kΩ differential between the two inputs, and 2 pF from each input to VSS |
+| Load, each output | 0.5 pF to VSS (the ADC's sampling capacitor) |
+| Output swing | within VCM ± 0.2 V |
+| Sequencer clock | 1 MHz |
+| Digital inputs | 1.8 V CMOS with edges of about 1 ns (sky130_fd_sc_hd buffers) |
+
+The testbenches model the mixer as a Norton source with the 10 kΩ and 2 pF above, drive IREF from a 5 µA source with 10 MΩ in parallel, and feed VCM from an ideal 1.00 V source through 10 kΩ. Outside VCM ± 0.2 V the follower sinks and the CG devices leave saturation, so keep the signal within that swing.
+
+While EN is low, every bias and shunt gate is pulled off whatever HOLD is, and the IREF pin is opened and held at VDD by a PMOS device. Your bias generator must therefore tolerate VDD at its output and carries no current into the pin during power-down. The power-down testbench keeps the reference on through a source that saturates within 0.1 V of its supply.
+
+## Wake-up sequence
+
+The sequencer `hoalif_seq` (`rtl/hoalif_seq.sv`) counts clocks at 1 MHz:
+
+| Event | When |
+|---|---|
+| wake is synchronised | two flops, so en follows wake after 2 to 3 clocks |
+| en and hold rise | together, on the clock after the synchronised wake |
+| hold falls | N_HOLD = 5 clocks after en |
+| ready rises | N_SETTLE = 12 clocks after hold falls (17 after en) |
+| wake falls | ready and en fall and hold rises on the clock after the synchronised edge, and a new wake restarts the count |
+
+While EN is high and HOLD is high, the followers are off, the boosters take a bias replica as their reference, and a 10 µA driver presets every offset-loop capacitor to the gate voltage of a replica shunt. At HOLD's release the offset loops take over from that preset and settle the outputs to VCM.
+
+The channel also holds itself. The window detector compares the boosters' reference REF with its bias replica, and if REF leaves that replica by more than 0.12 V (which happens only in a latched state) it raises the internal HOLD (HOLDI) for about 7 µs. HOLDI is the OR of the HOLD pin and that timer, and it drives every HOLD switch in the channel. In normal operation HOLDI follows the HOLD pin, as the diagram shows.
+
+![Wake-up timing at tt](plots/wakeup.png)
+
+The diagram is the `wakeup` testbench at tt with the input quad, boosters and offset loops extracted, drawn by `make plots` from its own run (`signoff sim signoff/hoalif.toml wakeup --corner tt --samples 0`). The sequencer is co-simulated in ngspice through d_cosim and drives EN and HOLD through sky130_fd_sc_hd buffers. The wake request rises at 2.2 µs, and a 0.4 µA wanted tone at 2 MHz is applied throughout. The red line marks t_wake, the time from the wake edge after which the tone's cycle-by-cycle amplitude stays within 1 dB of its final value and the output common mode within 10 mV of its own. The blue line marks ready. The final values come from an always-awake copy of the channel in the same run.
+
+Ready rises 17 clocks after en whatever the corner, 19.3 µs after the wake edge in this run, and at least 11 µs after the channel has settled at every corner (results below). Keep the receiver off the outputs until ready is high.
+
+## Results
+
+The tables below come from the two runs that `make datasheet-results` makes at the four corners:
+
+| Column | Run | Netlists |
+|---|---|---|
+| Extracted | `signoff sim signoff/hoalif.toml ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 --out build/datasheet/extracted` | input quad, boosters and offset loops from their extracted layout (capacitance only), the rest from schematics |
+| Schematic | the same with `--schematic --out build/datasheet/schematic` | every cell from its schematic |
+
+The load, the load top, the bias and the window detector are not drawn, so they are simulated from their schematics in both runs. The real-number model takes no part in these figures. Every testbench that starts from an operating point reaches it from a woken channel, and the row for the largest output offset from VCM shows that the ac testbench measured the working state.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 °C | typical |
+| ss_hot | ss | 1.62 V | 85 °C | high |
+| ff_cold | ff | 1.98 V | −40 °C | low |
+| ss_cold | ss | 1.62 V | −40 °C | high |
+
+The power-down current is simulated at 85 °C at each corner's process, supply and passives. The supply current is bounded at tt only, and the noise figure's 5 dB stretch goal applies at tt only.
+
+<!-- BEGIN results table: generated by doc/datasheet_results.tcl (make datasheet-results), do not edit by hand -->
+
+### tt
+
+| Figure | Limit | Schematic | Extracted | Testbench |
+|---|---|---|---|---|
+| Centre frequency, MHz | 1.5 to 2.5 | 1.954 | 1.907 | ac |
+| Image rejection, dB | ≥ 14 | 17.2 | 17.9 | ac |
+| Centre gain, dBΩ | ≥ 98, ≥ 100 at tt | 105.7 | 106.4 | ac |
+| −3 dB bandwidth, MHz | 0.7 to 1.4 | 0.99 | 0.89 | ac |
+| Largest output offset from VCM, mV | ≤ 20 | 1.1 | 2.9 | ac |
+| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7, stretch ≤ 5 at tt | 6.51 | 6.54 | noise |
+| Gain shift, 5 mV on one leg, dB | ±0.5 | 0.0001 | 0.0001 | offset |
+| Wake-up time, µs | ≤ 25 | 8.0 | 8.0 | wakeup |
+| Ready after wake, µs | ≤ 25 | 19.3 | 19.3 | wakeup |
+| Ready after settling, µs | ≥ 0 | 11.3 | 11.3 | wakeup |
+| Supply current, µA | ≤ 200 at tt | 184.4 | 184.5 | supply |
+| Power-down current at 85 °C, µA | ≤ 1 | 0.047 | 0.048 | powerdown |
+| Booster phase margin, least break, deg | ≥ 45 | 56.2 | 53.8 | stability |
+| Offset-loop phase margin, least break, deg | ≥ 45 | 82.3 | 81.8 | stability |
+| Kick damping, common | ≥ 0.3 | 0.67 | 0.80 | stability |
+| Kick damping, I against Q | ≥ 0.3 | 0.84 | 0.84 | stability |
+| Kick damping, wanted sequence | ≥ 0.14 | 0.25 | 0.23 | stability |
+| Kick damping, image sequence | ≥ 0.14 | 0.31 | 0.29 | stability |
+| Return from the latched states, µs | ≤ 25 | 3.5 | 5.0 | recover |
+| Settling after HOLD's release, µs | ≤ 10 | 3.4 | 3.8 | offsetstep |
+| Load-top regulator phase margin, deg | ≥ 45 | 67.5 | 67.5 | regulator |
+| Load-top regulator crossover, kHz | ≥ 400 | 950 | 952 | regulator |
+| HOLD preset driver phase margin, deg | ≥ 45 | 94.8 | 95.2 | preset |
+| Shunt V_DS − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 110 | 107 | vddsweep |
+| Booster pair V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 237 | 236 | vddsweep |
+| Booster tail V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 299 | 300 | vddsweep |
+
+### ss_hot
+
+| Figure | Limit | Schematic | Extracted | Testbench |
+|---|---|---|---|---|
+| Centre frequency, MHz | 1.5 to 2.5 | 1.618 | 1.577 | ac |
+| Image rejection, dB | ≥ 14 | 17.2 | 17.8 | ac |
+| Centre gain, dBΩ | ≥ 98, ≥ 100 at tt | 106.7 | 107.3 | ac |
+| −3 dB bandwidth, MHz | 0.7 to 1.4 | 0.82 | 0.74 | ac |
+| Largest output offset from VCM, mV | ≤ 20 | 0.8 | 0.8 | ac |
+| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7, stretch ≤ 5 at tt | 6.49 | 6.54 | noise |
+| Gain shift, 5 mV on one leg, dB | ±0.5 | -0.0003 | 0.0002 | offset |
+| Wake-up time, µs | ≤ 25 | 8.0 | 8.0 | wakeup |
+| Ready after wake, µs | ≤ 25 | 19.3 | 19.3 | wakeup |
+| Ready after settling, µs | ≥ 0 | 11.3 | 11.3 | wakeup |
+| Supply current, µA | ≤ 200 at tt | 183.9 | 183.6 | supply |
+| Power-down current at 85 °C, µA | ≤ 1 | 0.011 | 0.011 | powerdown |
+| Booster phase margin, least break, deg | ≥ 45 | 63.9 | 62.0 | stability |
+| Offset-loop phase margin, least break, deg | ≥ 45 | 84.7 | 84.2 | stability |
+| Kick damping, common | ≥ 0.3 | 0.71 | 0.72 | stability |
+| Kick damping, I against Q | ≥ 0.3 | 0.86 | 0.86 | stability |
+| Kick damping, wanted sequence | ≥ 0.14 | 0.25 | 0.23 | stability |
+| Kick damping, image sequence | ≥ 0.14 | 0.30 | 0.28 | stability |
+| Return from the latched states, µs | ≤ 25 | 4.5 | 3.5 | recover |
+| Settling after HOLD's release, µs | ≤ 10 | 4.9 | 5.5 | offsetstep |
+| Load-top regulator phase margin, deg | ≥ 45 | 68.5 | 68.5 | regulator |
+| Load-top regulator crossover, kHz | ≥ 400 | 649 | 651 | regulator |
+| HOLD preset driver phase margin, deg | ≥ 45 | 99.3 | 99.7 | preset |
+| Shunt V_DS − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 87 | 83 | vddsweep |
+| Booster pair V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 91 | 88 | vddsweep |
+| Booster tail V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 373 | 375 | vddsweep |
+
+### ff_cold
+
+| Figure | Limit | Schematic | Extracted | Testbench |
+|---|---|---|---|---|
+| Centre frequency, MHz | 1.5 to 2.5 | 2.422 | 2.374 | ac |
+| Image rejection, dB | ≥ 14 | 16.9 | 17.5 | ac |
+| Centre gain, dBΩ | ≥ 98, ≥ 100 at tt | 104.2 | 104.7 | ac |
+| −3 dB bandwidth, MHz | 0.7 to 1.4 | 1.29 | 1.17 | ac |
+| Largest output offset from VCM, mV | ≤ 20 | 1.9 | 4.3 | ac |
+| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7, stretch ≤ 5 at tt | 6.38 | 6.37 | noise |
+| Gain shift, 5 mV on one leg, dB | ±0.5 | < 0.0001 | < 0.0001 | offset |
+| Wake-up time, µs | ≤ 25 | 7.5 | 7.5 | wakeup |
+| Ready after wake, µs | ≤ 25 | 19.3 | 19.3 | wakeup |
+| Ready after settling, µs | ≥ 0 | 11.8 | 11.8 | wakeup |
+| Supply current, µA | ≤ 200 at tt | 184.2 | 184.7 | supply |
+| Power-down current at 85 °C, µA | ≤ 1 | 0.378 | 0.382 | powerdown |
+| Booster phase margin, least break, deg | ≥ 45 | 50.7 | 48.0 | stability |
+| Offset-loop phase margin, least break, deg | ≥ 45 | 79.3 | 79.1 | stability |
+| Kick damping, common | ≥ 0.3 | -0.85 | 0.66 | stability |
+| Kick damping, I against Q | ≥ 0.3 | 0.81 | 0.82 | stability |
+| Kick damping, wanted sequence | ≥ 0.14 | 0.26 | 0.25 | stability |
+| Kick damping, image sequence | ≥ 0.14 | 0.30 | 0.28 | stability |
+| Return from the latched states, µs | ≤ 25 | 3.0 | 3.0 | recover |
+| Settling after HOLD's release, µs | ≤ 10 | 2.3 | 2.6 | offsetstep |
+| Load-top regulator phase margin, deg | ≥ 45 | 67.8 | 67.8 | regulator |
+| Load-top regulator crossover, kHz | ≥ 400 | 1401 | 1405 | regulator |
+| HOLD preset driver phase margin, deg | ≥ 45 | 93.2 | 93.5 | preset |
+| Shunt V_DS − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 125 | 123 | vddsweep |
+| Booster pair V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 336 | 337 | vddsweep |
+| Booster tail V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 212 | 213 | vddsweep |
+
+### ss_cold
+
+| Figure | Limit | Schematic | Extracted | Testbench |
+|---|---|---|---|---|
+| Centre frequency, MHz | 1.5 to 2.5 | 1.862 | 1.824 | ac |
+| Image rejection, dB | ≥ 14 | 16.9 | 17.5 | ac |
+| Centre gain, dBΩ | ≥ 98, ≥ 100 at tt | 105.7 | 106.3 | ac |
+| −3 dB bandwidth, MHz | 0.7 to 1.4 | 0.99 | 0.91 | ac |
+| Largest output offset from VCM, mV | ≤ 20 | 5.3 | 5.7 | ac |
+| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7, stretch ≤ 5 at tt | 5.89 | 5.94 | noise |
+| Gain shift, 5 mV on one leg, dB | ±0.5 | 0.0001 | 0.0001 | offset |
+| Wake-up time, µs | ≤ 25 | 8.0 | 8.0 | wakeup |
+| Ready after wake, µs | ≤ 25 | 19.3 | 19.3 | wakeup |
+| Ready after settling, µs | ≥ 0 | 11.3 | 11.3 | wakeup |
+| Supply current, µA | ≤ 200 at tt | 171.8 | 171.5 | supply |
+| Power-down current at 85 °C, µA | ≤ 1 | 0.011 | 0.011 | powerdown |
+| Booster phase margin, least break, deg | ≥ 45 | 57.5 | 56.5 | stability |
+| Offset-loop phase margin, least break, deg | ≥ 45 | 83.0 | 82.8 | stability |
+| Kick damping, common | ≥ 0.3 | -0.87 | 0.74 | stability |
+| Kick damping, I against Q | ≥ 0.3 | 0.85 | 0.85 | stability |
+| Kick damping, wanted sequence | ≥ 0.14 | 0.26 | 0.24 | stability |
+| Kick damping, image sequence | ≥ 0.14 | 0.31 | 0.29 | stability |
+| Return from the latched states, µs | ≤ 25 | 5.0 | 5.0 | recover |
+| Settling after HOLD's release, µs | ≤ 10 | 4.2 | 4.7 | offsetstep |
+| Load-top regulator phase margin, deg | ≥ 45 | 62.9 | 62.9 | regulator |
+| Load-top regulator crossover, kHz | ≥ 400 | 960 | 962 | regulator |
+| HOLD preset driver phase margin, deg | ≥ 45 | 113.2 | 114.6 | preset |
+| Shunt V_DS − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 81 | 78 | vddsweep |
+| Booster pair V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 290 | 289 | vddsweep |
+| Booster tail V_SD − V_dsat, 1.62 to 1.98 V, mV | ≥ 50 | 217 | 217 | vddsweep |
+
+<!-- END results table -->
+
+The specification's rows hold the extracted figures. Against the schematics, the extracted core reads a centre frequency 2 to 2.5 % lower and an image rejection 0.6 to 0.7 dB higher at every corner.
+
+In the schematic run the common-kick damping reads negative at ff_cold and ss_cold. That is a fault of the measurement, not of the channel. The common response falls from its peak with a small step (0.01 to 0.03 mV), which the stability post counts as a turn, so it divides that step by the next swing. The small common kick returns to within 0.17 mV of the operating point 5 µs after it at every corner, and the lobe decrement of the same records gives 0.63 (ff_cold) and 0.69 (ss_cold). The extracted records have no such step.
+
+The image rejection over 20 fixed-seed mismatch samples at each corner is held by the sign-off run (`signoff run signoff/hoalif.toml`, extracted core) and is not repeated here, because these runs have no mismatch.
+
+![Wanted and image response at the four corners](plots/ac_response.png)
+
+The response plot is the `ac` testbench at the four corners with the core extracted, drawn by `make plots` from its own run (`signoff sim signoff/hoalif.toml ac noise --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2`). It shows the differential I output over the differential source current for a wanted (I leading Q by 90°) and an image drive.
+
+![Noise figure across the band at the four corners](plots/noise_figure.png)
+
+The noise plot comes from the `noise` testbench of the same run. The spot noise figure is the output noise power over the part due to both paths' 10 kΩ sources, 4kT/R_S·(|Z_II|² + |Z_QI|²), at the corner's simulation temperature. The specification's figure is the ratio of those two powers integrated over 1.5 to 2.5 MHz (shaded), which is the noise figure in the tables.
+
+## Keeping the shunt in saturation
+
+SKY130 offers no high-threshold NMOS, so the shunt device that sinks the mixer's DC current cannot simply be given a higher threshold than the devices around it. Instead, its drain is the CG source, which the boosters hold a follower V_GS below VCM. The follower and the shunt are both nfet_01v8 devices, so the shunt's drain voltage moves with the same threshold that sets its own gate voltage, at every corner and temperature. The CG source, and with it the shunt's drain, sits about 0.29 V (ss, −40 °C) to 0.45 V (ff, 85 °C) above VSS. That must cover the drop across the shunt's 12 kΩ source degeneration and its V_dsat, so each shunt is a 32/2 µm device in weak inversion, where V_dsat is small. The `vddsweep` testbench reads the least margin of V_DS over V_dsat across 1.62 to 1.98 V (row `shunt_saturation`, at least 50 mV), and the results tables give it per corner.
+
+## Centre frequency
+
+The centre frequency is set by R_X, the follower gain and the load capacitance, and by the share of each R_X current that the boosted CG passes. The poly resistors and the MIM capacitors of SKY130 spread R·C by more than the 1.5 to 2.5 MHz window allows, so most of each output's capacitance is an nfet_01v8 gate capacitor with source, drain and body at VSS. The regulated load top holds the CG current against supply and resistor corner. The spread of the centre frequency therefore rests on the kit's gate-oxide model, which has no process corner. Where the silicon's gate oxide varies, the centre frequency spreads further than the tables show.
+
+## Area
+
+The drawn core measures 677.7 by 177.5 µm (120,300 µm², `make layout`). It holds the input quad, the four boosters and the four offset loops, of which the offset loops take 44 % and the boosters 26 %. The load, the load top, the bias and the window detector are not drawn yet, so the macro's final area will be larger.
+
+![Drawn core](plots/layout.png)
+
+The plot is drawn by `make layout-plot` from the GDS that `make layout` builds.
+
+## Open items
+
+Each row below still stands in `signoff/pending` with its reason:
+
+| Row | Reason |
+|---|---|
+| hoalif:spec:model_agreement | the real-number model is not built yet |
+| hoalif:spec:sequencer_bench | the sequencer's self-checking bench is not built yet |
+| hoalif:spec:sequencer_reset | the sequencer's Icarus reset test is not built yet |
+| hoalif:spec:sequencer_routed | the sequencer's OpenROAD flow is not built yet |
+| hoalif:spec:sequencer_slack | the sequencer's OpenROAD flow is not built yet |
+| fault_circuit_model | the planted circuit fault that moves a figure of the model comes with the model |
+| fault_logic | the planted logic fault comes with the sequencer's bench |
+
+Other limits of this release:
+
+- The noise figure misses the specification's 5 dB stretch goal at tt. That row is printed and gates nothing.
+- At the crossing of the sf process with 1.62 V and −40 °C (`make crossings`) the stability margins are not measured, because the open loop of the four offset loops broken together is unstable there and the stability post rejects it. The kicks show the closed channel well damped at that crossing.
+- No row holds the output swing. In the `swing` testbench a ±0.2 V tone at tt and ff_cold takes the CG current close to zero at its peaks.
+- A full-scale tone during the wake-up is not simulated.
