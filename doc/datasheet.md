@@ -254,7 +254,7 @@ The response plot is the `ac` testbench at the four corners with the core extrac
 
 ![Noise figure across the band at the four corners](plots/noise_figure.png)
 
-The noise plot comes from the `noise` testbench of the same run. The spot noise figure is the output noise power over the part due to both paths' 10 kΩ sources, 4kT/R_S·(|Z_II|² + |Z_QI|²), at the corner's simulation temperature. The specification's figure is the ratio of those two powers integrated over 1.5 to 2.5 MHz (shaded), which is the noise figure in the tables.
+The noise plot comes from the `noise` testbench of the same run, at the same four corners with the core extracted. The spot noise figure is the output noise power over the part due to both paths' 10 kΩ sources, 4kT/R_S·(|Z_II|² + |Z_QI|²), at the corner's simulation temperature. The specification's figure is the ratio of those two powers integrated over 1.5 to 2.5 MHz (shaded), which is the noise figure in the tables.
 
 ## Keeping the shunt in saturation
 
