@@ -125,11 +125,14 @@ proc turning_points {xs ys threshold} {
     return $turns
 }
 
-# Full-cycle log decrement from the levels of successive turning points
+# Full-cycle log decrement from the levels of successive turning points, or
+# an empty string where fewer than two swings follow the widest
 #
 # Peak-to-peak swings cancel a slow drift of the operating point, such as the
 # offset loops' own settling. Start from the largest swing, because kicks
 # spread in time (the sequence kicks) leave small turns before the free ring.
+# A small rise in a heavily damped fall can make the last swing the widest,
+# and no swing before it belongs to the ring.
 proc swing_decrement {levels} {
     set start 0
     set widest 0.0
@@ -140,13 +143,15 @@ proc swing_decrement {levels} {
             set start $k
         }
     }
-    set start [expr {min($start, [llength $levels] - 3)}]
+    if {$start + 2 >= [llength $levels]} {
+        return ""
+    }
     lassign [lrange $levels $start $start+2] y0 y1 y2
     return [expr {2.0 * log(abs($y0 - $y1) / abs($y1 - $y2))}]
 }
 
-# Full-cycle log decrement from the lobes of a response with fewer than three
-# turns, or an empty string where it never overshoots
+# Full-cycle log decrement from the lobes of a response with too few turns
+# for the swings, or an empty string where it never overshoots
 proc lobe_decrement {path lobes} {
     set overshoot 0
     foreach lobe $lobes {
@@ -211,9 +216,8 @@ proc kick_response {path reference_path} {
     # Ignore wiggles under 0.1 % of the largest excursion, which are solver noise
     set threshold [expr {1e-3 * $largest}]
     set turns [turning_points $after_time $deviation $threshold]
-    if {[llength $turns] >= 3} {
-        set decrement [swing_decrement [lmap turn $turns {lindex $turn 1}]]
-    } else {
+    set decrement [swing_decrement [lmap turn $turns {lindex $turn 1}]]
+    if {$decrement eq ""} {
         set decrement [lobe_decrement $path [measure::lobes $after_time $deviation $threshold]]
     }
     if {$decrement eq ""} {

@@ -567,6 +567,9 @@ if {[catch {
             } elseif {$shape eq "drift"} {
                 set x [expr {0.9 + $amplitude * exp(-$decay * $since) * sin($ring * $since)
                         - 0.13 * $amplitude * (1.0 - exp(-$since / 3e-6))}]
+            } elseif {$shape eq "bump"} {
+                set x [expr {0.9 + $amplitude * exp(-$decay * $since) * sin($ring * $since)
+                        + 0.02 * $amplitude * exp(-pow(($since - 195e-9) / 4e-9, 2))}]
             } elseif {$shape eq "cos"} {
                 set x [expr {0.9 + $amplitude * exp(-$decay * $since) * cos($ring * $since)}]
             } else {
@@ -674,6 +677,13 @@ if {[catch {
     write_kick $folder kick_common 0.25 2e6 12e-3 late
     set result [run_post post_stability.tcl $folder]
     check_figures "ring after a small first turn" $result [list kick_common_damping 0.25 0.01]
+
+    # A well-damped kick whose fall is broken by a short rise, as a solver
+    # step gives, so that its widest swing is the last
+    set folder [stability_variant stability_step_in_fall]
+    write_kick $folder kick_common 0.8 2e6 10e-3 bump
+    set result [run_post post_stability.tcl $folder]
+    check_figures "short rise in the fall" $result [list kick_common_damping 0.8 0.01]
 
     # A well-damped kick that starts at its largest value and overshoots once
     set folder [stability_variant stability_single_overshoot]
