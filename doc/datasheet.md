@@ -90,7 +90,7 @@ The channel also holds itself. The window detector compares the boosters' refere
 
 ![Wake-up timing at tt](plots/wakeup.png)
 
-The diagram is the `wakeup` testbench at tt with the input quad, boosters and offset loops extracted, drawn by `make plots` from its own run (`signoff sim signoff/hoalif.toml wakeup --corner tt --samples 0`). The sequencer is co-simulated in ngspice through d_cosim and drives EN and HOLD through sky130_fd_sc_hd buffers. The wake request rises at 2.2 µs, and a 0.4 µA wanted tone at 2 MHz is applied throughout. The red line marks t_wake, the time from the wake edge after which the tone's cycle-by-cycle amplitude stays within 1 dB of its final value and the output common mode within 10 mV of its own. The blue line marks ready. The final values come from an always-awake copy of the channel in the same run.
+The diagram is the `wakeup` testbench at tt with the input quad, boosters and offset loops extracted, drawn by `make plots` from its own run (`signoff sim signoff/hoalif.toml wakeup --corner tt --samples 0`). The sequencer's routed gate-level netlist, compiled with the kit's sky130_fd_sc_hd cell models (unit delay), is co-simulated in ngspice through d_cosim and drives EN and HOLD through sky130_fd_sc_hd buffers at transistor level. The wake request rises at 2.2 µs, and a 0.4 µA wanted tone at 2 MHz is applied throughout. The red line marks t_wake, the time from the wake edge after which the tone's cycle-by-cycle amplitude stays within 1 dB of its final value and the output common mode within 10 mV of its own. The blue line marks ready. The final values come from an always-awake copy of the channel in the same run.
 
 Ready rises 17 clocks after en whatever the corner, 19.3 µs after the wake edge in this run, and at least 11 µs after the channel has settled at every corner (results below). Keep the receiver off the outputs until ready is high.
 
@@ -256,6 +256,47 @@ The response plot is the `ac` testbench at the four corners with the core extrac
 
 The noise plot comes from the `noise` testbench of the same run, at the same four corners with the core extracted. The spot noise figure is the output noise power over the part due to both paths' 10 kΩ sources, 4kT/R_S·(|Z_II|² + |Z_QI|²), at the corner's simulation temperature. The specification's figure is the ratio of those two powers integrated over 1.5 to 2.5 MHz (shaded), which is the noise figure in the tables.
 
+## Real-number model
+
+`model/hoalif_model.sv` is a real-number SystemVerilog model of the channel for system simulation and for records too long for SPICE. It runs in Icarus Verilog with `real` signals and no analog operators. Each path has two nodes, its output and its CG source, and the model solves their eight equations at each frequency:
+
+    (1/R_L + g_ds + jωC_L) v_k = Y_CG s_k
+    (Y_IN + G_X + Y_MIX) s_k = i_k + a G_X v_(k−1) + g_ds v_k − i_OL
+
+The split k = Y_CG/(Y_IN + G_X + Y_MIX) of the boosted CG multiplies the mixer's current and the current that R_X returns from the previous output alike. The boosters lag at 2 MHz, so k is complex (0.88 at −14° at tt), and that lag lowers the damping of the complex pole. This is why the centre gain lies several dB above 2·R_L. Every parameter is given per output, so mismatch can enter, and each is measured on its block alone at the corner: R_L, C_L, g_ds, the follower gain a and G_X = 1/R_X′ on the load, Y_CG and Y_IN on the boosted CG with the mixer's 10 kΩ and 2 pF at 1, 2 and 3 MHz, and the offset loop's unity-gain frequency and rotation input. The model is fitted between 1 and 3 MHz and stops outside that range.
+
+For the wake-up the model takes `en` and `hold` from the sequencer and raises `settled` while its tone gain is within 1 dB of final and its output common mode within 10 mV of VCM. The bias settling, the HOLD preset and the offset loops' release are first-order steps whose time constants come from the channel's woken record at the corner. `model/hoalif_model_corners.svh` holds each corner's parameter set as a macro (`` hoalif_model `HOALIF_MODEL_SS_HOT name (...) ``), and the module's defaults are the tt set.
+
+The `model` testbench measures the blocks, runs the model with their parameters and compares it with the channel's centre gain, input quad, boosters and offset loops extracted (`signoff sim signoff/hoalif.toml model --corner CORNER --samples 0`, about 20 s a corner):
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Centre frequency, model / extracted, MHz | 1.919 / 1.907 | 1.588 / 1.577 | 2.385 / 2.374 | 1.835 / 1.824 |
+| Centre gain, model / extracted, dBΩ | 106.44 / 106.37 | 107.33 / 107.35 | 104.89 / 104.74 | 106.32 / 106.30 |
+| Image rejection, model / extracted, dB | 18.02 / 17.91 | 17.83 / 17.81 | 17.75 / 17.54 | 17.60 / 17.53 |
+| Centre gain error, model − extracted, dB (±0.5) | +0.067 | −0.013 | +0.149 | +0.024 |
+| Wake-up from the wake edge, model, µs | 8.02 | 8.14 | 7.85 | 7.99 |
+
+The model leaves out the common-mode paths and the drain capacitance of the shunts at the CG sources, and its centre lies 0.5 to 0.7 % above the channel's.
+
+![Image rejection across the band, model](plots/irr_band.png)
+
+The band plot is the model's image rejection, the gain of a tone at +f over the gain of its image at −f, from 1.5 to 2.5 MHz with each corner's block parameters (`make model-sweeps`, which records it in `model/results/irr_band.csv`, drawn by `make plots`). It peaks near each corner's centre and falls to 14.2, 11.4, 10.6 and 14.0 dB at the band's edges at tt, ss_hot, ff_cold and ss_cold. The specification holds the image rejection at the measured centre only. Over 20 fixed-seed mismatch samples a corner, with the block parameters of each sample's own block runs (`make model-sweeps`, `model/results/irr_mismatch.csv`), the model's image rejection at its centre stays between 17.39 dB (ss_cold) and 18.40 dB (tt), and no sample failed.
+
+## Sequencer implementation
+
+The sequencer is synthesised, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (`tclsh flow/run_flow.tcl`, the `flow` testbench). Both `rst_n` and `wake` are asynchronous. `wake` reaches only the first flop of its synchroniser, and the release of `rst_n` needs no recovery timing, because every flop but that first stage loads its own reset value on the first clock after the release.
+
+| Item | Value |
+|---|---|
+| Die | 60 × 60 µm |
+| Cells | 10 flip-flops, 21 logic cells, 19 hold and repair buffers, 4 clock buffers (672 µm²) |
+| Routing violations | 0 (detailed-route DRC and antenna) |
+| Setup and hold slack, ss 100 °C 1.60 V, 5 % derate | 994.6 ns and 1.17 ns |
+| Setup and hold slack, ff −40 °C 1.95 V, 5 % derate | 998.1 ns and 0.19 ns |
+
+The self-checking testbench (`tb/hoalif_seq_tb.sv`, the `logic` testbench) drives the sequencer through a plain wake, wake dropped before and after HOLD's release, wake held through reset, reset in the hold and settle counts, and short wake pulses. It checks every edge of en, hold and ready against the clock count at which it is due, and that ready never rises before the model's channel has settled at any of the four corners' parameter sets. The reset test (`tb/hoalif_seq_reset_tb.sv`, the `reset` testbench) checks that no output is unknown after reset on the RTL and on the routed netlist.
+
 ## Keeping the shunt in saturation
 
 SKY130 offers no high-threshold NMOS, so the shunt device that sinks the mixer's DC current cannot simply be given a higher threshold than the devices around it. Instead, its drain is the CG source, which the boosters hold a follower V_GS below VCM. The follower and the shunt are both nfet_01v8 devices, so the shunt's drain voltage moves with the same threshold that sets its own gate voltage, at every corner and temperature. The CG source, and with it the shunt's drain, sits about 0.29 V (ss, −40 °C) to 0.45 V (ff, 85 °C) above VSS. That must cover the drop across the shunt's 12 kΩ source degeneration and its V_dsat, so each shunt is a 32/2 µm device in weak inversion, where V_dsat is small. The `vddsweep` testbench reads the least margin of V_DS over V_dsat across 1.62 to 1.98 V (row `shunt_saturation`, at least 50 mV), and the results tables give it per corner.
@@ -274,19 +315,7 @@ The plot is drawn by `make layout-plot` from the GDS that `make layout` builds.
 
 ## Open items
 
-Each row below still stands in `signoff/pending` with its reason:
-
-| Row | Reason |
-|---|---|
-| hoalif:spec:model_agreement | the real-number model is not built yet |
-| hoalif:spec:sequencer_bench | the sequencer's self-checking bench is not built yet |
-| hoalif:spec:sequencer_reset | the sequencer's Icarus reset test is not built yet |
-| hoalif:spec:sequencer_routed | the sequencer's OpenROAD flow is not built yet |
-| hoalif:spec:sequencer_slack | the sequencer's OpenROAD flow is not built yet |
-| fault_circuit_model | the planted circuit fault that moves a figure of the model comes with the model |
-| fault_logic | the planted logic fault comes with the sequencer's bench |
-
-Other limits of this release:
+No row of the specification stands open in `signoff/pending`. The limits of this release are these:
 
 - The noise figure misses the specification's 5 dB stretch goal at tt. That row is printed and gates nothing.
 - At the crossing of the sf process with 1.62 V and −40 °C (`make crossings`) the stability margins are not measured, because the open loop of the four offset loops broken together is unstable there and the stability post rejects it. The kicks show the closed channel well damped at that crossing.
