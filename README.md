@@ -2,7 +2,7 @@
 
 Hoalif is the quadrature low-IF baseband of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It takes the I and Q currents of a passive mixer into four gm-boosted common-gate (CG) inputs and forms a first-order complex band-pass at 2 MHz with 1 MHz of bandwidth on a resistor and capacitor load. A slow offset loop per output sinks the mixer's DC current in a shunt device at the CG source, so that a few millivolts at an input do not unbalance the loads. A SystemVerilog sequencer wakes the channel from power-down in a defined time.
 
-This release closes the corners. The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by itself from its latched states, and meets every transistor row of the specification at the four corners and over 20 mismatch samples each, with the input quad, boosters and offset loops drawn in Magic and simulated extracted. The real-number model and the sequencer's own sign-off come next, and `signoff/pending` lists what they still owe.
+The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by itself from its latched states, and meets every transistor row of the specification at the four corners and over 20 mismatch samples each, with the input quad, boosters and offset loops drawn in Magic and simulated extracted. A real-number model of the channel agrees with the extracted transistors on centre gain within 0.15 dB at every corner, and the sequencer is routed on sky130_fd_sc_hd and co-simulated as a gate-level netlist in the wake-up bench. The [datasheet](doc/datasheet.md) is the user guide.
 
 ## Block diagram
 
@@ -35,7 +35,8 @@ This release closes the corners. The channel wakes and operates at tt, ss_hot, f
 | Window detector | `cells/hoalif_window.sch` | two comparators on REF against VREP, a 7 µs timer with a Schmitt trigger, the internal HOLD | schematic |
 | Channel | `spice/hoalif_channel.spice`, `spice/hoalif_channel_body.spice` | hand-written top that wires the blocks | — |
 | Core | `layout/hoalif_core.tcl` | Magic script that draws the quad, the booster and the offset loop and places them as `hoalif_core` | — |
-| Sequencer | `rtl/hoalif_seq.sv` | two-flop wake synchroniser, N_HOLD = 5 and N_SETTLE = 12 counts at 1 MHz | — |
+| Sequencer | `rtl/hoalif_seq.sv`, `flow/` | two-flop wake synchroniser, N_HOLD = 5 and N_SETTLE = 12 counts at 1 MHz | routed on sky130_fd_sc_hd by the stock OpenROAD flow, 60 × 60 µm |
+| Model | `model/hoalif_model.sv` | real-number model of the complex pole per output, the image response and the wake-up | — |
 
 ![Drawn core](doc/plots/layout.png)
 
@@ -77,6 +78,11 @@ The figures below come from the sign-off run that `make test` makes (`signoff ru
 | Settling after HOLD's release, 5 mV on one leg, µs (own row) | ≤ 10 | 3.8 | 5.5 | 2.6 | 4.7 | offsetstep |
 | Load-top regulator margin, deg (own row) | ≥ 45 | 67.5 | 68.5 | 67.8 | 62.9 | regulator |
 | HOLD preset driver margin, deg (own row) | ≥ 45 | 95.2 | 99.7 | 93.5 | 114.6 | preset |
+| Model against the extracted channel, centre gain, dB | ±0.5 | +0.067 | −0.013 | +0.149 | +0.024 | model |
+| Sequencer testbench failures | 0 | 0 | — | — | — | logic |
+| Unknown sequencer outputs after reset | 0 | 0 | — | — | — | reset |
+| Routing violations, routed sequencer | 0 | 0 | — | — | — | flow |
+| Least setup or hold slack, slow and fast, 5 % derate, ns | ≥ 0 | 0.189 | — | — | — | flow |
 
 The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`, which also holds one row on each drawn block at the four corners. The core measures 677.7 by 177.5 µm (120,300 µm², `make layout`), of which the four offset loops take 44 % and the four boosters 26 %.
 
@@ -84,7 +90,9 @@ The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`
 
 The plot is the ac bench at the four corners with the core extracted, drawn by `make plots` from its own run (`signoff sim signoff/hoalif.toml ac noise --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2`). The datasheet has the other curves and the results per corner.
 
-Only `SIGNOFF PASS` is signed off. The CI run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` (the model and the sequencer's own sign-off) are not built yet.
+The sequencer's rows run once, in Icarus and in the flow, and no analog corner bears on them. The model row compares the model with the extracted channel, both simulated in the same run at each corner.
+
+Only `SIGNOFF PASS` is signed off, and the CI run ends with it for both configurations. `signoff/pending` is empty. The noise figure's 5 dB stretch goal is printed as missed at tt and gates nothing.
 
 ## Using it
 
@@ -109,7 +117,7 @@ The sequencer also needs Yosys, OpenROAD and the stock OpenROAD flow scripts at 
 
 `.ci/run` installs the Debian packages the build needs, checks the tools and runs `make test`.
 
-To run one bench at one corner while you design, use `signoff sim signoff/hoalif.toml BENCH --corner CORNER --samples 0`. The benches are plain ngspice decks in `benches/`. Each writes its raw vectors into its run folder, and a Tcl post script in `benches/` measures them. `tclsh tests/measure_test.tcl` tests those measurements on signals with known answers.
+To run one bench at one corner while you design, use `signoff sim signoff/hoalif.toml BENCH --corner CORNER --samples 0`. The benches are plain ngspice decks in `benches/`. Each writes its raw vectors into its run folder, and a Tcl post script in `benches/` measures them. `make check` tests those measurements, the flow's report reading and the model bench's measurements on inputs with known answers.
 
 ## Documents
 
