@@ -3,28 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow flow_report.tcl]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc check_equal {name value expected} {
-    check $name [expr {$value eq $expected}] "(got '$value', expected '$expected')"
-}
-
-proc check_error {name script} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1}] "(no error, returned '$message')"
-}
+source [file join $root tests checks.tcl]
 
 # Read one corner
 set slow [flow_report::read_corner [file join $cases flow_corner_slow.txt]]

@@ -10,34 +10,7 @@ file mkdir $scratch
 
 set pi [expr {acos(-1)}]
 set boltzmann 1.380649e-23
-set passed 0
-set failed 0
-
-# Record one check
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc check_near {name value expected tolerance} {
-    if {![string is double -strict $value]} {
-        check $name 0 "(got '$value', expected $expected)"
-        return
-    }
-    check $name [expr {abs($value - $expected) <= $tolerance}] \
-            "(got $value, expected $expected +- $tolerance)"
-}
-
-proc check_error {name script} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1}] "(no error, returned '$message')"
-}
+source [file join $root tests checks.tcl]
 
 # Write a wrdata-style file, repeating a complex vector's name
 proc write_wrdata {path header rows} {

@@ -3,11 +3,7 @@
 source [file join [file dirname [info script]] plot_data.tcl]
 
 plot::run {
-    set output [lindex $argv 0]
-    if {$output eq "" || [llength $argv] < 2} {
-        error "usage: tclsh doc/plots/plot_ac.tcl OUTPUT.png CORNER=RUN_FOLDER ..."
-    }
-    set runs [plot::corner_folders [lrange $argv 1 end]]
+    lassign [plot::corner_arguments plot_ac.tcl $argv] output runs
 
     # Convert each corner's sweeps to dB ohm
     set curves {}

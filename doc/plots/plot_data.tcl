@@ -177,6 +177,15 @@ proc plot::corner_folders {arguments} {
     return $pairs
 }
 
+# Output file and corner run folders from OUTPUT.png CORNER=FOLDER ...
+proc plot::corner_arguments {script arguments} {
+    set output [lindex $arguments 0]
+    if {$output eq "" || [llength $arguments] < 2} {
+        error "usage: tclsh doc/plots/$script OUTPUT.png CORNER=RUN_FOLDER ..."
+    }
+    return [list $output [plot::corner_folders [lrange $arguments 1 end]]]
+}
+
 proc plot::colour {corner} {
     variable corner_colours
     if {[dict exists $corner_colours $corner]} {

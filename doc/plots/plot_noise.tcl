@@ -3,11 +3,7 @@
 source [file join [file dirname [info script]] plot_data.tcl]
 
 plot::run {
-    set output [lindex $argv 0]
-    if {$output eq "" || [llength $argv] < 2} {
-        error "usage: tclsh doc/plots/plot_noise.tcl OUTPUT.png CORNER=RUN_FOLDER ..."
-    }
-    set runs [plot::corner_folders [lrange $argv 1 end]]
+    lassign [plot::corner_arguments plot_noise.tcl $argv] output runs
 
     # Compute each corner's spot noise figure at its own temperature
     set curves {}
