@@ -280,30 +280,29 @@ module hoalif_model #(
   endfunction
 
   // Split of the mixer's current into the CG drain at one frequency, for the report
-  function automatic real split_magnitude(input int p, input real f);
-    real yc_re, yc_im, yi_re, yi_im, d_re, d_im;
+  real split_re, split_im;
+
+  function automatic void split(input int p, input real f);
+    real yc_re, yc_im, d_re, d_im, d_square;
     admittance(cg1_re[p], cg1_im[p], cg2_re[p], cg2_im[p], cg3_re[p], cg3_im[p], f);
     yc_re = adm_re;
     yc_im = adm_im;
     admittance(in1_re[p], in1_im[p], in2_re[p], in2_im[p], in3_re[p], in3_im[p], f);
-    yi_re = adm_re;
-    yi_im = adm_im;
-    d_re = yi_re + g_x[(p + 3) % 4] + 2.0 / R_MIX;
-    d_im = yi_im + 2.0 * PI * f * C_MIX;
-    return $sqrt((yc_re ** 2 + yc_im ** 2) / (d_re ** 2 + d_im ** 2));
+    d_re = adm_re + g_x[(p + 3) % 4] + 2.0 / R_MIX;
+    d_im = adm_im + 2.0 * PI * f * C_MIX;
+    d_square = d_re ** 2 + d_im ** 2;
+    split_re = (yc_re * d_re + yc_im * d_im) / d_square;
+    split_im = (yc_im * d_re - yc_re * d_im) / d_square;
+  endfunction
+
+  function automatic real split_magnitude(input int p, input real f);
+    split(p, f);
+    return $sqrt(split_re ** 2 + split_im ** 2);
   endfunction
 
   function automatic real split_phase_deg(input int p, input real f);
-    real yc_re, yc_im, yi_re, yi_im, d_re, d_im;
-    admittance(cg1_re[p], cg1_im[p], cg2_re[p], cg2_im[p], cg3_re[p], cg3_im[p], f);
-    yc_re = adm_re;
-    yc_im = adm_im;
-    admittance(in1_re[p], in1_im[p], in2_re[p], in2_im[p], in3_re[p], in3_im[p], f);
-    yi_re = adm_re;
-    yi_im = adm_im;
-    d_re = yi_re + g_x[(p + 3) % 4] + 2.0 / R_MIX;
-    d_im = yi_im + 2.0 * PI * f * C_MIX;
-    return ($atan2(yc_im, yc_re) - $atan2(d_im, d_re)) * 180.0 / PI;
+    split(p, f);
+    return $atan2(split_im, split_re) * 180.0 / PI;
   endfunction
 
   // Peak of the wanted response on a 1 kHz grid, refined by a parabola in
