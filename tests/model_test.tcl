@@ -351,6 +351,30 @@ if {[catch {
     check "R_L override" [expr {[lsearch -exact $items .R_L_IP(70000)] >= 0}]
     check "release time constant" [expr {[lsearch -glob $items .T_RELEASE_US(*)] >= 0}]
 
+    puts "== model defaults against the tt set"
+    set channel [open [file join $root model hoalif_model.sv] r]
+    set source [read $channel]
+    close $channel
+    set channel [open [file join $root model hoalif_model_corners.svh] r]
+    set corners [read $channel]
+    close $channel
+    set defaults [dict create]
+    foreach {-> name value} [regexp -all -inline {parameter real (\w+)\s*=\s*([-+.0-9eE]+)} $source] {
+        dict set defaults $name $value
+    }
+    if {![regexp {`define HOALIF_MODEL_TT #\((.*?)\n  \)} $corners -> tt_set]} {
+        error "no tt set in hoalif_model_corners.svh"
+    }
+    set tt_items [regexp -all -inline {\.(\w+)\(([^)]*)\)} $tt_set]
+    check "tt set read" [expr {[llength $tt_items] / 3 == 24 + 48 + 4 + 16 + 7}] ([expr {[llength $tt_items] / 3}])
+    set differing {}
+    foreach {-> name value} $tt_items {
+        if {![dict exists $defaults $name] || [dict get $defaults $name] != $value} {
+            lappend differing $name
+        }
+    }
+    check "defaults equal the tt set" [expr {$differing eq {}}] "(differing: $differing)"
+
     puts "== bench without its environment"
     set code [catch {exec env -i PATH=$::env(PATH) [info nameofexecutable] \
             [file join $root model hoalif_model_bench.tcl] 2>@1} output]

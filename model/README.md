@@ -34,7 +34,7 @@ Every parameter is given per output, so that mismatch can enter.
 
     hoalif_model `HOALIF_MODEL_SS_HOT model (.en(en), .hold(hold), ...);
 
-The defaults in `hoalif_model.sv` are its tt set, and must be copied again after a new `make model-sweeps`. The sequencer's testbench instantiates the model once for each corner through these macros, so that ready is checked against the slowest channel.
+The defaults in `hoalif_model.sv` are its tt set. Copy them again after a new `make model-sweeps`, because `make model-check` fails while any default differs from the tt macro. The sequencer's testbench instantiates the model once for each corner through these macros, so that ready is checked against the slowest channel.
 
 ## Block decks
 
