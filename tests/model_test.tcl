@@ -347,7 +347,8 @@ if {[catch {
 
     puts "== parameter list"
     set items [model::parameter_list $load $cg $offset $wake]
-    check "parameter count" [expr {[llength $items] == 24 + 48 + 4 + 16 + 7}] ([llength $items])
+    set parameter_count [expr {24 + 48 + 4 + 16 + 7}]
+    check "parameter count" [expr {[llength $items] == $parameter_count}] ([llength $items])
     check "R_L override" [expr {[lsearch -exact $items .R_L_IP(70000)] >= 0}]
     check "release time constant" [expr {[lsearch -glob $items .T_RELEASE_US(*)] >= 0}]
 
@@ -366,7 +367,7 @@ if {[catch {
         error "no tt set in hoalif_model_corners.svh"
     }
     set tt_items [regexp -all -inline {\.(\w+)\(([^)]*)\)} $tt_set]
-    check "tt set read" [expr {[llength $tt_items] / 3 == 24 + 48 + 4 + 16 + 7}] ([expr {[llength $tt_items] / 3}])
+    check "tt set read" [expr {[llength $tt_items] / 3 == $parameter_count}] ([expr {[llength $tt_items] / 3}])
     set differing {}
     foreach {-> name value} $tt_items {
         if {![dict exists $defaults $name] || [dict get $defaults $name] != $value} {
