@@ -56,7 +56,7 @@ The layout plot is drawn by `make layout-plot` from the GDS that `make layout` b
 
 ## Results
 
-The figures below come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`) on the committed sources, at the specification's four corners. The input quad, the boosters and the offset loops are simulated from their extracted layout (capacitance only), and the load, load top, bias, window detector and the kit's logic buffers from their schematics. Every bench that starts from an operating point reaches it from a woken channel and holds each output within 20 mV of VCM (at most 5.8 mV in this run).
+The figures below come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`) on the committed sources, at the specification's four corners. The input quad, the boosters and the offset loops are simulated from their extracted layout (capacitance only), and the load, load top, bias, window detector and the kit's logic buffers from their schematics. Every bench that starts from an operating point reaches it from a woken channel, and at the four corners each output lies within 20 mV of VCM (at most 5.8 mV in this run). No row holds the operating point of the 80 mismatch samples behind the image-rejection row. In this run their outputs lie up to 26.4 mV from VCM (6 samples above 20 mV, the worst at ff_cold) and their common mode within 14.3 mV of it, an offset left by mismatch and far from the latched states near a rail.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|

@@ -244,7 +244,7 @@ The power-down current is simulated at 85 °C at each corner's process, supply a
 
 The specification's rows hold the extracted figures. Against the schematics, the extracted core reads a centre frequency 2 to 2.5 % lower and an image rejection 0.6 to 0.7 dB higher at every corner.
 
-The image rejection over 20 fixed-seed mismatch samples at each corner is held by the sign-off run (`signoff run signoff/hoalif.toml`, extracted core) and is not repeated here, because these runs have no mismatch.
+The image rejection over 20 fixed-seed mismatch samples at each corner is held by the sign-off run (`signoff run signoff/hoalif.toml`, extracted core) and is not repeated here, because these runs have no mismatch. In that run the outputs of the mismatch samples lie up to 26.4 mV from VCM and their common mode within 14.3 mV of it, so the samples are in the working state, with an offset that mismatch leaves.
 
 ![Wanted and image response at the four corners](plots/ac_response.png)
 
