@@ -36,7 +36,7 @@ pulled down, both pairs would otherwise pass microamps from
 the mirror into the pull-down.} 480 -520 0 0 0.2 0.2 {}
 
 T {Mirror load} 140 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPD W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPD W=8 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 220 -330 0 1 {name=l2 lab=MSRC}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l3 lab=DIO}
 N 220 -300 300 -300 {lab=VDD}
 C {devices/lab_pin.sym} 300 -300 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 1 {name=MPO W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 1 {name=MPO W=8 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -54,10 +54,11 @@ C {devices/lab_pin.sym} 540 -330 0 0 {name=l6 lab=MSRC}
 C {devices/lab_pin.sym} 540 -270 0 0 {name=l7 lab=GATE}
 N 540 -300 460 -300 {lab=VDD}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l8 lab=VDD}
-T {Mirror load of both pairs.} 680 -320 0 0 0.2 0.2 {}
+T {Mirror load of both pairs, as large as they are,
+because its mismatch adds to theirs.} 680 -320 0 0 0.2 0.2 {}
 
 T {Main pair, OUT against VCM} 140 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1 W=8 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -66,7 +67,7 @@ C {devices/lab_pin.sym} 220 -130 0 1 {name=l10 lab=DIO}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l11 lab=TL1}
 N 220 -100 300 -100 {lab=VSS}
 C {devices/lab_pin.sym} 300 -100 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 1 {name=M2 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 1 {name=M2 W=8 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -88,10 +89,12 @@ T {Main tail, mirrored at the current density of the
 bias diode. W = 0.5, not 0.42: the kit's 0.42 by 20 um
 nfet gives NaN at zero V_DS at ss and 85 C.} 560 40 0 0 0.2 0.2 {}
 T {About 20 nA a side in weak inversion
-for about 0.5 uS.} 140 140 0 0 0.2 0.2 {}
+for about 0.5 uS. 16 times the gate area of a W 1,
+L 4 pair, which quarters the offset that each
+output carries.} 140 140 0 0 0.2 0.2 {}
 
 T {Rotation pair, twice the tail} 840 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M3 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M3 W=8 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -100,7 +103,7 @@ C {devices/lab_pin.sym} 920 -130 0 1 {name=l22 lab=DIO}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l23 lab=TL2}
 N 920 -100 1000 -100 {lab=VSS}
 C {devices/lab_pin.sym} 1000 -100 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -100 0 1 {name=M4 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -100 0 1 {name=M4 W=8 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}

@@ -444,9 +444,9 @@ proc booster {} {
 # Offset loop
 proc offset_loop {} {
     set enable {w 2 l 0.15 nf 1}
-    set mirror {kind pfet w 1 l 4 pattern dABBAd dummy 0.5 body VDD}
-    set main {kind nfet w 1 l 4 pattern dABBAd dummy 0.5 body VSS}
-    set rotation {kind nfet w 1 l 4 pattern dABBAd dummy 0.5 body VSS}
+    set mirror {kind pfet w 8 l 8 pattern dABBAd dummy 1 body VDD}
+    set main {kind nfet w 8 l 8 pattern dABBAd dummy 1 body VSS}
+    set rotation {kind nfet w 8 l 8 pattern dABBAd dummy 1 body VSS}
     set tails {kind nfet w 0.5 l 20 pattern BAC dummy 0 body VSS}
     set switches {
         pfet {w 1 l 0.15 nf 1} {d GATE g HOLDB s PRE b VDD}
