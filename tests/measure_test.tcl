@@ -897,6 +897,126 @@ if {[catch {
     file delete $folder/settle_tran.txt
     check_failure "missing transient" [run_post post_settle.tcl $folder]
 
+    puts "== post_swing"
+
+    # Differential outputs of a tone x sin(wt) at each level in mV through a
+    # curve of u, the tone times a1; each band is
+    # {freq curve cg_ua follower_ua sink_mv levels}
+    set a1 2e5
+    proc write_swing {folder bands} {
+        global pi a1
+        set channel [open $folder/swing.ref w]
+        puts $channel "t_start = 4e-6\nt_stop = 6e-6"
+        set band 0
+        foreach spec $bands {
+            incr band
+            lassign $spec freq curve cg follower sink levels
+            puts $channel "freq_$band = $freq"
+            foreach level $levels {
+                set x [expr {$level * 1e-3 / ($a1 / 2.0)}]
+                set rows {}
+                for {set k 0} {$k <= 840} {incr k} {
+                    set t [expr {3.9e-6 + 2.5e-9 * $k}]
+                    lappend rows [list $t [apply $curve [expr {$a1 * $x * sin(2 * $pi * $freq * $t)}]]]
+                }
+                write_wrdata $folder/swing_${band}_$level.txt {time vdi} $rows
+                puts $channel "input_${band}_$level = $x"
+                puts $channel "cg_${band}_$level = [expr {$cg * 1e-6}]"
+                puts $channel "follower_${band}_$level = [expr {$follower * 1e-6}]"
+                puts $channel "sink_${band}_$level = [expr {$sink * 1e-3}]"
+            }
+        }
+        close $channel
+    }
+
+    # First and third harmonic of a curve at tone amplitude u, over one period
+    proc harmonics {curve u} {
+        global pi
+        set first 0.0
+        set third 0.0
+        set count 4000
+        for {set k 0} {$k < $count} {incr k} {
+            set phase [expr {2 * $pi * $k / $count}]
+            set y [apply $curve [expr {$u * sin($phase)}]]
+            set first [expr {$first + $y * sin($phase)}]
+            set third [expr {$third + $y * sin(3 * $phase)}]
+        }
+        return [list [expr {2.0 * $first / $count}] [expr {2.0 * abs($third) / $count}]]
+    }
+
+    # Exact single-ended 1 dB level in mV and HD3 in dBc at half of it, by bisection
+    proc exact_swing {curve} {
+        set low 1e-3
+        set high 2.0
+        set direction [expr {[lindex [harmonics $curve 1.0] 0] > 1.0 ? 1 : -1}]
+        for {set k 0} {$k < 60} {incr k} {
+            set u [expr {sqrt($low * $high)}]
+            set change [expr {20 * log10([lindex [harmonics $curve $u] 0] / $u)}]
+            if {$direction * $change < 1.0} {set low $u} else {set high $u}
+        }
+        set level [expr {[lindex [harmonics $curve $low] 0] / 2.0}]
+        set low 1e-3
+        set high 2.0
+        for {set k 0} {$k < 60} {incr k} {
+            set u [expr {sqrt($low * $high)}]
+            if {[lindex [harmonics $curve $u] 0] / 2.0 < $level / 2.0} {set low $u} else {set high $u}
+        }
+        lassign [harmonics $curve $low] first third
+        return [list [expr {$level * 1e3}] [expr {20 * log10($third / $first)}]]
+    }
+
+    set grid {20 50 80 100 120 140 160 180 200 220 250 300}
+    set folder [new_folder swing]
+    set wide {u {expr {0.35 * tanh($u / 0.35)}}}
+    set narrow {u {expr {0.22 * tanh($u / 0.22)}}}
+    set rising {u {expr {$u + 3.0 * $u ** 3}}}
+    set linear {u {expr {$u}}}
+    lassign [exact_swing $wide] wide_mv wide_hd3
+    lassign [exact_swing $narrow] narrow_mv narrow_hd3
+    lassign [exact_swing $rising] rising_mv rising_hd3
+    puts "     exact 1 dB levels $wide_mv, $narrow_mv and $rising_mv mV"
+    write_swing $folder [list [list 2e6 $wide 0.5 3.5 100 $grid] [list 2.5e6 $narrow 1.5 6 140 [lreverse $grid]]]
+    check_figures "compression, 2.5 MHz band narrower" [run_post post_swing.tcl $folder] [list \
+        swing_2mhz_mv $wide_mv [expr {0.03 * $wide_mv}] swing_2p5mhz_mv $narrow_mv [expr {0.03 * $narrow_mv}] \
+        hd3_2mhz_dbc $wide_hd3 1.0 hd3_2p5mhz_dbc $narrow_hd3 1.0 \
+        cg_min_2mhz_ua 0.5 1e-6 cg_min_2p5mhz_ua 1.5 1e-6 follower_min_2mhz_ua 3.5 1e-6 \
+        sink_margin_2p5mhz_mv 140 1e-6 swing_mv $narrow_mv [expr {0.03 * $narrow_mv}] \
+        hd3_dbc [expr {max($wide_hd3, $narrow_hd3)}] 1.0]
+
+    write_swing $folder [list [list 2e6 $narrow 0.5 3.5 100 [lreverse $grid]] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    check_figures "compression, 2 MHz band narrower" [run_post post_swing.tcl $folder] [list \
+        swing_2mhz_mv $narrow_mv [expr {0.03 * $narrow_mv}] swing_2p5mhz_mv $wide_mv [expr {0.03 * $wide_mv}] \
+        swing_mv $narrow_mv [expr {0.03 * $narrow_mv}] hd3_dbc [expr {max($wide_hd3, $narrow_hd3)}] 1.0]
+
+    write_swing $folder [list [list 2e6 $rising 0.5 3.5 100 $grid] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    check_figures "expansion counts as a 1 dB move" [run_post post_swing.tcl $folder] [list \
+        swing_2mhz_mv $rising_mv [expr {0.03 * $rising_mv}] hd3_2mhz_dbc $rising_hd3 1.0]
+
+    write_swing $folder [list [list 2e6 $linear 0.5 3.5 100 $grid] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    check_failure "linear band never moves 1 dB" [run_post post_swing.tcl $folder]
+    write_swing $folder [list [list 2e6 $wide 0.5 3.5 100 {20 50}] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    check_failure "two levels only" [run_post post_swing.tcl $folder]
+    write_swing $folder [list [list 2e6 $narrow 0.5 3.5 100 {60 80 100 120 140 160}] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    check_failure "half level below the smallest run" [run_post post_swing.tcl $folder]
+    write_swing $folder [list [list 2e6 $wide 0.5 3.5 100 $grid]]
+    check_failure "no 2.5 MHz band" [run_post post_swing.tcl $folder]
+
+    write_swing $folder [list [list 2e6 $wide 0.5 3.5 100 $grid] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    file delete $folder/swing_2_120.txt
+    check_failure "missing run" [run_post post_swing.tcl $folder]
+    write_swing $folder [list [list 2e6 $wide 0.5 3.5 100 $grid] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    copy_case wrdata_non_numeric.txt $folder swing_1_80.txt
+    check_failure "garbled run" [run_post post_swing.tcl $folder]
+    write_swing $folder [list [list 2e6 $wide 0.5 3.5 100 $grid] [list 2.5e6 $wide 1.5 6 140 $grid]]
+    set channel [open $folder/swing.ref a]
+    puts $channel "input_1_400 = 3e-6"
+    close $channel
+    check_failure "level without its currents" [run_post post_swing.tcl $folder]
+    copy_case wakeup_ref_garbled.txt $folder swing.ref
+    check_failure "garbled reference" [run_post post_swing.tcl $folder]
+    file delete $folder/swing.ref
+    check_failure "missing reference" [run_post post_swing.tcl $folder]
+
     puts "== post_margin"
 
     # Margin columns as scripts of the sweep value v
