@@ -54,10 +54,12 @@ proc loop_margin {path} {
     set gain_db [measure::db_list [measure::magnitude $ratio]]
     set phase [measure::phase_deg $ratio]
 
-    # Reject a return ratio of the wrong sign or too little gain
+    # Take a return ratio that starts large and either positive, or negative
+    # as a loop with a right-half-plane pole of its own gives it
     set start_phase [lindex $phase 0]
-    if {[lindex $gain_db 0] <= 0 || $start_phase <= -135 || $start_phase >= 45} {
-        error [format "%s: the return ratio is not positive and large at %g Hz (%.1f dB, %.1f deg)" \
+    set negative [expr {abs($start_phase) >= 135}]
+    if {[lindex $gain_db 0] <= 0 || (!$negative && ($start_phase <= -135 || $start_phase >= 45))} {
+        error [format "%s: the return ratio is neither positive nor negative and large at %g Hz (%.1f dB, %.1f deg)" \
                 $path [lindex $frequency 0] [lindex $gain_db 0] $start_phase]
     }
 
@@ -76,16 +78,24 @@ proc loop_margin {path} {
             set margin $crossing_margin
         }
     }
-    return [list $margin [expr {10.0 ** [lindex $crossings 0]}] [encirclements $path $ratio]]
+    set turns [encirclements $path $ratio $negative]
+
+    # A negative start needs an odd count of counter-clockwise turns, one for
+    # each open-loop pole in the right half-plane; any other count leaves a
+    # closed-loop pole there, whatever the margin reads
+    if {$negative && ($turns <= 0 || $turns % 2 == 0)} {
+        error "$path: the return ratio starts negative and 1 + t turns $turns times round the origin, so the closed loop is unstable"
+    }
+    return [list $margin [expr {10.0 ** [lindex $crossings 0]}] $turns]
 }
 
 # Counter-clockwise turns of 1 + t around the origin, over the whole jw axis
 #
 # The closed loop is stable when this count equals the number of right-half-plane
 # poles of the open loop. The negative frequencies mirror the positive ones, so
-# the count is twice the phase travelled from DC, where t is taken as real and
-# positive, to the top of the sweep, where t must have died away.
-proc encirclements {path ratio} {
+# the count is twice the phase travelled from DC, where t is taken as real,
+# positive or negative, to the top of the sweep, where t must have died away.
+proc encirclements {path ratio negative} {
     lassign [lindex $ratio end] last_re last_im
     if {hypot($last_re, $last_im) > 0.1} {
         error "$path: |t| is still [format %.3g [expr {hypot($last_re, $last_im)}]] at the top of the sweep"
@@ -96,7 +106,11 @@ proc encirclements {path ratio} {
         lappend one_plus [list [expr {1.0 + $re}] $im]
     }
     set phase [measure::phase_deg $one_plus]
-    return [expr {round(2.0 * [lindex $phase end] / 360.0)}]
+    set start 0.0
+    if {$negative} {
+        set start [expr {[lindex $phase 0] >= 0 ? 180.0 : -180.0}]
+    }
+    return [expr {round(2.0 * ([lindex $phase end] - $start) / 360.0)}]
 }
 
 # Turning points of a record, each a change of direction by more than the

@@ -681,6 +681,31 @@ if {[catch {
     two_pole_loop $folder/loop_boost_ip.txt -1.0
     check_failure "inverted return ratio" [run_post post_stability.tcl $folder]
 
+    # A negative return ratio with an open-loop pole at 1 kHz in the right
+    # half-plane, t = -10 / ((1 - s/w1) (1 + s/w2)) with w2 at 1 MHz, whose
+    # closed loop is stable: one counter-clockwise turn, and a margin of
+    # atan(fu/1k) - atan(fu/1M) at |t| = 1
+    set folder [stability_variant stability_negative_start]
+    write_loop $folder/loop_cm_all.txt [log_grid 10 1e9 50] \
+            {expr {10.0 / hypot(1.0, $f / 1e3) / hypot(1.0, $f / 1e6)}} \
+            {expr {180.0 + (atan($f / 1e3) - atan($f / 1e6)) * 180.0 / acos(-1)}}
+    set low 1e3
+    set high 1e6
+    for {set k 0} {$k < 80} {incr k} {
+        set f [expr {sqrt($low * $high)}]
+        if {10.0 / hypot(1.0, $f / 1e3) / hypot(1.0, $f / 1e6) > 1.0} {set low $f} else {set high $f}
+    }
+    set expected [expr {(atan($f / 1e3) - atan($f / 1e6)) * 180.0 / $pi}]
+    set result [run_post post_stability.tcl $folder]
+    check_figures "negative start with an open-loop pole" $result [list \
+            loop_cm_all_encirclements 1 0 loop_cm_all_pm_deg $expected 0.2 loop_cm_all_fu_khz [expr {$f / 1e3}] 0.2]
+
+    # The same ratio with its pole in the left half-plane turns clockwise
+    write_loop $folder/loop_cm_all.txt [log_grid 10 1e9 50] \
+            {expr {10.0 / hypot(1.0, $f / 1e3) / hypot(1.0, $f / 1e6)}} \
+            {expr {180.0 - (atan($f / 1e3) + atan($f / 1e6)) * 180.0 / acos(-1)}}
+    check_failure "negative start without an open-loop pole" [run_post post_stability.tcl $folder]
+
     set folder [stability_variant stability_no_crossing]
     write_loop $folder/loop_cm_flat.txt [log_grid 10 1e6 50] {expr {1e4 / hypot(1.0, $f / 1e3)}} \
             {expr {-atan($f / 1e3) * 180.0 / acos(-1)}}
@@ -1042,7 +1067,7 @@ if {[catch {
         pair__ipref {expr {0.3 - 0.6 * ($v - 1.62)}}
         pair__ipsrc {expr {0.25 - 0.5 * ($v - 1.62)}}
     }
-    check_figures "tail worst at the bottom, pair at the top" [run_post post_margin.tcl $folder] {
+    check_figures "tail worst at the bottom, pair at the top" [run_post post_margin.tcl $folder {} margin_sweep.txt] {
         tail_margin_mv 50.0 1e-6 tail_margin_at 1.62 1e-6
         pair_margin_mv 70.0 1e-6 pair_margin_at 1.98 1e-6}
 
@@ -1054,25 +1079,41 @@ if {[catch {
         shunt__qp {expr {0.02 + 3.0 * ($v - 1.76) ** 2}}
         shunt__qn {expr {-0.015 + 3.0 * ($v - 1.76) ** 2}}
     }
-    check_figures "tail worst at the top, pair at the bottom" [run_post post_margin.tcl $folder] {
+    check_figures "tail worst at the top, pair at the bottom" [run_post post_margin.tcl $folder {} margin_sweep.txt] {
         pair_margin_mv 70.0 1e-6 pair_margin_at 1.62 1e-6
         tail_margin_mv 50.0 1e-6 tail_margin_at 1.98 1e-6
         shunt_margin_mv -15.0 1e-6 shunt_margin_at 1.76 1e-6}
 
     write_margins $folder/margin_sweep.txt v-sweep {tail_ip {expr {0.1}} vdd {expr {1.8}}}
-    check_failure "no GROUP__DEVICE column" [run_post post_margin.tcl $folder]
+    check_failure "no GROUP__DEVICE column" [run_post post_margin.tcl $folder {} margin_sweep.txt]
     write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} vdd {expr {1.8}}}
-    check_failure "stray column" [run_post post_margin.tcl $folder]
+    check_failure "stray column" [run_post post_margin.tcl $folder {} margin_sweep.txt]
     write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} __in {expr {0.1}}}
-    check_failure "empty group" [run_post post_margin.tcl $folder]
+    check_failure "empty group" [run_post post_margin.tcl $folder {} margin_sweep.txt]
     write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} tail__ {expr {0.1}}}
-    check_failure "empty device" [run_post post_margin.tcl $folder]
+    check_failure "empty device" [run_post post_margin.tcl $folder {} margin_sweep.txt]
     write_margins $folder/margin_sweep.txt v-sweep {tail__ip {expr {0.1}} tail__ip {expr {0.1}}}
-    check_failure "repeated column read as complex" [run_post post_margin.tcl $folder]
+    check_failure "repeated column read as complex" [run_post post_margin.tcl $folder {} margin_sweep.txt]
     copy_case margin_sweep_garbled.txt $folder margin_sweep.txt
-    check_failure "garbled margin" [run_post post_margin.tcl $folder]
+    check_failure "garbled margin" [run_post post_margin.tcl $folder {} margin_sweep.txt]
     file delete $folder/margin_sweep.txt
-    check_failure "missing sweep" [run_post post_margin.tcl $folder]
+    check_failure "missing sweep" [run_post post_margin.tcl $folder {} margin_sweep.txt]
+
+    check_failure "no sweep file named" [run_post post_margin.tcl $folder]
+
+    # Worst of two files, in both orders
+    write_margins $folder/margin_sweep.txt vdd {tail__ip {expr {0.08}} pair__ip {expr {0.2}}}
+    write_margins $folder/margin_hold.txt vdd {tail__in {expr {0.06 + 0.5 * ($v - 1.62)}} preset__out {expr {0.3 - 0.5 * ($v - 1.62)}}}
+    check_figures "worst group across two files" [run_post post_margin.tcl $folder {} margin_sweep.txt margin_hold.txt] {
+        tail_margin_mv 60.0 1e-6 tail_margin_at 1.62 1e-6 pair_margin_mv 200.0 1e-6
+        preset_margin_mv 120.0 1e-6 preset_margin_at 1.98 1e-6}
+    check_figures "worst group across two files, reversed" [run_post post_margin.tcl $folder {} margin_hold.txt margin_sweep.txt] {
+        tail_margin_mv 60.0 1e-6 preset_margin_mv 120.0 1e-6}
+    write_margins $folder/margin_hold.txt vdd {tail__in {expr {0.1}}}
+    check_figures "first file holds the worst" [run_post post_margin.tcl $folder {} margin_hold.txt margin_sweep.txt] {
+        tail_margin_mv 80.0 1e-6}
+    file delete $folder/margin_hold.txt
+    check_failure "second file missing" [run_post post_margin.tcl $folder {} margin_sweep.txt margin_hold.txt]
 
     puts "== post_recover"
 
