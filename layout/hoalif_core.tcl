@@ -184,7 +184,7 @@ proc extracted_length {def} {
 # Segment lengths stay on a 10 nm grid, because the generator draws broken
 # bends from others. Extraction counts ends and bends apart from the drawn
 # segments, so the segments are corrected once by what it reports.
-proc resistor {w l left top bottom body} {
+proc resistor {w l left top bottom body {ring 1}} {
     set segments [expr {int(ceil($l / 30.0))}]
     if {$segments % 2 == 0} {
         incr segments
@@ -202,14 +202,51 @@ proc resistor {w l left top bottom body} {
     set ends [lsort -integer -index 1 [layer_rects $geometry xpolycontact]]
     foreach r $ends net [list $bottom $top] side {bottom top} {
         lassign $r x1 y1 x2 y2
-        rect locali [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
-        rect metal1 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
         set middle [expr {$x + ($x1 + $x2) / 2}]
-        rect viali [expr {$middle - 17}] [expr {$y1 + 20}] [expr {$middle + 17}] [expr {$y2 - 20}]
+        rect metal1 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+
+        # Contact the ends where the generator left them bare, as it does on a fold
+        if {![dict exists $geometry viali]} {
+            rect locali [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+            rect viali [expr {$middle - 17}] [expr {$y1 + 20}] [expr {$middle + 17}] [expr {$y2 - 20}]
+        }
         terminal $net $side [expr {$middle - 30}] [expr {$middle + 30}] [expr {$side eq "top" ? $y2 : $y1}]
     }
-    ring $geometry $x 0 $body
+    if {$ring} {
+        ring $geometry $x 0 $body
+    }
     return [expr {$x + $fx2}]
+}
+
+# A matched resistor array: one unit for each letter of pattern, abutted so
+# that neighbours share their guard ring. A device of n letters is n units in
+# series, turned alternately so that every link between two units stays on one
+# side, and d is a dummy of the given length with both ends on the body net.
+proc resistor_array {w pattern devices dummy body x} {
+    set counts [dict create]
+    foreach letter [split $pattern ""] {
+        dict incr counts $letter
+    }
+    set placed [dict create]
+    set first 1
+    foreach letter [split $pattern ""] {
+        if {$letter eq "d"} {
+            set x [resistor $w $dummy $x $body $body $body $first]
+        } else {
+            lassign [dict get $devices $letter] l top bottom
+            set count [dict get $counts $letter]
+            dict incr placed $letter
+            set index [expr {[dict get $placed $letter] - 1}]
+            set upper [expr {$index == 0 ? $top : "${top}_${bottom}_$index"}]
+            set lower [expr {$index == $count - 1 ? $bottom : "${top}_${bottom}_[expr {$index + 1}]"}]
+            if {$index % 2} {
+                lassign [list $lower $upper] upper lower
+            }
+            set x [resistor $w [expr {double($l) / $count}] $x $upper $lower $body $first]
+        }
+        set first 0
+    }
+    return $x
 }
 
 # A MIM capacitor over the row, split into a square array of at most 30 um units
@@ -513,7 +550,100 @@ proc offset_loop {} {
     finish hoalif_offset_loop {VDD VSS SENSE OUT VCM ROTP ROTN LP SH NBO PRE HOLD HOLDB ENB}
 }
 
-# Core: the quad and the four boosters in ring order, the offset loops below.
+# Complex load. R_L and R_X share one array of 0.35 um units, each R_L four
+# units in series around the R_X, so that their ratio holds over a gradient.
+proc complex_load {} {
+    set resistors {w 0.35 pattern dABCDDCBAEGHFABCDDCBAd dummy 17.4 body VSS}
+    set load_length 69.6
+    set cross_length 16.9
+    set capacitor {kind nfet w 32 l 8 pattern dABCDDCBAd dummy 16 body VSS}
+    set follower {kind nfet w 20 l 1 pattern dABCDDCBAd dummy 10 body VSS}
+    set sink {kind nfet w 20 l 2 pattern dABCDDCBAd dummy 10 body VSS}
+    set divider {w 1.41 l 220.4 pattern dABCDd dummy 24.49 body VSS}
+    set switches {
+        pfet {w 16 l 0.15 nf 2} {d FSUP g ENB s VDD b VDD}
+        pfet {w 4 l 0.15 nf 1} {d DFIP g HOLD s FSUP b VDD}
+        pfet {w 4 l 0.15 nf 1} {d DFIN g HOLD s FSUP b VDD}
+        pfet {w 4 l 0.15 nf 1} {d DFQP g HOLD s FSUP b VDD}
+        pfet {w 4 l 0.15 nf 1} {d DFQN g HOLD s FSUP b VDD}
+        nfet {w 4 l 0.15 nf 1} {d KIP g HOLDB s VSS b VSS}
+        nfet {w 4 l 0.15 nf 1} {d KIN g HOLDB s VSS b VSS}
+        nfet {w 4 l 0.15 nf 1} {d KQP g HOLDB s VSS b VSS}
+        nfet {w 4 l 0.15 nf 1} {d KQN g HOLDB s VSS b VSS}
+        nfet {w 5 l 2 nf 1} {d MEAN g NB s KDL b VSS}
+        nfet {w 1 l 0.15 nf 1} {d KDL g HOLDB s VSS b VSS}
+        nfet {w 4 l 0.15 nf 1} {d MEAN g HOLDB s REF b VSS}
+        nfet {w 4 l 0.15 nf 1} {d VREP g HOLD s REF b VSS}
+        nfet {w 1 l 0.15 nf 1} {d MEAN g ENB s VSS b VSS}
+    }
+    set gap 500
+
+    begin hoalif_load
+    set x 0
+    dict with resistors {
+        set devices [dict create \
+            A [list $load_length VTOP OIP] \
+            B [list $load_length VTOP OIN] \
+            C [list $load_length VTOP OQP] \
+            D [list $load_length VTOP OQN] \
+            E [list $cross_length FIP SQP] \
+            F [list $cross_length FIN SQN] \
+            G [list $cross_length FQP SIN] \
+            H [list $cross_length FQN SIP]]
+        set x [resistor_array $w $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with capacitor {
+        set devices [dict create \
+            A [list $w {d VSS g OIP s VSS}] \
+            B [list $w {d VSS g OIN s VSS}] \
+            C [list $w {d VSS g OQP s VSS}] \
+            D [list $w {d VSS g OQN s VSS}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with follower {
+        set devices [dict create \
+            A [list $w {d DFIP g OIP s FIP}] \
+            B [list $w {d DFIN g OIN s FIN}] \
+            C [list $w {d DFQP g OQP s FQP}] \
+            D [list $w {d DFQN g OQN s FQN}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with sink {
+        set devices [dict create \
+            A [list $w {d FIP g NB s KIP}] \
+            B [list $w {d FIN g NB s KIN}] \
+            C [list $w {d FQP g NB s KQP}] \
+            D [list $w {d FQN g NB s KQN}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+
+    # Draw each finger of a switch as a device of its own, because at the
+    # shortest gates the generator puts every other gate pad below the row
+    foreach {kind size pins} $switches {
+        dict with size {
+            for {set finger 0} {$finger < $nf} {incr finger} {
+                incr x $gap
+                set x [mos $kind [expr {double($w) / $nf}] $l 1 $x $pins]
+            }
+        }
+    }
+    incr x $gap
+    dict with divider {
+        set devices [dict create \
+            A [list $l FIP MEAN] \
+            B [list $l FIN MEAN] \
+            C [list $l FQP MEAN] \
+            D [list $l FQN MEAN]]
+        set x [resistor_array $w $pattern $devices $dummy $body $x]
+    }
+    finish hoalif_load {VDD VSS OIP OIN OQP OQN SIP SIN SQP SQN REF VREP HOLD HOLDB NB ENB VTOP}
+}
+
+# Core: the quad and the four boosters in ring order, the offset loops below
+# them and the load at the bottom.
 # The cells share only VSS, which is labelled on each one's bus.
 proc core {} {
     global cell_box port_spot
@@ -525,6 +655,7 @@ proc core {} {
         {hoalif_input_quad hoalif_booster hoalif_booster hoalif_booster hoalif_booster}
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_offset_loop hoalif_offset_loop}
+        {hoalif_load}
     }
     set y 0
     foreach row $rows {
@@ -558,6 +689,7 @@ if {[catch {
     input_quad
     booster
     offset_loop
+    complex_load
     core
     set cell $env(LAYOUT_CELL)
     load $cell -silent
