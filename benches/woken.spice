@@ -37,6 +37,19 @@
 + v(xdut.xcore.xtop.mirror) = {seed52} v(xdut.xcore.xtop.tail) = {seed53}
 + v(xdut.xcore.xtop.miller) = {seed54} v(xdut.xcore.xtop.fixed) = {seed55}
 
+* R_L replicas, because the drawn load renumbers its resistors: each is a
+* res_high_po of R_L's size between copies of VTOP and its output, and carries
+* that R_L's current, which is the CG current. Keep the size equal to the cell's.
+ERLTOP rl_top 0 xdut.xcore.vtop 0 1
+ERLIP rl_ip 0 oip 0 1
+ERLIN rl_in 0 oin 0 1
+ERLQP rl_qp 0 oqp 0 1
+ERLQN rl_qn 0 oqn 0 1
+XRLIP rl_top rl_ip 0 sky130_fd_pr__res_high_po W=0.35 L=69.6
+XRLIN rl_top rl_in 0 sky130_fd_pr__res_high_po W=0.35 L=69.6
+XRLQP rl_top rl_qp 0 sky130_fd_pr__res_high_po W=0.35 L=69.6
+XRLQN rl_top rl_qn 0 sky130_fd_pr__res_high_po W=0.35 L=69.6
+
 * supplies, EN and HOLD through kit buffers, reference current
 VDD VDD 0 {vdd}
 VDVDD DVDD 0 {vdd}
@@ -78,7 +91,7 @@ let op_worst_mv = 1e3 * vecmax(abs(deviation))
 echo "vcm_op = $&op_cm"
 echo "op_worst_mv = $&op_worst_mv"
 foreach k ip in qp qn
-  let current = 1e6 * @r.xdut.xcore.xload.xrl{$k}.rbody[i]
+  let current = 1e6 * @r.xrl{$k}.rbody[i]
   echo "icg_{$k}_ua = $&current"
 end
 .endc

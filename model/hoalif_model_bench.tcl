@@ -72,7 +72,7 @@ measure::run {
         append prints "let value = v($node)\necho \"$name = \$&value\" >> channel_op.txt\n"
     }
     foreach path $model::paths {
-        append prints "let value = @r.xdut.xcore.xload.xrl$path.rbody\[i\]\necho \"i_$path = \$&value\" >> channel_op.txt\n"
+        append prints "let value = @r.xrl$path.rbody\[i\]\necho \"i_$path = \$&value\" >> channel_op.txt\n"
     }
     file delete [file join $folder channel_op.txt]
     write_file [file join $folder channel.sp] [string map [list @HEADER@ $header @NETLIST@ $netlist \
