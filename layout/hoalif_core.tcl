@@ -556,7 +556,7 @@ proc complex_load {} {
     set resistors {w 0.35 pattern dABCDDCBAEGHFABCDDCBAd dummy 17.4 body VSS}
     set load_length 69.6
     set cross_length 16.9
-    set capacitor {kind nfet w 32 l 8 pattern dABCDDCBAd dummy 16 body VSS}
+    set capacitor {kind nfet w 29.2 l 8 pattern dABCDDCBAd dummy 16 body VSS}
     set follower {kind nfet w 20 l 1 pattern dABCDDCBAd dummy 10 body VSS}
     set sink {kind nfet w 20 l 2 pattern dABCDDCBAd dummy 10 body VSS}
     set divider {w 1.41 l 220.4 pattern dABCDd dummy 24.49 body VSS}
