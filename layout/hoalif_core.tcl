@@ -200,12 +200,18 @@ proc resistor {w l left top bottom body} {
     set x [expr {$left - $fx1}]
     place $def $x 0
     set ends [lsort -integer -index 1 [layer_rects $geometry xpolycontact]]
+
+    # An unfolded resistor comes with its own contacts, and a second set off
+    # their grid breaks the mcon spacing
+    set contacted [dict exists $geometry viali]
     foreach r $ends net [list $bottom $top] side {bottom top} {
         lassign $r x1 y1 x2 y2
         rect locali [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
         rect metal1 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
         set middle [expr {$x + ($x1 + $x2) / 2}]
-        rect viali [expr {$middle - 17}] [expr {$y1 + 20}] [expr {$middle + 17}] [expr {$y2 - 20}]
+        if {!$contacted} {
+            rect viali [expr {$middle - 17}] [expr {$y1 + 20}] [expr {$middle + 17}] [expr {$y2 - 20}]
+        }
         terminal $net $side [expr {$middle - 30}] [expr {$middle + 30}] [expr {$side eq "top" ? $y2 : $y1}]
     }
     ring $geometry $x 0 $body
@@ -513,8 +519,173 @@ proc offset_loop {} {
     finish hoalif_offset_loop {VDD VSS SENSE OUT VCM ROTP ROTN LP SH NBO PRE HOLD HOLDB ENB}
 }
 
-# Core: the quad and the four boosters in ring order, the offset loops below.
-# The cells share only VSS, which is labelled on each one's bus.
+# Bias
+proc bias {} {
+    # IREF diode M0 (A) and its copies MB1 (B), MRK (D), MRD (E), MTA (F), MTB (G), MDX (H)
+    set reference {
+        kind nfet l 2 dummy 1 body VSS
+        pattern dDBGFADHEDBGFADBDGFADBDGFAHEDBDGFABDEDBAFGDBDEHAFGDBDAFGDBDAFGBDEHDAFGBDd
+        devices {
+            A {10 {d NB g NB s VSS}}
+            B {12 {d PB g NB s VSS}}
+            D {20 {d FRP g NB s VSS}}
+            E {5 {d VREP g NB s VSS}}
+            F {10 {d OTA g NB s OTS}}
+            G {10 {d OTB g NB s OTS}}
+            H {3.7 {d DXD g NB s VSS}}
+        }
+    }
+
+    # Offset bias source MO1, beside the reference array. A narrower unit
+    # inside it breaks the mcon spacing where the guard rings overlap.
+    set offset_source {
+        kind nfet l 2 dummy 0.7 body VSS pattern dAd
+        devices {A {0.7 {d NBOP g NB s VSS}}}
+    }
+
+    # NBO diode MO0, in units of the offset loops' tails
+    set offset_diode {
+        kind nfet l 20 dummy 0.5 body VSS pattern dAAAAAd
+        devices {A {2.5 {d NBO g NBO s VSS}}}
+    }
+
+    # Preset driver pair MOA (A) and MOB (B)
+    set driver_pair {
+        kind nfet l 1 dummy 4 body VSS pattern dABBAd
+        devices {A {8 {d OAD g XR s OTA}} B {8 {d PRE g VCM s OTB}}}
+    }
+
+    # Booster tail diode MB2
+    set tail_diode {
+        kind pfet l 1 dummy 5 body VDD pattern dAAAAAd
+        devices {A {25 {d PB g PB s VDD}}}
+    }
+
+    # Offset bias mirror MO2 (A) and MO3 (B)
+    set offset_mirror {
+        kind pfet l 2 dummy 1 body VDD pattern dABBAd
+        devices {A {2 {d NBOP g NBOP s VDD}} B {2 {d NBO g NBOP s VDD}}}
+    }
+
+    # Preset driver mirror MOP (A) and MOQ (B)
+    set driver_mirror {
+        kind pfet l 1 dummy 10 body VDD pattern dABBAd
+        devices {A {20 {d OAD g OAD s OAS}} B {20 {d PRE g OAD s OAS}}}
+    }
+
+    # Delta diode MDY (A), replica feed MDZ (B), HOLD feeds MHIP (C), MHIN (D), MHQP (E), MHQN (F)
+    set feed {
+        kind pfet l 4 dummy 2 body VDD pattern dCEBDFAAFDBECd
+        devices {
+            A {4 {d DXP g DXP s VDD}}
+            B {4 {d XRC g DXP s VDD}}
+            C {4 {d HIP g DXP s VDD}}
+            D {4 {d HIN g DXP s VDD}}
+            E {4 {d HQP g DXP s VDD}}
+            F {4 {d HQN g DXP s VDD}}
+        }
+    }
+
+    # Replica follower MRF, preset cascode MCR and replica shunt MSR
+    set replicas {
+        MRF nfet 20 1 2 {d DRP g VCM s FRP b VSS}
+        MCR nfet 20 1 2 {d XR g VCM s XRC b VSS}
+        MSR nfet 32 2 4 {d XRC g REPGATE s SRD b VSS}
+    }
+
+    # Replica delta RRD, replica R_L RLR, replica degeneration RDR, driver degeneration ROD
+    set resistors {
+        RRD {1.41 55.25 FRP VREP}
+        RLR {0.35 69.6 VTOP XR}
+        RDR {1.41 50.9 SRD SRF}
+        ROD {0.35 28 OTA OTB}
+    }
+
+    # Inverters and power-down switches
+    set pmos_switches {
+        IEP pfet 1 0.15 1 {d ENB g EN s VDD b VDD}
+        IHP pfet 1 0.15 1 {d HOLDB g HOLD s VDD b VDD}
+        SIU pfet 1 0.15 1 {d IREF g EN s VDD b VDD}
+        SPB pfet 1 0.15 1 {d PB g EN s VDD b VDD}
+        SRP pfet 4 0.15 1 {d DRP g ENB s VDD b VDD}
+        SHH pfet 8 0.15 1 {d OAH g HOLDB s VDD b VDD}
+        SHE pfet 8 0.15 1 {d OAS g ENB s OAH b VDD}
+        SDA pfet 1 0.15 1 {d DXP g HOLD s VDD b VDD}
+        SDE pfet 1 0.15 1 {d DXP g EN s VDD b VDD}
+    }
+
+    # SRF is drawn as two single-finger halves, because at L 0.15 the generator
+    # puts every other gate contact below the device, where no stub can reach it
+    set nmos_switches {
+        IEN nfet 0.5 0.15 1 {d ENB g EN s VSS b VSS}
+        IHN nfet 0.5 0.15 1 {d HOLDB g HOLD s VSS b VSS}
+        SIR nfet 2 0.15 1 {d IREF g EN s NB b VSS}
+        SNB0 nfet 1 0.15 1 {d NB g ENB s VSS b VSS}
+        SNBO nfet 1 0.15 1 {d NBO g ENB s VSS b VSS}
+        SVR nfet 1 0.15 1 {d VREP g ENB s VSS b VSS}
+        SRF nfet 5 0.15 1 {d SRF g HOLD s VSS b VSS}
+        SRF nfet 5 0.15 1 {d SRF g HOLD s VSS b VSS}
+        SOT nfet 4 0.15 1 {d OTS g HOLD s VSS b VSS}
+        SPD nfet 1 0.15 1 {d PRE g ENB s VSS b VSS}
+        SPH nfet 1 0.15 1 {d PRE g HOLDB s VSS b VSS}
+        SDX nfet 1 0.15 1 {d DXP g HOLD s DXD b VSS}
+    }
+    set feed_switches {
+        SHIP pfet 1 0.15 1 {d SIP g HOLDB s HIP b VDD}
+        SHIN pfet 1 0.15 1 {d SIN g HOLDB s HIN b VDD}
+        SHQP pfet 1 0.15 1 {d SQP g HOLDB s HQP b VDD}
+        SHQN pfet 1 0.15 1 {d SQN g HOLDB s HQN b VDD}
+    }
+    set gap 500
+
+    begin hoalif_bias
+    set x [expr {-$gap}]
+
+    # Switches
+    foreach {name kind w l nf pins} [concat $pmos_switches $nmos_switches] {
+        incr x $gap
+        set x [mos $kind [expr {double($w) / $nf}] $l $nf $x $pins]
+    }
+
+    # NMOS mirrors and the driver pair
+    foreach table [list $reference $offset_source $offset_diode] {
+        incr x $gap
+        dict with table {
+            set x [group $kind $l $pattern $devices $dummy $body $x]
+        }
+    }
+    foreach {name kind w l nf pins} $replicas {
+        incr x $gap
+        set x [mos $kind [expr {double($w) / $nf}] $l $nf $x $pins]
+    }
+    incr x $gap
+    dict with driver_pair {
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+
+    # Resistors
+    foreach {name size} $resistors {
+        incr x $gap
+        lassign $size w l top bottom
+        set x [resistor $w $l $x $top $bottom VSS]
+    }
+
+    # PMOS mirrors and the HOLD feed
+    foreach table [list $tail_diode $offset_mirror $driver_mirror $feed] {
+        incr x $gap
+        dict with table {
+            set x [group $kind $l $pattern $devices $dummy $body $x]
+        }
+    }
+    foreach {name kind w l nf pins} $feed_switches {
+        incr x $gap
+        set x [mos $kind [expr {double($w) / $nf}] $l $nf $x $pins]
+    }
+    finish hoalif_bias {VDD VSS IREF EN HOLD VCM VTOP REPGATE NB PB NBO VREP PRE ENB HOLDB SIP SIN SQP SQN}
+}
+
+# Core: the quad and the four boosters in ring order, the offset loops and
+# the bias below. The cells share only VSS, which is labelled on each one's bus.
 proc core {} {
     global cell_box port_spot
     set gap 2000
@@ -525,6 +696,7 @@ proc core {} {
         {hoalif_input_quad hoalif_booster hoalif_booster hoalif_booster hoalif_booster}
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_offset_loop hoalif_offset_loop}
+        {hoalif_bias}
     }
     set y 0
     foreach row $rows {
@@ -558,6 +730,7 @@ if {[catch {
     input_quad
     booster
     offset_loop
+    bias
     core
     set cell $env(LAYOUT_CELL)
     load $cell -silent
