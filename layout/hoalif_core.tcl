@@ -521,23 +521,30 @@ proc offset_loop {} {
 
 # Bias
 proc bias {} {
-    # IREF diode M0 (A) and its copies MB1 (B), MRK (D), MRD (E), MTA (F), MTB (G), MDX (H)
+    # IREF diode M0 (A) and its copies MRK (D), MRD (E), MTA (F), MTB (G). The
+    # 5 um unit is half a finger of the load's sinks, so NB sets them as the
+    # schematic does.
     set reference {
-        kind nfet l 2 dummy 1 body VSS
-        pattern dDBGFADHEDBGFADBDGFADBDGFAHEDBDGFABDEDBAFGDBDEHAFGDBDAFGDBDAFGBDEHDAFGBDd
+        kind nfet l 2 dummy 5 body VSS pattern dDGFDAEADFGDd
         devices {
             A {10 {d NB g NB s VSS}}
-            B {12 {d PB g NB s VSS}}
             D {20 {d FRP g NB s VSS}}
             E {5 {d VREP g NB s VSS}}
             F {10 {d OTA g NB s OTS}}
             G {10 {d OTB g NB s OTS}}
-            H {3.7 {d DXD g NB s VSS}}
         }
     }
 
-    # Offset bias source MO1, beside the reference array. A narrower unit
-    # inside it breaks the mcon spacing where the guard rings overlap.
+    # Copies of other widths beside the array: MB1, MDX and MO1. A unit of
+    # another width inside it breaks the mcon spacing where the rings overlap.
+    set tail_source {
+        kind nfet l 2 dummy 6 body VSS pattern dAAd
+        devices {A {12 {d PB g NB s VSS}}}
+    }
+    set delta_source {
+        kind nfet l 2 dummy 3.7 body VSS pattern dAd
+        devices {A {3.7 {d DXD g NB s VSS}}}
+    }
     set offset_source {
         kind nfet l 2 dummy 0.7 body VSS pattern dAd
         devices {A {0.7 {d NBOP g NB s VSS}}}
@@ -648,7 +655,7 @@ proc bias {} {
     }
 
     # NMOS mirrors and the driver pair
-    foreach table [list $reference $offset_source $offset_diode] {
+    foreach table [list $tail_source $reference $delta_source $offset_source $offset_diode] {
         incr x $gap
         dict with table {
             set x [group $kind $l $pattern $devices $dummy $body $x]
