@@ -580,7 +580,8 @@ proc bias {} {
         devices {A {20 {d OAD g OAD s OAS}} B {20 {d PRE g OAD s OAS}}}
     }
 
-    # Delta diode MDY (A), replica feed MDZ (B), HOLD feeds MHIP (C), MHIN (D), MHQP (E), MHQN (F)
+    # Delta diode MDY (A), replica feed MDZ (B) and the HOLD feeds MHIP (C),
+    # MHIN (D), MHQP (E), MHQN (F)
     set feed {
         kind pfet l 4 dummy 2 body VDD pattern dCEBDFAAFDBECd
         devices {
@@ -600,7 +601,8 @@ proc bias {} {
         MSR nfet 32 2 4 {d XRC g REPGATE s SRD b VSS}
     }
 
-    # Replica delta RRD, replica R_L RLR, replica degeneration RDR, driver degeneration ROD
+    # Replica delta RRD, replica R_L RLR, replica degeneration RDR and
+    # driver degeneration ROD
     set resistors {
         RRD {1.41 55.25 FRP VREP}
         RLR {0.35 69.6 VTOP XR}
@@ -646,47 +648,40 @@ proc bias {} {
     set gap 500
 
     begin hoalif_bias
-    set x [expr {-$gap}]
+    set x 0
 
     # Switches
     foreach {name kind w l nf pins} [concat $pmos_switches $nmos_switches] {
-        incr x $gap
-        set x [mos $kind [expr {double($w) / $nf}] $l $nf $x $pins]
+        set x [expr {[mos $kind [expr {double($w) / $nf}] $l $nf $x $pins] + $gap}]
     }
 
-    # NMOS mirrors and the driver pair
+    # NMOS mirrors, replicas and the driver pair
     foreach table [list $tail_source $reference $delta_source $offset_source $offset_diode] {
-        incr x $gap
         dict with table {
-            set x [group $kind $l $pattern $devices $dummy $body $x]
+            set x [expr {[group $kind $l $pattern $devices $dummy $body $x] + $gap}]
         }
     }
     foreach {name kind w l nf pins} $replicas {
-        incr x $gap
-        set x [mos $kind [expr {double($w) / $nf}] $l $nf $x $pins]
+        set x [expr {[mos $kind [expr {double($w) / $nf}] $l $nf $x $pins] + $gap}]
     }
-    incr x $gap
     dict with driver_pair {
-        set x [group $kind $l $pattern $devices $dummy $body $x]
+        set x [expr {[group $kind $l $pattern $devices $dummy $body $x] + $gap}]
     }
 
     # Resistors
     foreach {name size} $resistors {
-        incr x $gap
         lassign $size w l top bottom
-        set x [resistor $w $l $x $top $bottom VSS]
+        set x [expr {[resistor $w $l $x $top $bottom VSS] + $gap}]
     }
 
-    # PMOS mirrors and the HOLD feed
+    # PMOS mirrors, the HOLD feed and its switches
     foreach table [list $tail_diode $offset_mirror $driver_mirror $feed] {
-        incr x $gap
         dict with table {
-            set x [group $kind $l $pattern $devices $dummy $body $x]
+            set x [expr {[group $kind $l $pattern $devices $dummy $body $x] + $gap}]
         }
     }
     foreach {name kind w l nf pins} $feed_switches {
-        incr x $gap
-        set x [mos $kind [expr {double($w) / $nf}] $l $nf $x $pins]
+        set x [expr {[mos $kind [expr {double($w) / $nf}] $l $nf $x $pins] + $gap}]
     }
     finish hoalif_bias {VDD VSS IREF EN HOLD VCM VTOP REPGATE NB PB NBO VREP PRE ENB HOLDB SIP SIN SQP SQN}
 }

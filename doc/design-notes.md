@@ -309,3 +309,36 @@ The schematic run of the datasheet (`signoff sim signoff/hoalif.toml ... stabili
 On the schematics the common response falls from its peak (7.8 mV at ff_cold) with a step of about 0.03 mV on its way down, which is above the post's 0.1 % turning threshold. The post then finds four turns (7.8, 3.97, 4.00 and −0.62 mV at ff_cold). The widest swing is the last, and the swing decrement moves its start back to the third-last turn, so it divides the 0.03 mV step by the 4.6 mV swing after it and returns a negative decrement. The extracted run has no such step and reads 0.66 to 0.80.
 
 The post now starts at the widest swing without stepping back past it, and takes the lobe decrement where fewer than two swings follow it. Rerun on the same records, it reads 0.63 (ff_cold) and 0.69 (ss_cold) for the small kick and 0.69 (tt) and 0.72 (ss_cold) for the large one, and every extracted figure is unchanged. Its tests hold a ring whose fall is broken by a short rise, which the old post read as -0.73.
+
+# Bias layout
+
+Figures in this part come from `signoff sim signoff/hoalif_core.toml core_bias` and `signoff sim signoff/hoalif.toml BENCH --corner tt --samples 0`, with the bias drawn and simulated extracted.
+
+## HOLD shorted to VSS (LVS of `hoalif_bias`)
+
+The replica footer SRF (W 10, nf 2, L 0.15) was drawn as one two-finger device. At L 0.15 the generator puts the second finger's gate contact below the device, and the gate stub from it ran up across both diffusion stripes, so HOLD, SRF and VSS became one net. SRF is now drawn as two single-finger halves of 5 um, as the schematic's fingers are.
+
+## Second set of contacts on a short resistor (DRC ct.2 and mcon.2)
+
+The driver degeneration ROD (28 um) needs no fold, and the generator draws an unfolded resistor with its own mcon over each end. The `resistor` proc added its own contacts off that grid, which broke the mcon spacing. The proc now leaves them out where the generated cell already has them, which changes nothing in the folded resistors of the other cells.
+
+## Units of another width in one array (DRC ct.2 and mcon.2)
+
+Neighbouring units in a group share their guard-ring sides, and each unit fills its side with an mcon column centred on its own width. Where two widths give columns of unequal parity, the mcons sit 0.01 um apart. MO1 (0.7 um) inside an array of 1 um units, and MB1 (6 um units) and MDX (3.7 um) inside an array of 5 um units, failed this way. These three copies are now drawn as groups of their own with dummies, beside the array of M0, MRK, MRD, MTA and MTB.
+
+## NB rose with narrow units and moved the centre frequency
+
+The first array drew every NB copy in 1 um units. The narrow diode needed 15 mV more gate voltage at tt (25 mV at ss_cold) for its 5 uA, and the load's follower sinks, whose fingers are 10 um wide, carried more current. With that layout the ac bench at tt gave 1.973 MHz and 0.830 MHz of bandwidth, against 1.907 MHz and 0.889 MHz with the bias schematic. The array now uses 5 um units, half a finger of the load's sinks, and gives 1.905 MHz and 0.876 MHz.
+
+## Effect of extraction
+
+The booster tail current that PB sets (`bias_tail_current`) is about 1 uA higher extracted, and NB sits 4 to 6 mV higher. Both come from the units and not from wiring. The schematic with M0 split into two 5 um devices and MB1 into two 6 um devices gives the extracted figures at tt (NB 0.6346 V, 21.84 uA).
+
+| Corner | Schematic, uA | Extracted, uA |
+|---|---|---|
+| tt | 20.98 | 21.84 |
+| ss_hot | 21.12 | 21.97 |
+| ff_cold | 20.63 | 21.45 |
+| ss_cold | 19.40 | 20.62 |
+
+Against the results table, the channel at tt with the bias extracted gives a common-kick damping of 0.77 (0.80), a preset driver margin of 93.3 degrees (95.2) and a noise figure of 6.44 dB (6.54). The other figures of the ac, wakeup, stability and recover benches at tt move by less than 2 %.
