@@ -200,6 +200,10 @@ proc resistor {w l left top bottom body {ring 1}} {
     set x [expr {$left - $fx1}]
     place $def $x 0
     set ends [lsort -integer -index 1 [layer_rects $geometry xpolycontact]]
+
+    # An unfolded resistor comes with its own contacts, and a second set off
+    # their grid breaks the mcon spacing
+    set contacted [dict exists $geometry viali]
     foreach r $ends net [list $bottom $top] side {bottom top} {
         lassign $r x1 y1 x2 y2
         set middle [expr {$x + ($x1 + $x2) / 2}]
@@ -642,9 +646,176 @@ proc complex_load {} {
     finish hoalif_load {VDD VSS OIP OIN OQP OQN SIP SIN SQP SQN REF VREP HOLD HOLDB NB ENB VTOP}
 }
 
+# Bias
+proc bias {} {
+    # IREF diode M0 (A) and its copies MRK (D), MRD (E), MTA (F), MTB (G). The
+    # 5 um unit is half a finger of the load's sinks, so NB sets them as the
+    # schematic does.
+    set reference {
+        kind nfet l 2 dummy 5 body VSS pattern dDGFDAEADFGDd
+        devices {
+            A {10 {d NB g NB s VSS}}
+            D {20 {d FRP g NB s VSS}}
+            E {5 {d VREP g NB s VSS}}
+            F {10 {d OTA g NB s OTS}}
+            G {10 {d OTB g NB s OTS}}
+        }
+    }
+
+    # Copies of other widths beside the array: MB1, MDX and MO1. A unit of
+    # another width inside it breaks the mcon spacing where the rings overlap.
+    set tail_source {
+        kind nfet l 2 dummy 6 body VSS pattern dAAd
+        devices {A {12 {d PB g NB s VSS}}}
+    }
+    set delta_source {
+        kind nfet l 2 dummy 3.7 body VSS pattern dAd
+        devices {A {3.7 {d DXD g NB s VSS}}}
+    }
+    set offset_source {
+        kind nfet l 2 dummy 0.7 body VSS pattern dAd
+        devices {A {0.7 {d NBOP g NB s VSS}}}
+    }
+
+    # NBO diode MO0, in units of the offset loops' tails
+    set offset_diode {
+        kind nfet l 20 dummy 0.5 body VSS pattern dAAAAAd
+        devices {A {2.5 {d NBO g NBO s VSS}}}
+    }
+
+    # Preset driver pair MOA (A) and MOB (B)
+    set driver_pair {
+        kind nfet l 1 dummy 4 body VSS pattern dABBAd
+        devices {A {8 {d OAD g XR s OTA}} B {8 {d PRE g VCM s OTB}}}
+    }
+
+    # Booster tail diode MB2
+    set tail_diode {
+        kind pfet l 1 dummy 5 body VDD pattern dAAAAAd
+        devices {A {25 {d PB g PB s VDD}}}
+    }
+
+    # Offset bias mirror MO2 (A) and MO3 (B)
+    set offset_mirror {
+        kind pfet l 2 dummy 1 body VDD pattern dABBAd
+        devices {A {2 {d NBOP g NBOP s VDD}} B {2 {d NBO g NBOP s VDD}}}
+    }
+
+    # Preset driver mirror MOP (A) and MOQ (B)
+    set driver_mirror {
+        kind pfet l 1 dummy 10 body VDD pattern dABBAd
+        devices {A {20 {d OAD g OAD s OAS}} B {20 {d PRE g OAD s OAS}}}
+    }
+
+    # Delta diode MDY (A), replica feed MDZ (B) and the HOLD feeds MHIP (C),
+    # MHIN (D), MHQP (E), MHQN (F)
+    set feed {
+        kind pfet l 4 dummy 2 body VDD pattern dCEBDFAAFDBECd
+        devices {
+            A {4 {d DXP g DXP s VDD}}
+            B {4 {d XRC g DXP s VDD}}
+            C {4 {d HIP g DXP s VDD}}
+            D {4 {d HIN g DXP s VDD}}
+            E {4 {d HQP g DXP s VDD}}
+            F {4 {d HQN g DXP s VDD}}
+        }
+    }
+
+    # Replica follower MRF, preset cascode MCR and replica shunt MSR
+    set replicas {
+        MRF nfet 20 1 2 {d DRP g VCM s FRP b VSS}
+        MCR nfet 20 1 2 {d XR g VCM s XRC b VSS}
+        MSR nfet 32 2 4 {d XRC g REPGATE s SRD b VSS}
+    }
+
+    # Replica delta RRD, replica R_L RLR, replica degeneration RDR and
+    # driver degeneration ROD
+    set resistors {
+        RRD {1.41 55.25 FRP VREP}
+        RLR {0.35 69.6 VTOP XR}
+        RDR {1.41 50.9 SRD SRF}
+        ROD {0.35 28 OTA OTB}
+    }
+
+    # Inverters and power-down switches
+    set pmos_switches {
+        IEP pfet 1 0.15 1 {d ENB g EN s VDD b VDD}
+        IHP pfet 1 0.15 1 {d HOLDB g HOLD s VDD b VDD}
+        SIU pfet 1 0.15 1 {d IREF g EN s VDD b VDD}
+        SPB pfet 1 0.15 1 {d PB g EN s VDD b VDD}
+        SRP pfet 4 0.15 1 {d DRP g ENB s VDD b VDD}
+        SHH pfet 8 0.15 1 {d OAH g HOLDB s VDD b VDD}
+        SHE pfet 8 0.15 1 {d OAS g ENB s OAH b VDD}
+        SDA pfet 1 0.15 1 {d DXP g HOLD s VDD b VDD}
+        SDE pfet 1 0.15 1 {d DXP g EN s VDD b VDD}
+    }
+
+    # SRF is drawn as two single-finger halves, because at L 0.15 the generator
+    # puts every other gate contact below the device, where no stub can reach it
+    set nmos_switches {
+        IEN nfet 0.5 0.15 1 {d ENB g EN s VSS b VSS}
+        IHN nfet 0.5 0.15 1 {d HOLDB g HOLD s VSS b VSS}
+        SIR nfet 2 0.15 1 {d IREF g EN s NB b VSS}
+        SNB0 nfet 1 0.15 1 {d NB g ENB s VSS b VSS}
+        SNBO nfet 1 0.15 1 {d NBO g ENB s VSS b VSS}
+        SVR nfet 1 0.15 1 {d VREP g ENB s VSS b VSS}
+        SRF nfet 5 0.15 1 {d SRF g HOLD s VSS b VSS}
+        SRF nfet 5 0.15 1 {d SRF g HOLD s VSS b VSS}
+        SOT nfet 4 0.15 1 {d OTS g HOLD s VSS b VSS}
+        SPD nfet 1 0.15 1 {d PRE g ENB s VSS b VSS}
+        SPH nfet 1 0.15 1 {d PRE g HOLDB s VSS b VSS}
+        SDX nfet 1 0.15 1 {d DXP g HOLD s DXD b VSS}
+    }
+    set feed_switches {
+        SHIP pfet 1 0.15 1 {d SIP g HOLDB s HIP b VDD}
+        SHIN pfet 1 0.15 1 {d SIN g HOLDB s HIN b VDD}
+        SHQP pfet 1 0.15 1 {d SQP g HOLDB s HQP b VDD}
+        SHQN pfet 1 0.15 1 {d SQN g HOLDB s HQN b VDD}
+    }
+    set gap 500
+
+    begin hoalif_bias
+    set x 0
+
+    # Switches
+    foreach {name kind w l nf pins} [concat $pmos_switches $nmos_switches] {
+        set x [expr {[mos $kind [expr {double($w) / $nf}] $l $nf $x $pins] + $gap}]
+    }
+
+    # NMOS mirrors, replicas and the driver pair
+    foreach table [list $tail_source $reference $delta_source $offset_source $offset_diode] {
+        dict with table {
+            set x [expr {[group $kind $l $pattern $devices $dummy $body $x] + $gap}]
+        }
+    }
+    foreach {name kind w l nf pins} $replicas {
+        set x [expr {[mos $kind [expr {double($w) / $nf}] $l $nf $x $pins] + $gap}]
+    }
+    dict with driver_pair {
+        set x [expr {[group $kind $l $pattern $devices $dummy $body $x] + $gap}]
+    }
+
+    # Resistors
+    foreach {name size} $resistors {
+        lassign $size w l top bottom
+        set x [expr {[resistor $w $l $x $top $bottom VSS] + $gap}]
+    }
+
+    # PMOS mirrors, the HOLD feed and its switches
+    foreach table [list $tail_diode $offset_mirror $driver_mirror $feed] {
+        dict with table {
+            set x [expr {[group $kind $l $pattern $devices $dummy $body $x] + $gap}]
+        }
+    }
+    foreach {name kind w l nf pins} $feed_switches {
+        set x [expr {[mos $kind [expr {double($w) / $nf}] $l $nf $x $pins] + $gap}]
+    }
+    finish hoalif_bias {VDD VSS IREF EN HOLD VCM VTOP REPGATE NB PB NBO VREP PRE ENB HOLDB SIP SIN SQP SQN}
+}
+
 # Core: the quad and the four boosters in ring order, the offset loops below
-# them and the load at the bottom.
-# The cells share only VSS, which is labelled on each one's bus.
+# them, then the load and the bias. The cells share only VSS, which is
+# labelled on each one's bus.
 proc core {} {
     global cell_box port_spot
     set gap 2000
@@ -656,6 +827,7 @@ proc core {} {
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_load}
+        {hoalif_bias}
     }
     set y 0
     foreach row $rows {
@@ -690,6 +862,7 @@ if {[catch {
     booster
     offset_loop
     complex_load
+    bias
     core
     set cell $env(LAYOUT_CELL)
     load $cell -silent
