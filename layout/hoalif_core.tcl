@@ -172,10 +172,15 @@ proc extracted_length {def} {
     ext2spice -o $def.spice
     load $current_cell -silent
     set file [open $def.spice]
-    set found [regexp { l=([0-9.]+)} [read $file] -> length]
+    set found [regexp { l=([0-9.]+)(k?)} [read $file] -> length kilo]
     close $file
     if {!$found} {
         error "no resistor length extracted from $def"
+    }
+
+    # Lengths of 1000 um and more are written in kilo
+    if {$kilo ne ""} {
+        set length [expr {$length * 1000}]
     }
     return $length
 }
@@ -200,13 +205,23 @@ proc resistor {w l left top bottom body} {
     set x [expr {$left - $fx1}]
     place $def $x 0
     set ends [lsort -integer -index 1 [layer_rects $geometry xpolycontact]]
+
+    # An unfolded resistor comes with its own contacts, whose metal1 stops
+    # short of the contact's edge. A second set of cuts over them would break
+    # the mcon spacing, so its stubs start at the middle of each contact.
+    set contacted [dict exists $geometry viali]
     foreach r $ends net [list $bottom $top] side {bottom top} {
         lassign $r x1 y1 x2 y2
-        rect locali [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
-        rect metal1 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
         set middle [expr {$x + ($x1 + $x2) / 2}]
-        rect viali [expr {$middle - 17}] [expr {$y1 + 20}] [expr {$middle + 17}] [expr {$y2 - 20}]
-        terminal $net $side [expr {$middle - 30}] [expr {$middle + 30}] [expr {$side eq "top" ? $y2 : $y1}]
+        if {$contacted} {
+            set y [expr {($y1 + $y2) / 2}]
+        } else {
+            rect locali [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+            rect metal1 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+            rect viali [expr {$middle - 17}] [expr {$y1 + 20}] [expr {$middle + 17}] [expr {$y2 - 20}]
+            set y [expr {$side eq "top" ? $y2 : $y1}]
+        }
+        terminal $net $side [expr {$middle - 30}] [expr {$middle + 30}] $y
     }
     ring $geometry $x 0 $body
     return [expr {$x + $fx2}]
@@ -513,8 +528,102 @@ proc offset_loop {} {
     finish hoalif_offset_loop {VDD VSS SENSE OUT VCM ROTP ROTN LP SH NBO PRE HOLD HOLDB ENB}
 }
 
-# Core: the quad and the four boosters in ring order, the offset loops below.
-# The cells share only VSS, which is labelled on each one's bus.
+# Load top
+proc load_top {} {
+    set header {w 4 l 0.5 nf 1}
+    set mirror {kind pfet w 2 l 2 pattern dABBAd dummy 1 body VDD}
+    set pair {kind nfet w 4 l 2 pattern dABBAd dummy 2 body VSS}
+    set temperature {kind nfet l 4 pattern dCCCCABCCCCd dummy 2 body VSS}
+    set source {w 3.125 l 1 nf 1}
+    set pulldown {w 1 l 0.15 nf 1}
+    set pass {w 80 l 0.5 nf 8}
+    set miller {w 1.41 l 20}
+    set miller_capacitor {w 25 l 25}
+    set replica {w 1.41 l 343 dummy 26.38}
+    set fixed {w 0.35 l 3760}
+    set degeneration {w 1.41 l 320}
+    set switches {
+        nfet {w 1 l 0.5 nf 1} {d FIXED g EN s VSS b VSS}
+        pfet {w 20 l 0.5 nf 1} {d REPLICA g ENB s VTOP b VDD}
+    }
+    set gap 500
+
+    begin hoalif_top
+    set x 0
+    dict with header {
+        set x [mos pfet $w $l $nf $x {d HEAD g ENB s VDD b VDD}]
+    }
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d MIRROR g MIRROR s HEAD}] B [list $w {d GATE g MIRROR s HEAD}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d MIRROR g SENSE s TAIL}] B [list $w {d GATE g VCM s TAIL}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with temperature {
+        set devices [dict create \
+            A [list 2 {d BIAS g BIAS s VSS}] \
+            B [list 2 {d TAIL g BIAS s VSS}] \
+            C [list 16 {d FB g BIAS s DEGEN}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with source {
+        set x [mos pfet $w $l $nf $x {d BIAS g PB s VDD b VDD}]
+    }
+    incr x $gap
+    dict with pulldown {
+        set x [mos nfet $w $l $nf $x {d GATE g ENB s VSS b VSS}]
+    }
+    incr x $gap
+    set pass_left $x
+    dict with pass {
+        set x [mos pfet [expr {double($w) / $nf}] $l $nf $x {d VTOP g GATE s VDD b VDD}]
+    }
+    incr x $gap
+    dict with miller {
+        set x [resistor $w $l $x GATE MILLER VSS]
+    }
+    set pass_right $x
+
+    # Replica string, one array with a dummy at each end
+    incr x $gap
+    dict with replica {
+        set x [resistor $w $dummy $x VSS VSS VSS]
+        foreach nets {{VTOP REP1} {REP1 REP2} {REP2 REP3} {REP3 FB}} {
+            set x [resistor $w $l $x {*}$nets VSS]
+        }
+        set x [resistor $w $dummy $x VSS VSS VSS]
+    }
+    incr x $gap
+    dict with fixed {
+        set x [resistor $w $l $x FB FIXED VSS]
+    }
+    foreach {kind size pins} $switches {
+        incr x $gap
+        dict with size {
+            set x [mos $kind $w $l $nf $x $pins]
+        }
+    }
+    incr x $gap
+    dict with degeneration {
+        set x [resistor $w $l $x DEGEN VSS VSS]
+    }
+
+    # Miller capacitor over the pass device
+    dict with miller_capacitor {
+        mim $w $l [expr {($pass_left + $pass_right) / 2}] 0 MILLER VTOP
+    }
+    finish hoalif_top {VDD VSS VCM PB EN ENB SENSE VTOP FB REPLICA}
+}
+
+# Core: the quad and the four boosters in ring order, the offset loops and
+# the load top below. The cells share only VSS, which is labelled on each
+# one's bus.
 proc core {} {
     global cell_box port_spot
     set gap 2000
@@ -525,6 +634,7 @@ proc core {} {
         {hoalif_input_quad hoalif_booster hoalif_booster hoalif_booster hoalif_booster}
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_offset_loop hoalif_offset_loop}
+        {hoalif_top}
     }
     set y 0
     foreach row $rows {
@@ -558,6 +668,7 @@ if {[catch {
     input_quad
     booster
     offset_loop
+    load_top
     core
     set cell $env(LAYOUT_CELL)
     load $cell -silent
