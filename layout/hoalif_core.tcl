@@ -530,38 +530,40 @@ proc offset_loop {} {
 
 # Load top
 proc load_top {} {
-    set header {w 4 l 0.5 nf 1}
+    set degeneration {w 1.41 l 320}
+    set replica {w 1.41 l 343 dummy 26.38}
+    set temperature {kind nfet l 4 pattern dCCCCABCCCCd dummy 2 body VSS}
+    set fixed {w 0.35 l 3760}
+    set switches {
+        nfet {w 1 l 0.5 nf 1} {d FIXED g EN s VSS b VSS}
+        pfet {w 20 l 0.5 nf 1} {d REPLICA g ENB s VTOP b VDD}
+        pfet {w 3.125 l 1 nf 1} {d BIAS g PB s VDD b VDD}
+        pfet {w 4 l 0.5 nf 1} {d HEAD g ENB s VDD b VDD}
+    }
     set mirror {kind pfet w 2 l 2 pattern dABBAd dummy 1 body VDD}
     set pair {kind nfet w 4 l 2 pattern dABBAd dummy 2 body VSS}
-    set temperature {kind nfet l 4 pattern dCCCCABCCCCd dummy 2 body VSS}
-    set source {w 3.125 l 1 nf 1}
     set pulldown {w 1 l 0.15 nf 1}
     set pass {w 80 l 0.5 nf 8}
     set miller {w 1.41 l 20}
     set miller_capacitor {w 25 l 25}
-    set replica {w 1.41 l 343 dummy 26.38}
-    set fixed {w 0.35 l 3760}
-    set degeneration {w 1.41 l 320}
-    set switches {
-        nfet {w 1 l 0.5 nf 1} {d FIXED g EN s VSS b VSS}
-        pfet {w 20 l 0.5 nf 1} {d REPLICA g ENB s VTOP b VDD}
-    }
     set gap 500
 
     begin hoalif_top
     set x 0
-    dict with header {
-        set x [mos pfet $w $l $nf $x {d HEAD g ENB s VDD b VDD}]
+    dict with degeneration {
+        set x [resistor $w $l $x VSS DEGEN VSS]
     }
+
+    # Replica string, one array with a dummy at each end. Each segment is
+    # turned so that it meets the next at the same side, which keeps the
+    # inner nets off the long buses.
     incr x $gap
-    dict with mirror {
-        set devices [dict create A [list $w {d MIRROR g MIRROR s HEAD}] B [list $w {d GATE g MIRROR s HEAD}]]
-        set x [group $kind $l $pattern $devices $dummy $body $x]
-    }
-    incr x $gap
-    dict with pair {
-        set devices [dict create A [list $w {d MIRROR g SENSE s TAIL}] B [list $w {d GATE g VCM s TAIL}]]
-        set x [group $kind $l $pattern $devices $dummy $body $x]
+    dict with replica {
+        set x [resistor $w $dummy $x VSS VSS VSS]
+        foreach nets {{REP1 VTOP} {REP1 REP2} {REP3 REP2} {REP3 FB}} {
+            set x [resistor $w $l $x {*}$nets VSS]
+        }
+        set x [resistor $w $dummy $x VSS VSS VSS]
     }
     incr x $gap
     dict with temperature {
@@ -572,8 +574,27 @@ proc load_top {} {
         set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     incr x $gap
-    dict with source {
-        set x [mos pfet $w $l $nf $x {d BIAS g PB s VDD b VDD}]
+    dict with fixed {
+        set x [resistor $w $l $x FIXED FB VSS]
+    }
+    foreach {kind size pins} $switches {
+        incr x $gap
+        dict with size {
+            set x [mos $kind $w $l $nf $x $pins]
+        }
+    }
+
+    # Error amplifier and pass device at the right, next to the links of
+    # GATE and MIRROR
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d MIRROR g MIRROR s HEAD}] B [list $w {d GATE g MIRROR s HEAD}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d MIRROR g SENSE s TAIL}] B [list $w {d GATE g VCM s TAIL}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
     }
     incr x $gap
     dict with pulldown {
@@ -586,37 +607,12 @@ proc load_top {} {
     }
     incr x $gap
     dict with miller {
-        set x [resistor $w $l $x GATE MILLER VSS]
-    }
-    set pass_right $x
-
-    # Replica string, one array with a dummy at each end
-    incr x $gap
-    dict with replica {
-        set x [resistor $w $dummy $x VSS VSS VSS]
-        foreach nets {{VTOP REP1} {REP1 REP2} {REP2 REP3} {REP3 FB}} {
-            set x [resistor $w $l $x {*}$nets VSS]
-        }
-        set x [resistor $w $dummy $x VSS VSS VSS]
-    }
-    incr x $gap
-    dict with fixed {
-        set x [resistor $w $l $x FB FIXED VSS]
-    }
-    foreach {kind size pins} $switches {
-        incr x $gap
-        dict with size {
-            set x [mos $kind $w $l $nf $x $pins]
-        }
-    }
-    incr x $gap
-    dict with degeneration {
-        set x [resistor $w $l $x DEGEN VSS VSS]
+        set x [resistor $w $l $x MILLER GATE VSS]
     }
 
     # Miller capacitor over the pass device
     dict with miller_capacitor {
-        mim $w $l [expr {($pass_left + $pass_right) / 2}] 0 MILLER VTOP
+        mim $w $l [expr {($pass_left + $x) / 2}] 0 MILLER VTOP
     }
     finish hoalif_top {VDD VSS VCM PB EN ENB SENSE VTOP FB REPLICA}
 }
