@@ -13,4 +13,5 @@ XOIN oin_vdd VSS oin_sense oin_out oin_vcm oin_rotp oin_rotn oin_lp oin_sh oin_n
 XOQP oqp_vdd VSS oqp_sense oqp_out oqp_vcm oqp_rotp oqp_rotn oqp_lp oqp_sh oqp_nbo oqp_pre oqp_hold oqp_holdb oqp_enb hoalif_offset_loop
 XOQN oqn_vdd VSS oqn_sense oqn_out oqn_vcm oqn_rotp oqn_rotn oqn_lp oqn_sh oqn_nbo oqn_pre oqn_hold oqn_holdb oqn_enb hoalif_offset_loop
 XTOP top_vdd VSS top_vcm top_pb top_en top_enb top_sense top_vtop top_fb top_replica hoalif_top
+XWIN win_vdd VSS win_ref win_vrep win_pb win_en win_enb win_hold win_holdi hoalif_window
 .ends

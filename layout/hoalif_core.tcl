@@ -617,8 +617,101 @@ proc load_top {} {
     finish hoalif_top {VDD VSS VCM PB EN ENB SENSE VTOP FB REPLICA}
 }
 
-# Core: the quad and the four boosters in ring order, the offset loops and
-# the load top below. The cells share only VSS, which is labelled on each
+# Window detector
+proc window {} {
+    set tail {w 4 l 1 nf 1}
+    set pair {kind pfet w 8 l 1 pattern dABBAd dummy 4}
+    set mirror {kind nfet w 2 l 2 pattern dABBAd dummy 1 body VSS}
+    set degeneration {w 0.35 l 250}
+    set disable {w 1 l 0.15 nf 1}
+    set timer {
+        pfet {w 1 l 1 nf 1} {d TIM g PB s VDD b VDD}
+        nfet {w 1 l 0.15 nf 1} {d TIM g DHB s VSS b VSS}
+        nfet {w 1 l 0.15 nf 1} {d TIM g DLA s VSS b VSS}
+        pfet {w 1 l 0.15 nf 1} {d TIM g EN s VDD b VDD}
+    }
+    set logic {
+        pfet {w 1 l 0.15 nf 1} {d SCP g TIM s VDD b VDD}
+        pfet {w 1 l 0.15 nf 1} {d TIMB g TIM s SCP b VDD}
+        pfet {w 0.5 l 0.15 nf 1} {d SCP g TIMB s VSS b VDD}
+        nfet {w 0.5 l 0.15 nf 1} {d SCN g TIM s VSS b VSS}
+        nfet {w 0.5 l 0.15 nf 1} {d TIMB g TIM s SCN b VSS}
+        nfet {w 0.5 l 0.15 nf 1} {d SCN g TIMB s VDD b VSS}
+        pfet {w 2 l 0.15 nf 1} {d HNM g HOLD s VDD b VDD}
+        pfet {w 2 l 0.15 nf 1} {d HOLDN g TIMB s HNM b VDD}
+        nfet {w 0.5 l 0.15 nf 1} {d HOLDN g HOLD s VSS b VSS}
+        nfet {w 0.5 l 0.15 nf 1} {d HOLDN g TIMB s VSS b VSS}
+        pfet {w 4 l 0.15 nf 1} {d HOLDI g HOLDN s VDD b VDD}
+        nfet {w 2 l 0.15 nf 1} {d HOLDI g HOLDN s VSS b VSS}
+    }
+    set timer_capacitor {w 32 l 32}
+    set gap 500
+
+    begin hoalif_window
+
+    # High comparator
+    set x 0
+    dict with tail {
+        set x [mos pfet $w $l $nf $x {d THI g PB s VDD b VDD}]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d DHA g REF s THI}] B [list $w {d DHB g VREP s SHB}]]
+        set x [group $kind $l $pattern $devices $dummy THI $x]
+    }
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d DHA g DHA s VSS}] B [list $w {d DHB g DHA s VSS}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with disable {
+        set x [mos nfet $w $l $nf $x {d DHB g ENB s VSS b VSS}]
+    }
+
+    # Degeneration of both comparators, one array
+    incr x $gap
+    dict with degeneration {
+        set x [resistor $w $l $x THI SHB VSS]
+        set x [resistor $w $l $x TLO SLA VSS]
+    }
+
+    # Low comparator, mirrored
+    incr x $gap
+    dict with disable {
+        set x [mos nfet $w $l $nf $x {d DLA g ENB s VSS b VSS}]
+    }
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d DLB g DLB s VSS}] B [list $w {d DLA g DLB s VSS}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d DLA g REF s SLA}] B [list $w {d DLB g VREP s TLO}]]
+        set x [group $kind $l $pattern $devices $dummy TLO $x]
+    }
+    incr x $gap
+    dict with tail {
+        set x [mos pfet $w $l $nf $x {d TLO g PB s VDD b VDD}]
+    }
+
+    # Timer, Schmitt trigger and the internal HOLD
+    foreach {kind size pins} [concat $timer $logic] {
+        incr x $gap
+        dict with size {
+            set x [mos $kind $w $l $nf $x $pins]
+        }
+    }
+    lassign [row_extent] x1 y1 x2 y2
+    dict with timer_capacitor {
+        mim $w $l [expr {($x1 + $x2) / 2}] 0 TIM VSS
+    }
+    finish hoalif_window {VDD VSS REF VREP PB EN ENB HOLD HOLDI}
+}
+
+# Core: the quad and the four boosters in ring order, the offset loops, the
+# load top and the window detector below. The cells share only VSS, which is labelled on each
 # one's bus.
 proc core {} {
     global cell_box port_spot
@@ -630,7 +723,7 @@ proc core {} {
         {hoalif_input_quad hoalif_booster hoalif_booster hoalif_booster hoalif_booster}
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_offset_loop hoalif_offset_loop}
-        {hoalif_top}
+        {hoalif_top hoalif_window}
     }
     set y 0
     foreach row $rows {
@@ -665,6 +758,7 @@ if {[catch {
     booster
     offset_loop
     load_top
+    window
     core
     set cell $env(LAYOUT_CELL)
     load $cell -silent
