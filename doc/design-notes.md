@@ -309,3 +309,57 @@ The schematic run of the datasheet (`signoff sim signoff/hoalif.toml ... stabili
 On the schematics the common response falls from its peak (7.8 mV at ff_cold) with a step of about 0.03 mV on its way down, which is above the post's 0.1 % turning threshold. The post then finds four turns (7.8, 3.97, 4.00 and −0.62 mV at ff_cold). The widest swing is the last, and the swing decrement moves its start back to the third-last turn, so it divides the 0.03 mV step by the 4.6 mV swing after it and returns a negative decrement. The extracted run has no such step and reads 0.66 to 0.80.
 
 The post now starts at the widest swing without stepping back past it, and takes the lobe decrement where fewer than two swings follow it. Rerun on the same records, it reads 0.63 (ff_cold) and 0.69 (ss_cold) for the small kick and 0.69 (tt) and 0.72 (ss_cold) for the large one, and every extracted figure is unchanged. Its tests hold a ring whose fall is broken by a short rise, which the old post read as -0.73.
+
+# Load top layout
+
+Runs named by a row are `signoff run signoff/hoalif_core.toml`, and runs named by a bench are `signoff sim signoff/hoalif.toml BENCH --corner tt --samples 0` with the top drawn.
+
+## RFIX extracted at twice its length (LVS)
+
+The 3760 µm RFIX, folded into 127 segments, was extracted at 7529 µm. Magic writes a length of 1000 µm or more with a kilo suffix (`l=3.77269k`), and the script's correction read it as 3.77 µm and stretched every segment by the difference. The correction now reads the suffix, and RFIX is extracted at 3760 µm.
+
+## Unfolded resistors broke the mcon spacing (DRC)
+
+The Miller resistor (20 µm) and the replica string's dummies fit in one segment, and the generator then draws the contacts and their metal1 itself. The script's own cuts over those contacts gave 240 ct.2 errors in KLayout. The script now adds no cuts where the generated cell has its own, and starts each stub at the middle of the contact, because the generated metal1 stops short of the contact's edge.
+
+## The regulator lost 12 degrees in the first drawn top
+
+With the first drawn top the regulator bench read 55.9 degrees at 824 kHz, against 67.5 degrees with the top's schematic. The script links a net with terminals above and below the row at the cell's right end, so the replica string's inner nets, FB and the amplifier's mirror node each ran buses along most of the 408 µm cell and carried 60 to 150 fF. Deleting those capacitances from the extracted netlist gave back 6.6 degrees (FB and the string) and 4.8 degrees (the mirror, tail and header nets).
+
+The replica segments are now turned so that each meets the next on the same side, FB reaches the string, MTO and RFIX on the lower buses only, and the amplifier and the pass device sit next to the links. The mirror, gate and FB nets carry 53, 59 and 36 fF, and the bench reads 63.2 degrees at 871 kHz.
+
+## VTOP spreads less than on the schematic
+
+| `top_level`, mV | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| schematic | 446.2 | 495.4 | 400.2 | 429.3 |
+| extracted | 446.0 | 491.1 | 404.1 | 424.4 |
+
+The schematic gives MTO as one device with nf = 8, while the layout draws it as eight single-finger units to interdigitate the mirror. The kit's model does not give the same weak-inversion current for the two forms. The schematic with MTO written as eight W = 2 µm devices reads 491.3 mV at ss_hot, as the extracted top does. The schematic at ff_cold is only 0.15 mV inside the row, so an edit of the temperature part should be checked against the extracted top as well.
+
+The level moves by about 1.4 mV for each 1 % of PB current. `core_top` therefore feeds PB through a copy of the bias block's IREF mirror with the channel benches' 10 MΩ, which gives the channel's level (400.2 mV at ff_cold in the regulator bench). A plain 6 µA diode read 393.7 mV there.
+
+# Window detector layout
+
+## Threshold and hold time differ from the documented figures
+
+The corner closure and the schematic give a threshold of VREP ± 0.12 V and a hold of about 7 µs. The `core_window` bench, with VREP at the channel's 0.28 V, reads the figures below. The upper trip point is held between 100 and 200 mV by the `window_threshold` row. The upper limit keeps REF under the booster pairs' input limit of about 0.46 V at 1.62 V and −40 °C, where VREP sits at 0.23 V.
+
+| Figure | Netlist | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| upper trip above VREP, mV | schematic | 166.6 | 183.5 | 150.0 | 153.1 |
+| | extracted | 167.3 | 184.4 | 150.4 | 158.1 |
+| lower trip below VREP, mV | schematic | 168.2 | 186.2 | 151.2 | 172.1 |
+| | extracted | 168.8 | 186.9 | 151.5 | 172.6 |
+| HOLDI rise after a 0.25 V step out, µs | schematic | 0.06 | 0.09 | 0.04 | 0.06 |
+| | extracted | 0.25 | 0.35 | 0.18 | 0.24 |
+| HOLDI fall after the step back, µs | schematic | 4.28 | 4.67 | 3.77 | 4.65 |
+| | extracted | 4.75 | 5.16 | 4.26 | 5.34 |
+
+At the upper trip point at tt (an operating point of the schematic bench with REF at VREP + 166.6 mV, run by hand) the tail carries 1.04 µA and RHB 250 kΩ, so the degeneration drops 130 mV instead of the quoted 120 mV. The degenerated input MHB has its well on THI while its source sits 130 mV lower, and the body effect raises its threshold by another 34 mV over MHA's. The timer's source MTC carries 0.58 µA into CT just after a fault, not 0.24 µA, because a 1 µm wide pfet at 1.8 V across it conducts more per micron than the 5 µm fingers of the PB diode. TIM reaches the Schmitt trigger's 1.19 V in 4.3 µs. The schematic is unchanged, and the channel still returns from both latched states within 6 µs (recover bench below).
+
+The channel's VREP is 0.281, 0.289, 0.266 and 0.233 V at the four corners, with REF within 8.3 mV of it (a copy of the regulator deck that prints the woken operating point, run by hand with the top drawn). The extracted detector is slower because DHB and DLA run from the comparators to the timer's switches across the cell, and TIM carries the wiring of the split MIM.
+
+## The return from the latched states moved by one hold
+
+With both cells drawn, the recover bench at tt prints 6 µs from the upper latched state and 3.5 µs from the lower one, against 3.5 and 5 µs with only the top drawn. The 5 µs kick retriggers the window, so the channel leaves HOLD one full hold after the last fault. The longer extracted hold ended the upper channel's first HOLD at 6.07 µs, just after the kick (6.02 µs), and the second HOLD then ran to 11.05 µs instead of 8.81 µs (HOLDI written from the same deck, run by hand). The row allows 25 µs.
