@@ -15,4 +15,6 @@ XOQN oqn_vdd VSS oqn_sense oqn_out oqn_vcm oqn_rotp oqn_rotn oqn_lp oqn_sh oqn_n
 XLOAD l_vdd VSS l_oip l_oin l_oqp l_oqn l_sip l_sin l_sqp l_sqn l_ref l_vrep l_hold l_holdb l_nb l_enb l_vtop hoalif_load
 XBIAS bias_vdd VSS bias_iref bias_en bias_hold bias_vcm bias_vtop bias_repgate bias_nb bias_pb bias_nbo bias_vrep
 + bias_pre bias_enb bias_holdb bias_sip bias_sin bias_sqp bias_sqn hoalif_bias
+XTOP top_vdd VSS top_vcm top_pb top_en top_enb top_sense top_vtop top_fb top_replica hoalif_top
+XWIN win_vdd VSS win_ref win_vrep win_pb win_en win_enb win_hold win_holdi hoalif_window
 .ends

@@ -172,10 +172,15 @@ proc extracted_length {def} {
     ext2spice -o $def.spice
     load $current_cell -silent
     set file [open $def.spice]
-    set found [regexp { l=([0-9.]+)} [read $file] -> length]
+    set found [regexp { l=([0-9.]+)(k?)} [read $file] -> length kilo]
     close $file
     if {!$found} {
         error "no resistor length extracted from $def"
+    }
+
+    # Lengths of 1000 um and more are written in kilo
+    if {$kilo ne ""} {
+        set length [expr {$length * 1000}]
     }
     return $length
 }
@@ -201,9 +206,9 @@ proc resistor {w l left top bottom body {ring 1}} {
     place $def $x 0
     set ends [lsort -integer -index 1 [layer_rects $geometry xpolycontact]]
 
-    # An unfolded resistor comes with its own contacts, and a second set off
-    # their grid breaks the mcon spacing
-    set contacted [dict exists $geometry viali]
+    # An unfolded resistor comes with its own contacts, whose metal1 stops
+    # short of the contact's edge, and a second set of cuts off their grid
+    # breaks the mcon spacing. Its ends get metal1 only.
     foreach r $ends net [list $bottom $top] side {bottom top} {
         lassign $r x1 y1 x2 y2
         set middle [expr {$x + ($x1 + $x2) / 2}]
@@ -816,6 +821,191 @@ proc bias {} {
 # Core: the quad and the four boosters in ring order, the offset loops below
 # them, then the load and the bias. The cells share only VSS, which is
 # labelled on each one's bus.
+# Load top
+proc load_top {} {
+    set degeneration {w 1.41 l 320}
+    set replica {w 1.41 l 343 dummy 26.38}
+    set temperature {kind nfet l 4 pattern dCCCCABCCCCd dummy 2 body VSS}
+    set fixed {w 0.35 l 3760}
+    set switches {
+        nfet {w 1 l 0.5 nf 1} {d FIXED g EN s VSS b VSS}
+        pfet {w 20 l 0.5 nf 1} {d REPLICA g ENB s VTOP b VDD}
+        pfet {w 3.125 l 1 nf 1} {d BIAS g PB s VDD b VDD}
+        pfet {w 4 l 0.5 nf 1} {d HEAD g ENB s VDD b VDD}
+    }
+    set mirror {kind pfet w 2 l 2 pattern dABBAd dummy 1 body VDD}
+    set pair {kind nfet w 4 l 2 pattern dABBAd dummy 2 body VSS}
+    set pulldown {w 1 l 0.15 nf 1}
+    set pass {w 80 l 0.5 nf 8}
+    set miller {w 1.41 l 20}
+    set miller_capacitor {w 25 l 25}
+    set gap 500
+
+    begin hoalif_top
+    set x 0
+    dict with degeneration {
+        set x [resistor $w $l $x VSS DEGEN VSS]
+    }
+
+    # Replica string, one array with a dummy at each end. Each segment is
+    # turned so that it meets the next at the same side, which keeps the
+    # inner nets off the long buses.
+    incr x $gap
+    dict with replica {
+        set x [resistor $w $dummy $x VSS VSS VSS]
+        foreach nets {{REP1 VTOP} {REP1 REP2} {REP3 REP2} {REP3 FB}} {
+            set x [resistor $w $l $x {*}$nets VSS]
+        }
+        set x [resistor $w $dummy $x VSS VSS VSS]
+    }
+    incr x $gap
+    dict with temperature {
+        set devices [dict create \
+            A [list 2 {d BIAS g BIAS s VSS}] \
+            B [list 2 {d TAIL g BIAS s VSS}] \
+            C [list 16 {d FB g BIAS s DEGEN}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with fixed {
+        set x [resistor $w $l $x FIXED FB VSS]
+    }
+    foreach {kind size pins} $switches {
+        incr x $gap
+        dict with size {
+            set x [mos $kind $w $l $nf $x $pins]
+        }
+    }
+
+    # Error amplifier and pass device at the right, next to the links of
+    # GATE and MIRROR
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d MIRROR g MIRROR s HEAD}] B [list $w {d GATE g MIRROR s HEAD}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d MIRROR g SENSE s TAIL}] B [list $w {d GATE g VCM s TAIL}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with pulldown {
+        set x [mos nfet $w $l $nf $x {d GATE g ENB s VSS b VSS}]
+    }
+    incr x $gap
+    set pass_left $x
+    dict with pass {
+        set x [mos pfet [expr {double($w) / $nf}] $l $nf $x {d VTOP g GATE s VDD b VDD}]
+    }
+    incr x $gap
+    dict with miller {
+        set x [resistor $w $l $x MILLER GATE VSS]
+    }
+
+    # Miller capacitor over the pass device
+    dict with miller_capacitor {
+        mim $w $l [expr {($pass_left + $x) / 2}] 0 MILLER VTOP
+    }
+    finish hoalif_top {VDD VSS VCM PB EN ENB SENSE VTOP FB REPLICA}
+}
+
+# Window detector
+proc window {} {
+    set tail {w 4 l 1 nf 1}
+    set pair {kind pfet w 8 l 1 pattern dABBAd dummy 4}
+    set mirror {kind nfet w 2 l 2 pattern dABBAd dummy 1 body VSS}
+    set degeneration {w 0.35 l 250}
+    set disable {w 1 l 0.15 nf 1}
+    set timer {
+        pfet {w 1 l 1 nf 1} {d TIM g PB s VDD b VDD}
+        nfet {w 1 l 0.15 nf 1} {d TIM g DHB s VSS b VSS}
+        nfet {w 1 l 0.15 nf 1} {d TIM g DLA s VSS b VSS}
+        pfet {w 1 l 0.15 nf 1} {d TIM g EN s VDD b VDD}
+    }
+    set logic {
+        pfet {w 1 l 0.15 nf 1} {d SCP g TIM s VDD b VDD}
+        pfet {w 1 l 0.15 nf 1} {d TIMB g TIM s SCP b VDD}
+        pfet {w 0.5 l 0.15 nf 1} {d SCP g TIMB s VSS b VDD}
+        nfet {w 0.5 l 0.15 nf 1} {d SCN g TIM s VSS b VSS}
+        nfet {w 0.5 l 0.15 nf 1} {d TIMB g TIM s SCN b VSS}
+        nfet {w 0.5 l 0.15 nf 1} {d SCN g TIMB s VDD b VSS}
+        pfet {w 2 l 0.15 nf 1} {d HNM g HOLD s VDD b VDD}
+        pfet {w 2 l 0.15 nf 1} {d HOLDN g TIMB s HNM b VDD}
+        nfet {w 0.5 l 0.15 nf 1} {d HOLDN g HOLD s VSS b VSS}
+        nfet {w 0.5 l 0.15 nf 1} {d HOLDN g TIMB s VSS b VSS}
+        pfet {w 4 l 0.15 nf 1} {d HOLDI g HOLDN s VDD b VDD}
+        nfet {w 2 l 0.15 nf 1} {d HOLDI g HOLDN s VSS b VSS}
+    }
+    set timer_capacitor {w 32 l 32}
+    set gap 500
+
+    begin hoalif_window
+
+    # High comparator
+    set x 0
+    dict with tail {
+        set x [mos pfet $w $l $nf $x {d THI g PB s VDD b VDD}]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d DHA g REF s THI}] B [list $w {d DHB g VREP s SHB}]]
+        set x [group $kind $l $pattern $devices $dummy THI $x]
+    }
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d DHA g DHA s VSS}] B [list $w {d DHB g DHA s VSS}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with disable {
+        set x [mos nfet $w $l $nf $x {d DHB g ENB s VSS b VSS}]
+    }
+
+    # Degeneration of both comparators, one array
+    incr x $gap
+    dict with degeneration {
+        set x [resistor $w $l $x THI SHB VSS]
+        set x [resistor $w $l $x TLO SLA VSS]
+    }
+
+    # Low comparator, mirrored
+    incr x $gap
+    dict with disable {
+        set x [mos nfet $w $l $nf $x {d DLA g ENB s VSS b VSS}]
+    }
+    incr x $gap
+    dict with mirror {
+        set devices [dict create A [list $w {d DLB g DLB s VSS}] B [list $w {d DLA g DLB s VSS}]]
+        set x [group $kind $l $pattern $devices $dummy $body $x]
+    }
+    incr x $gap
+    dict with pair {
+        set devices [dict create A [list $w {d DLA g REF s SLA}] B [list $w {d DLB g VREP s TLO}]]
+        set x [group $kind $l $pattern $devices $dummy TLO $x]
+    }
+    incr x $gap
+    dict with tail {
+        set x [mos pfet $w $l $nf $x {d TLO g PB s VDD b VDD}]
+    }
+
+    # Timer, Schmitt trigger and the internal HOLD
+    foreach {kind size pins} [concat $timer $logic] {
+        incr x $gap
+        dict with size {
+            set x [mos $kind $w $l $nf $x $pins]
+        }
+    }
+    lassign [row_extent] x1 y1 x2 y2
+    dict with timer_capacitor {
+        mim $w $l [expr {($x1 + $x2) / 2}] 0 TIM VSS
+    }
+    finish hoalif_window {VDD VSS REF VREP PB EN ENB HOLD HOLDI}
+}
+
+# Core: the quad and the four boosters in ring order, the offset loops, the
+# load top and the window detector below. The cells share only VSS, which is labelled on each
+# one's bus.
 proc core {} {
     global cell_box port_spot
     set gap 2000
@@ -828,6 +1018,7 @@ proc core {} {
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_load}
         {hoalif_bias}
+        {hoalif_top hoalif_window}
     }
     set y 0
     foreach row $rows {
@@ -863,6 +1054,8 @@ if {[catch {
     offset_loop
     complex_load
     bias
+    load_top
+    window
     core
     set cell $env(LAYOUT_CELL)
     load $cell -silent
