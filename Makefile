@@ -23,7 +23,6 @@ FLOW_SOURCES = rtl/hoalif_seq.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc)
 
 # Drawn core
 LAYOUT_CELLS = hoalif_input_quad hoalif_booster hoalif_offset_loop hoalif_load hoalif_bias hoalif_top hoalif_window hoalif_core
-LAYOUT_CELLS = hoalif_input_quad hoalif_booster hoalif_offset_loop hoalif_load hoalif_bias hoalif_top hoalif_window hoalif_core
 LAYOUT = $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYER_COLOURS = $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp

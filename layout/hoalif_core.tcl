@@ -819,8 +819,9 @@ proc bias {} {
 }
 
 # Core: the quad and the four boosters in ring order, the offset loops below
-# them, then the load and the bias. The cells share only VSS, which is
-# labelled on each one's bus.
+# them, then the bias beside the window detector and the top beside the load,
+# the pairs whose widths fill the rows above. The cells share only VSS, which
+# is labelled on each one's bus.
 # Load top
 proc load_top {} {
     set degeneration {w 1.41 l 320}
@@ -1016,9 +1017,8 @@ proc core {} {
         {hoalif_input_quad hoalif_booster hoalif_booster hoalif_booster hoalif_booster}
         {hoalif_offset_loop hoalif_offset_loop}
         {hoalif_offset_loop hoalif_offset_loop}
-        {hoalif_load}
-        {hoalif_bias}
-        {hoalif_top hoalif_window}
+        {hoalif_bias hoalif_window}
+        {hoalif_top hoalif_load}
     }
     set y 0
     foreach row $rows {
