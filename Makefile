@@ -1,7 +1,7 @@
 # Hoalif build
 
 CELLS = hoalif_input_quad hoalif_booster hoalif_load hoalif_offset_loop hoalif_bias hoalif_top hoalif_window
-BENCHES = ac noise offset wakeup supply powerdown stability offsetstep boostnoise vddsweep regulator swing preset recover
+BENCHES = ac noise offset wakeup supply powerdown stability offsetstep boostnoise vddsweep regulator swing preset recover psrr
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A

@@ -35,7 +35,7 @@ XPSQN xdut.gqn IQN xdut.xcore.xbqn.tail xdut.xcore.xbqn.tail pfet_probe w={pair_
 
 * load-top pass device, CG devices, followers and their sinks (hoalif_top,
 * hoalif_input_quad, hoalif_load)
-XPASS xdut.xcore.vtop xdut.xcore.xtop.gate VDD VDD pfet_probe w=80 l=0.5 nf=8
+XPASS xdut.xcore.vtop xdut.xcore.xtop.gate VDD VDD pfet_probe w=240 l=0.35 nf=24
 XCGIP OIP xdut.gip IIP 0 nfet_probe w=20 l=1 nf=2
 XCGIN OIN xdut.gin IIN 0 nfet_probe w=20 l=1 nf=2
 XCGQP OQP xdut.gqp IQP 0 nfet_probe w=20 l=1 nf=2

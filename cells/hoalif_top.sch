@@ -83,7 +83,7 @@ N 170 -20 250 -20 {lab=VSS}
 C {devices/lab_pin.sym} 250 -20 0 1 {name=l24 lab=VSS}
 T {Tail, a copy of the bias diode MTD, about 0.75 uA.} 230 -40 0 0 0.2 0.2 {}
 T {Pass device} 840 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPASS W=80 L=0.5 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPASS W=240 L=0.35 nf=24 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -92,8 +92,9 @@ C {devices/lab_pin.sym} 920 -330 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l27 lab=VTOP}
 N 920 -300 1000 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1000 -300 0 1 {name=l28 lab=VDD}
-T {Wide so that it stays near saturation with 0.1 V
-across it at 1.62 V and 85 C (about 35 uA).} 1000 -320 0 0 0.2 0.2 {}
+T {Wide and short, so that with VTOP at 1.49 V at 1.62 V
+and 85 C (about 35 uA, near weak inversion) it keeps
+50 mV above V_dsat. W 80 at L 0.5 kept 25 mV.} 1000 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -120 2 0 {name=RMIL W=1.41 L=20 model=res_high_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
 C {devices/lab_pin.sym} 900 -150 0 1 {name=l29 lab=GATE}

@@ -837,7 +837,7 @@ proc load_top {} {
     set mirror {kind pfet w 2 l 2 pattern dABBAd dummy 1 body VDD}
     set pair {kind nfet w 4 l 2 pattern dABBAd dummy 2 body VSS}
     set pulldown {w 1 l 0.15 nf 1}
-    set pass {w 80 l 0.5 nf 8}
+    set pass {w 240 l 0.35 nf 24}
     set miller {w 1.41 l 20}
     set miller_capacitor {w 25 l 25}
     set gap 500

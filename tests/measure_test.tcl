@@ -1115,6 +1115,59 @@ if {[catch {
     file delete $folder/margin_hold.txt
     check_failure "second file missing" [run_post post_margin.tcl $folder {} margin_sweep.txt margin_hold.txt]
 
+    puts "== post_psrr"
+
+    # Supply gains as complex scripts of f: I rises 20 dB a decade, Q is flat
+    # and the common mode falls past 1 MHz, so each frequency has its own worst
+    proc write_psrr {path grid names} {
+        set rows {}
+        foreach f $grid {
+            set x [expr {$f / 1e6}]
+            set d [expr {1.0 + $x * $x}]
+            set values [dict create \
+                vdi [list 0.0 [expr {1e-3 * $f / 1e5}]] \
+                vdq [list -2e-3 0.0] \
+                vcmo [list [expr {0.1 / $d}] [expr {-0.1 * $x / $d}]]]
+            set row [list $f]
+            foreach name $names {
+                lappend row {*}[dict get $values $name]
+            }
+            lappend rows $row
+        }
+        set header {frequency}
+        foreach name $names {
+            lappend header $name $name
+        }
+        write_wrdata $path $header $rows
+    }
+
+    set folder [new_folder psrr]
+    set grid [log_grid 1e4 1e7 100]
+    write_psrr $folder/psrr.txt $grid {vdi vdq vcmo}
+    set q_db [expr {20.0 * log10(2e-3)}]
+    set i_db [expr {20.0 * log10(2e-2)}]
+    set cm_low [expr {-20.0 - 10.0 * log10(1.01)}]
+    set cm_high [expr {-20.0 - 10.0 * log10(5.0)}]
+    check_figures "I pair worst at 2 MHz, Q pair at 100 kHz" [run_post post_psrr.tcl $folder] [list \
+            diff_100khz_db $q_db 0.01 diff_2mhz_db $i_db 0.01 diff_db $i_db 0.01 \
+            cm_100khz_db $cm_low 0.01 cm_2mhz_db $cm_high 0.01 cm_db $cm_low 0.01]
+    write_psrr $folder/psrr.txt $grid {vcmo vdq vdi}
+    check_figures "columns in another order" [run_post post_psrr.tcl $folder] [list \
+            diff_100khz_db $q_db 0.01 diff_2mhz_db $i_db 0.01 cm_db $cm_low 0.01]
+    write_psrr $folder/psrr.txt [log_grid 1e4 1e7 10] {vdi vdq vcmo}
+    check_failure "10 points a decade" [run_post post_psrr.tcl $folder]
+    write_psrr $folder/psrr.txt [log_grid 1e4 1e6 100] {vdi vdq vcmo}
+    check_failure "sweep stops under 2 MHz" [run_post post_psrr.tcl $folder]
+    write_psrr $folder/psrr.txt $grid {vdi vcmo}
+    check_failure "no Q pair" [run_post post_psrr.tcl $folder]
+    write_wrdata $folder/psrr.txt {frequency vdi vdq vdq vcmo vcmo} \
+            [lmap f $grid {list $f 1e-3 1e-3 0.0 0.1 0.0}]
+    check_failure "real I pair" [run_post post_psrr.tcl $folder]
+    copy_case wrdata_non_numeric.txt $folder psrr.txt
+    check_failure "non-numeric sweep" [run_post post_psrr.tcl $folder]
+    file delete $folder/psrr.txt
+    check_failure "missing sweep" [run_post post_psrr.tcl $folder]
+
     puts "== post_recover"
 
     # Each channel's tone and common mode as functions of the time since the pulse
