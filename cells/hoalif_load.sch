@@ -26,29 +26,92 @@ C {devices/ipin.sym} -600 -640 0 0 {name=p17 lab=VTOP}
 C {devices/opin.sym} -480 -740 0 0 {name=p15 lab=REF}
 
 T {Load resistors} -60 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -900 2 0 {name=RLIP W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 0 -930 0 1 {name=l1 lab=VTOP}
-C {devices/lab_pin.sym} 0 -870 0 1 {name=l2 lab=OIP}
-C {devices/lab_pin.sym} 20 -900 0 1 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -900 2 0 {name=RLIN W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 400 -930 0 1 {name=l4 lab=VTOP}
-C {devices/lab_pin.sym} 400 -870 0 1 {name=l5 lab=OIN}
-C {devices/lab_pin.sym} 420 -900 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 -900 2 0 {name=RLQP W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 800 -930 0 1 {name=l7 lab=VTOP}
-C {devices/lab_pin.sym} 800 -870 0 1 {name=l8 lab=OQP}
-C {devices/lab_pin.sym} 820 -900 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 -900 2 0 {name=RLQN W=0.35 L=69.6 model=res_high_po spiceprefix=X mult=1
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"}
-C {devices/lab_pin.sym} 1200 -930 0 1 {name=l10 lab=VTOP}
-C {devices/lab_pin.sym} 1200 -870 0 1 {name=l11 lab=OQN}
-C {devices/lab_pin.sym} 1220 -900 0 1 {name=l12 lab=VSS}
-T {R_L, 70 kohm from the regulated top. Narrow, because
-the narrow res_high_po spreads less over the corners,
-so the CG current V_TOP - VCM over R_L spreads less too.} 1500 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -900 2 0 {name=RLIP1 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 0 -930 0 1 {name=l1002 lab=VTOP}
+C {devices/lab_pin.sym} 0 -870 0 1 {name=l1003 lab=VTOP_OIP_1}
+C {devices/lab_pin.sym} 20 -900 0 1 {name=l1004 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 90 -900 2 0 {name=RLIP2 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 90 -930 0 1 {name=l1005 lab=VTOP_OIP_1}
+C {devices/lab_pin.sym} 90 -870 0 1 {name=l1006 lab=VTOP_OIP_2}
+C {devices/lab_pin.sym} 110 -900 0 1 {name=l1007 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 180 -900 2 0 {name=RLIP3 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 180 -930 0 1 {name=l1008 lab=VTOP_OIP_2}
+C {devices/lab_pin.sym} 180 -870 0 1 {name=l1009 lab=VTOP_OIP_3}
+C {devices/lab_pin.sym} 200 -900 0 1 {name=l1010 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 270 -900 2 0 {name=RLIP4 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 270 -930 0 1 {name=l1011 lab=VTOP_OIP_3}
+C {devices/lab_pin.sym} 270 -870 0 1 {name=l1012 lab=OIP}
+C {devices/lab_pin.sym} 290 -900 0 1 {name=l1013 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -900 2 0 {name=RLIN1 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 400 -930 0 1 {name=l1014 lab=VTOP}
+C {devices/lab_pin.sym} 400 -870 0 1 {name=l1015 lab=VTOP_OIN_1}
+C {devices/lab_pin.sym} 420 -900 0 1 {name=l1016 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 490 -900 2 0 {name=RLIN2 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 490 -930 0 1 {name=l1017 lab=VTOP_OIN_1}
+C {devices/lab_pin.sym} 490 -870 0 1 {name=l1018 lab=VTOP_OIN_2}
+C {devices/lab_pin.sym} 510 -900 0 1 {name=l1019 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 580 -900 2 0 {name=RLIN3 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 580 -930 0 1 {name=l1020 lab=VTOP_OIN_2}
+C {devices/lab_pin.sym} 580 -870 0 1 {name=l1021 lab=VTOP_OIN_3}
+C {devices/lab_pin.sym} 600 -900 0 1 {name=l1022 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 670 -900 2 0 {name=RLIN4 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 670 -930 0 1 {name=l1023 lab=VTOP_OIN_3}
+C {devices/lab_pin.sym} 670 -870 0 1 {name=l1024 lab=OIN}
+C {devices/lab_pin.sym} 690 -900 0 1 {name=l1025 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -900 2 0 {name=RLQP1 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 800 -930 0 1 {name=l1026 lab=VTOP}
+C {devices/lab_pin.sym} 800 -870 0 1 {name=l1027 lab=VTOP_OQP_1}
+C {devices/lab_pin.sym} 820 -900 0 1 {name=l1028 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 890 -900 2 0 {name=RLQP2 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 890 -930 0 1 {name=l1029 lab=VTOP_OQP_1}
+C {devices/lab_pin.sym} 890 -870 0 1 {name=l1030 lab=VTOP_OQP_2}
+C {devices/lab_pin.sym} 910 -900 0 1 {name=l1031 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 -900 2 0 {name=RLQP3 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 980 -930 0 1 {name=l1032 lab=VTOP_OQP_2}
+C {devices/lab_pin.sym} 980 -870 0 1 {name=l1033 lab=VTOP_OQP_3}
+C {devices/lab_pin.sym} 1000 -900 0 1 {name=l1034 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1070 -900 2 0 {name=RLQP4 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 1070 -930 0 1 {name=l1035 lab=VTOP_OQP_3}
+C {devices/lab_pin.sym} 1070 -870 0 1 {name=l1036 lab=OQP}
+C {devices/lab_pin.sym} 1090 -900 0 1 {name=l1037 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -900 2 0 {name=RLQN1 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 1200 -930 0 1 {name=l1038 lab=VTOP}
+C {devices/lab_pin.sym} 1200 -870 0 1 {name=l1039 lab=VTOP_OQN_1}
+C {devices/lab_pin.sym} 1220 -900 0 1 {name=l1040 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1290 -900 2 0 {name=RLQN2 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 1290 -930 0 1 {name=l1041 lab=VTOP_OQN_1}
+C {devices/lab_pin.sym} 1290 -870 0 1 {name=l1042 lab=VTOP_OQN_2}
+C {devices/lab_pin.sym} 1310 -900 0 1 {name=l1043 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 -900 2 0 {name=RLQN3 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 1380 -930 0 1 {name=l1044 lab=VTOP_OQN_2}
+C {devices/lab_pin.sym} 1380 -870 0 1 {name=l1045 lab=VTOP_OQN_3}
+C {devices/lab_pin.sym} 1400 -900 0 1 {name=l1046 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1470 -900 2 0 {name=RLQN4 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
+C {devices/lab_pin.sym} 1470 -930 0 1 {name=l1047 lab=VTOP_OQN_3}
+C {devices/lab_pin.sym} 1470 -870 0 1 {name=l1048 lab=OQN}
+C {devices/lab_pin.sym} 1490 -900 0 1 {name=l1049 lab=VSS}
+T {R_L, 70 kohm from the regulated top, as the drawn array's four
+units of 16.7 um in series. Each unit has its own contact resistance,
+so four units of 17.4 um read 4 % above one device of 69.6 um; 16.7 um
+gives that device's resistance. Narrow, because the narrow res_high_po
+spreads less over the corners, so the CG current V_TOP - VCM over R_L
+spreads less too.} 1500 -920 0 0 0.2 0.2 {}
 
 T {Gate capacitors} -60 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=CGIP W=29.2 L=8 nf=1 mult=1

@@ -562,8 +562,8 @@ proc offset_loop {} {
 # Complex load. R_L and R_X share one array of 0.35 um units, each R_L four
 # units in series around the R_X, so that their ratio holds over a gradient.
 proc complex_load {} {
-    set resistors {w 0.35 pattern dABCDDCBAEGHFABCDDCBAd dummy 17.4 body VSS}
-    set load_length 69.6
+    set resistors {w 0.35 pattern dABCDDCBAEGHFABCDDCBAd dummy 16.7 body VSS}
+    set load_length 66.8
     set cross_length 16.9
     set capacitor {kind nfet w 29.2 l 8 pattern dABCDDCBAd dummy 16 body VSS}
     set follower {kind nfet w 20 l 1 pattern dABCDDCBAd dummy 10 body VSS}
