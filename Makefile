@@ -154,7 +154,7 @@ CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,sf_cold_low_supply,fs_cold_low
 
 crossings: netlists rtl
 	$(call require,signoff ngspice)
-	signoff sim crossings/hoalif_crossings.toml ac stability wakeup vddsweep \
+	signoff sim crossings/hoalif_crossings.toml ac stability wakeup vddsweep regulator swing \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 
 # Redraw the committed plots from runs of their own, outside CI
@@ -250,7 +250,7 @@ model-sweeps: netlists layout
 
 # Datasheet results, outside CI: every bench of the datasheet's table at the
 # four corners, once on the extracted core and once on its schematics
-DATASHEET_BENCHES = ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep
+DATASHEET_BENCHES = ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep swing psrr
 DATASHEET_CORNERS = tt,ss_hot,ff_cold,ss_cold
 DATASHEET_SIM = $(SIM) $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) --samples 0 -j 2
 

@@ -90,6 +90,17 @@ let op_cm = (v(oip) + v(oin) + v(oqp) + v(oqn)) / 4
 let op_worst_mv = 1e3 * vecmax(abs(deviation))
 echo "vcm_op = $&op_cm"
 echo "op_worst_mv = $&op_worst_mv"
+
+* the CG sources' DC level, which the mixer's outputs sit at
+let sources = vector(4)
+let sources[0] = v(iip)
+let sources[1] = v(iin)
+let sources[2] = v(iqp)
+let sources[3] = v(iqn)
+let cg_source_min_v = vecmin(sources)
+let cg_source_max_v = vecmax(sources)
+echo "cg_source_min_v = $&cg_source_min_v"
+echo "cg_source_max_v = $&cg_source_max_v"
 foreach k ip in qp qn
   let current = 1e6 * @r.xrl{$k}.rbody[i]
   echo "icg_{$k}_ua = $&current"

@@ -33,6 +33,15 @@ namespace eval datasheet {
         shunt_saturation          "Shunt V_DS − V_dsat, 1.62 to 1.98 V, mV"        "≥ 50"                vddsweep   %.0f  single
         pair_saturation           "Booster pair V_SD − V_dsat, 1.62 to 1.98 V, mV" "≥ 50"                vddsweep   %.0f  single
         tail_saturation           "Booster tail V_SD − V_dsat, 1.62 to 1.98 V, mV" "≥ 50"                vddsweep   %.0f  single
+        cg_saturation             "CG V_DS − V_dsat, 1.62 to 1.98 V, mV"           "≥ 50"                vddsweep   %.0f  single
+        follower_saturation       "Follower V_DS − V_dsat, 1.62 to 1.98 V, mV"     "≥ 50"                vddsweep   %.0f  single
+        sink_saturation           "Follower sink V_DS − V_dsat, 1.62 to 1.98 V, mV" "≥ 50"               vddsweep   %.0f  single
+        mirror_saturation         "Offset mirror V_SD − V_dsat, 1.62 to 1.98 V, mV" "≥ 50"               vddsweep   %.0f  single
+        pass_saturation           "Pass device V_SD − V_dsat, 1.62 to 1.98 V, mV"  "≥ 50"                vddsweep   %.0f  single
+        window_saturation         "Window tail V_DS − V_dsat, 1.62 to 1.98 V, mV"  "≥ 50"                vddsweep   %.0f  single
+        preset_saturation         "Preset driver |V_DS| − |V_dsat| in HOLD, mV"    "≥ 50"                vddsweep   %.0f  single
+        output_swing              "Output swing, 1 dB level, 2 and 2.5 MHz, mV"    "≥ 100"               swing      %.1f  single
+        supply_rejection          "Supply rejection, differential, dB"            "≤ −30"               psrr       %.1f  single
     }
 }
 

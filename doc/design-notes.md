@@ -395,3 +395,29 @@ The channel's VREP is 0.281, 0.289, 0.266 and 0.233 V at the four corners, with 
 ## The return from the latched states moved by one hold
 
 With both cells drawn, the recover bench at tt prints 6 µs from the upper latched state and 3.5 µs from the lower one, against 3.5 and 5 µs with only the top drawn. The 5 µs kick retriggers the window, so the channel leaves HOLD one full hold after the last fault. The longer extracted hold ended the upper channel's first HOLD at 6.07 µs, just after the kick (6.02 µs), and the second HOLD then ran to 11.05 µs instead of 8.81 µs (HOLDI written from the same deck, run by hand). The row allows 25 µs.
+
+# Repairs after the review of the signed-off channel
+
+Runs named here are `signoff sim signoff/hoalif.toml BENCH --corner CORNER --samples N` on the sources of the commit that made the change.
+
+## The offset loop's small devices left outputs 26 mV from VCM
+
+Over 80 mismatch samples the outputs lay up to 26.4 mV from VCM, from the offset transconductor's W 1, L 4 sense pair, rotation pair and mirror. They are now W 8, L 8, which keeps them in weak inversion at their 70 nA tails. The larger sense gate adds about 0.13 pF to each output, so the load's gate capacitors went from W 32 to W 29.2 to keep each output's total. With the load still a schematic, the ac bench over 20 samples put the outputs at most 5.5 mV (tt), 6.6 mV (ff_cold) and 11.2 mV (ss_cold) from VCM, of which 6.0 mV at ss_cold is the nominal's own.
+
+The larger devices slowed the offset loops' settling after HOLD's release from 3.8, 5.5, 2.6 and 4.7 µs to 6.5, 8.2, 5.6 and 7.3 µs at tt, ss_hot, ff_cold and ss_cold (offsetstep, limit 10 µs), and the wake-up at ss_cold from 8 to 11 µs. The mirror's gate capacitance at its 70 nA is a pole near the loop's crossover; that is an estimate from the sizes and was not run apart.
+
+## The pass device kept 25 mV above V_dsat at ss_hot
+
+The supply sweep, extended to every device that must stay saturated, read the load top's W 80, L 0.5 pass device 24.8 mV above V_dsat at 1.62 V and ss_hot (vddsweep, extracted top), against the 50 mV row. At about 35 µA it is near weak inversion, where V_dsat falls slowly with width. On the schematics at ss_hot it read 27.0 mV as drawn, 50.3 mV at W 160, L 0.25, 55.4 mV at W 240, L 0.25, 55.5 mV at W 320, L 0.5 and 57.9 mV at W 240, L 0.15. Lowering VTOP instead would have cut the CG current and the swing at ss_hot.
+
+The pass device is now W 240 in 24 fingers of L 0.35. At L 0.25 the generated 24-finger device broke the metal1 spacing (3528 met1.2 errors in Magic), and at L 0.35 it passes. Extracted at ss_hot it keeps 52.3 mV, and the regulator bench reads 63.3 degrees at 630 kHz there.
+
+## Three fixes of one resistor proc
+
+The branches that drew the bias, the top and the window detector each met the same DRC errors at an unfolded resistor, whose generated cell already has its contacts, and each changed the `resistor` proc in its own way. The merged proc draws metal1 over each end and its own cuts only where the generator left none. DRC and LVS of all eight cells pass with it (`signoff run signoff/hoalif_core.toml`).
+
+## Four contacts on R_L narrowed the band at ss_hot
+
+With the load drawn, the ac bench at ss_hot read 0.646 MHz of bandwidth, under the 0.7 MHz row, and 1.564 MHz (the load's schematic: 0.734 and 1.604 MHz). The drawn array makes each R_L of four 17.4 µm units in series, and each unit has its own contact resistance: at ss_hot the four read 83.1 kΩ against 79.9 kΩ for one 69.6 µm device (an operating point of the two, run by hand with the run's models). The complex pole's damping is the difference of 1/R_L and the boosters' lag, so 4 % more R_L took 9 % of the bandwidth. In a copy of the run with the load's wiring capacitance deleted, the four units gave 0.667 MHz and one 69.6 µm device gave 0.734 MHz; the wiring took the other 3 %.
+
+The units are now 16.7 µm, which gives one 69.6 µm device's resistance, and the schematic draws R_L as the same four units. The ac bench reads 0.852, 0.710, 1.119 and 0.876 MHz at tt, ss_hot, ff_cold and ss_cold. The 0.710 MHz at ss_hot is within 1.5 % of its row.
