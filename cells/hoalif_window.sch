@@ -17,7 +17,7 @@ C {devices/ipin.sym} -600 -400 0 0 {name=p7 lab=ENB}
 C {devices/ipin.sym} -600 -380 0 0 {name=p8 lab=HOLD}
 C {devices/opin.sym} -480 -360 0 0 {name=p9 lab=HOLDI}
 
-T {High comparator, fires above VREP + 0.12 V} -40 -460 0 0 0.3 0.3 {}
+T {High comparator, fires 150 to 185 mV above VREP} -40 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MHT W=4 L=1 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -51,7 +51,9 @@ C {devices/lab_pin.sym} 0 -90 0 1 {name=l13 lab=THI}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l14 lab=SHB}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l15 lab=VSS}
 T {About 240 kohm in the VREP side: the pair
-balances at REF = VREP + I R / 2, about 0.12 V.} 60 -20 0 0 0.2 0.2 {}
+balances at REF = VREP + I R / 2, about 0.13 V, and
+MHB's body effect adds about 0.03 V (core_window:
+150 to 185 mV over the corners).} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MHD W=2 L=2 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -80,7 +82,7 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l27 lab=VSS}
 T {No fault while EN is low.} 60 220 0 0 0.2 0.2 {}
 
-T {Low comparator, fires below VREP - 0.12 V} 1160 -460 0 0 0.3 0.3 {}
+T {Low comparator, fires 150 to 190 mV below VREP} 1160 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MLT W=4 L=1 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -105,7 +107,9 @@ C {devices/lab_pin.sym} 1800 -330 0 1 {name=l36 lab=TLO}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l37 lab=SLA}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l38 lab=VSS}
 T {About 240 kohm in the REF side: the pair
-balances at REF = VREP - I R / 2, about 0.12 V.} 1860 -260 0 0 0.2 0.2 {}
+balances at REF = VREP - I R / 2, about 0.13 V, and
+the body effect adds to it (core_window: 150 to
+190 mV below VREP over the corners).} 1860 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=MLB W=8 L=1 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -152,8 +156,9 @@ C {devices/lab_pin.sym} 2380 -300 0 0 {name=l55 lab=PB}
 C {devices/lab_pin.sym} 2420 -330 0 1 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 2420 -270 0 1 {name=l57 lab=TIM}
 C {devices/lab_pin.sym} 2420 -300 0 1 {name=l58 lab=VDD}
-T {0.24 uA into CT: TIM reaches VDD / 2 about
-7 us after the last fault, which covers the preset
+T {About 0.6 uA into CT just after a fault: TIM
+reaches the Schmitt trigger 4.3 to 5.3 us after the
+last fault (core_window), which covers the preset
 from either latched state.} 2460 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -300 0 0 {name=CT model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -330 0 0 {name=l59 lab=TIM}

@@ -2,7 +2,7 @@
 
 Hoalif is the quadrature low-IF baseband of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It takes the I and Q currents of a passive mixer into four gm-boosted common-gate (CG) inputs and forms a first-order complex band-pass at 2 MHz with 1 MHz of bandwidth on a resistor and capacitor load. A slow offset loop per output sinks the mixer's DC current in a shunt device at the CG source, so that a few millivolts at an input do not unbalance the loads. A SystemVerilog sequencer wakes the channel from power-down in a defined time.
 
-The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by itself from its latched states, and meets every transistor row of the specification at the four corners and over 20 mismatch samples each, with the input quad, boosters and offset loops drawn in Magic and simulated extracted. A real-number model of the channel agrees with the extracted transistors on centre gain within 0.15 dB at every corner, and the sequencer is routed on sky130_fd_sc_hd and co-simulated as a gate-level netlist in the wake-up bench. The [datasheet](doc/datasheet.md) is the user guide.
+The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by itself from its latched states, and meets every transistor row of the specification at the four corners and over 20 mismatch samples each, with every analog block drawn in Magic and simulated from its extracted layout. A real-number model of the channel agrees with the extracted transistors on centre gain within 0.15 dB at every corner, and the sequencer is routed on sky130_fd_sc_hd and co-simulated as a gate-level netlist in the wake-up bench. The [datasheet](doc/datasheet.md) is the user guide.
 
 ## Block diagram
 
@@ -28,13 +28,13 @@ The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by it
 |---|---|---|---|
 | Input quad | `cells/hoalif_input_quad.sch` | four nfet_01v8 CG devices, 20/1 µm | drawn, common centroid with dummies |
 | Booster (x4) | `cells/hoalif_booster.sch` | 300/1 µm pfet pair with its well on the tail, degenerated 16/4 µm nfet mirror, 2.05 pF compensation with a 22.7 kΩ lead resistor | drawn, interdigitated pair and mirror |
-| Complex load | `cells/hoalif_load.sch` | 70 kΩ R_L from VTOP, nfet gate load capacitors, followers with drain and sink switches, 17.8 kΩ R_X, the follower-mean divider with its δ sink and HOLD selector | schematic |
-| Offset loop (x4) | `cells/hoalif_offset_loop.sch` | transconductor with a rotation pair at 70 nA tails, 3.9 pF loop capacitor, HOLD preset switch, 32/2 µm shunt with 12 kΩ degeneration, 300 kHz low-pass of its own output | drawn, common-centroid pairs |
-| Load top | `cells/hoalif_top.sch` | regulator (error amplifier and PMOS pass device) for VTOP, its fixed and temperature-rising parts, the switched copy for the preset replica | schematic |
-| Bias | `cells/hoalif_bias.sch` | IREF mirrors, the HOLD reference replica, the 10 µA HOLD preset driver with its replica shunt, the HOLD feed into the CG sources, EN and HOLD inverters, power-down switches | schematic |
-| Window detector | `cells/hoalif_window.sch` | two comparators on REF against VREP, a 7 µs timer with a Schmitt trigger, the internal HOLD | schematic |
+| Complex load | `cells/hoalif_load.sch` | 70 kΩ R_L from VTOP as four 16.7 µm units, nfet gate load capacitors, followers with drain and sink switches, 17.8 kΩ R_X, the follower-mean divider with its δ sink and HOLD selector | drawn, the four R_L and four R_X in one interdigitated array with dummies, the gate capacitors, followers and sinks common centroid, the divider as one array |
+| Offset loop (x4) | `cells/hoalif_offset_loop.sch` | transconductor with W 8, L 8 pairs and mirror at 70 nA tails, 3.9 pF loop capacitor, HOLD preset switch, 32/2 µm shunt with 12 kΩ degeneration, 300 kHz low-pass of its own output | drawn, common-centroid pairs |
+| Load top | `cells/hoalif_top.sch` | regulator (error amplifier and a W 240, L 0.35 PMOS pass device) for VTOP, its fixed and temperature-rising parts, the switched copy for the preset replica | drawn, interdigitated amplifier pair and mirror, the replica string's segments turned to meet on one side |
+| Bias | `cells/hoalif_bias.sch` | IREF mirrors, the HOLD reference replica, the 10 µA HOLD preset driver with its replica shunt, the HOLD feed into the CG sources, EN and HOLD inverters, power-down switches | drawn, the IREF mirror interdigitated in 5 µm units, the driver pair, driver mirror and HOLD feeds interdigitated |
+| Window detector | `cells/hoalif_window.sch` | two comparators on REF against VREP that trip 150 to 190 mV from it, a timer of 4.3 to 5.3 µs with a Schmitt trigger, the internal HOLD (`core_window`) | drawn |
 | Channel | `spice/hoalif_channel.spice`, `spice/hoalif_channel_body.spice` | hand-written top that wires the blocks | — |
-| Core | `layout/hoalif_core.tcl` | Magic script that draws the quad, the booster and the offset loop and places them as `hoalif_core` | — |
+| Core | `layout/hoalif_core.tcl` | Magic script that draws every analog block from the kit's generators and places them as `hoalif_core` | — |
 | Sequencer | `rtl/hoalif_seq.sv`, `flow/` | two-flop wake synchroniser, N_HOLD = 5 and N_SETTLE = 12 counts at 1 MHz | routed on sky130_fd_sc_hd by the stock OpenROAD flow, 60 × 60 µm |
 | Model | `model/hoalif_model.sv` | real-number model of the complex pole per output, the image response and the wake-up | — |
 
@@ -104,9 +104,9 @@ The sequencer also needs Yosys, OpenROAD and the stock OpenROAD flow scripts at 
 |---|---|
 | `make` | netlists the cells into `build/`, compiles the sequencer, draws the core and runs every bench once at the typical corner |
 | `make test` | builds from source, runs the measurement tests, runs `signoff run` on `signoff/hoalif_core.toml` and `signoff/hoalif.toml` over every corner and prints `signoff/pending` |
-| `make layout` | draws the input quad, the booster, the offset loop and the core into `build/layout/` with Magic |
+| `make layout` | draws every analog block and the core into `build/layout/` with Magic |
 | `make core` | signs off the drawn cells alone (DRC, LVS and one row on each block) |
-| `make crossings` | runs the ac, stability, wakeup and vddsweep benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
+| `make crossings` | runs the ac, stability, wakeup, vddsweep, regulator and swing benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
 | `make vddsweep` | the supply sweep of the saturation margins, at the typical corner |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow/` and writes the routed netlist that the wake-up bench co-simulates (`make rtl` does this too) |
 | `make logic` | runs the sequencer's self-checking testbench around the model in Icarus |

@@ -20,7 +20,7 @@ While HOLD is high the followers are off, so each R_X carries no current, while 
 
 At 1.62 V and −40 °C the first cut had a DC state with the outputs at VDD, in which the follower mean lifts the boosters' reference REF out of the pair's range, and a blocker could leave the outputs near VSS for tens of microseconds.
 
-The window detector, `hoalif_window`, compares REF with VREP, the bias replica of VCM − V_GS − δ that the boosters use during HOLD. Both sit near 0.29 V in the working state, while in either latched state REF is far from VREP. Two PMOS comparators fire when REF leaves VREP ± 0.12 V, and either one starts a timer (0.24 µA into about 2 pF, about 7 µs) whose Schmitt trigger holds the internal HOLD high. The internal HOLD is the OR of the HOLD pin and that timer, and it drives every HOLD switch in the channel. During HOLD REF is VREP, so the detector clears at once and the timer alone sets how long the preset runs. The quadrature signal does not move the follower mean, so the detector is idle in normal operation.
+The window detector, `hoalif_window`, compares REF with VREP, the bias replica of VCM − V_GS − δ that the boosters use during HOLD. Both sit near 0.29 V in the working state, while in either latched state REF is far from VREP. Two PMOS comparators fire when REF leaves VREP by 150 to 190 mV, and either one starts a timer (about 0.6 µA into about 2 pF, 4.3 to 5.3 µs) whose Schmitt trigger holds the internal HOLD high; the `core_window` bench of `signoff run signoff/hoalif_core.toml` prints both at the four corners. The internal HOLD is the OR of the HOLD pin and that timer, and it drives every HOLD switch in the channel. During HOLD REF is VREP, so the detector clears at once and the timer alone sets how long the preset runs. The quadrature signal does not move the follower mean, so the detector is idle in normal operation.
 
 The reviewed plan sensed the outputs' mean instead. The review showed that with the regulated top the outputs cannot rise 0.3 V above VCM when cold, while the channel can still latch there, and a gate-sensed mean follows the highest output under a full-scale tone.
 
@@ -34,7 +34,7 @@ The centre frequency is f_c ≈ |k|·a·G_X/(2π·C_L), where k is the share of 
 
     VTOP − VCM = VCM · R_REP / R_FIX + I_T · R_REP
 
-R_REP is four 80 kΩ segments of res_high_po in series and R_FIX a 3.8 MΩ res_high_po. I_T is the current of a weak-inversion pair whose ΔV_GS sits across a poly resistor, so the second term rises with temperature. Both terms are close to a resistor ratio times a voltage, so VTOP − VCM follows neither VDD nor the resistor corner, and it stays between 0.40 V (ff_cold) and 0.50 V (ss_hot), which leaves room for the +0.2 V swing when cold. An error amplifier compares the foot of R_REP with VCM and drives a PMOS pass device with Miller compensation. The pass device keeps 0.12 V at ss_hot and 1.62 V, and the `regulator` bench breaks the loop at the amplifier's input with every other loop closed (at least 62 degrees, 650 kHz to 1.4 MHz, well above the offset loops). While EN is low the pass device is held on, the amplifier is cut off VDD and the replica's copy of VTOP is opened.
+R_REP is four 80 kΩ segments of res_high_po in series and R_FIX a 3.8 MΩ res_high_po. I_T is the current of a weak-inversion pair whose ΔV_GS sits across a poly resistor, so the second term rises with temperature. Both terms are close to a resistor ratio times a voltage, so VTOP − VCM follows neither VDD nor the resistor corner, and it stays between 0.40 V (ff_cold) and 0.50 V (ss_hot). Over R_L it sets the CG current, which limits the output swing to about ±0.1 V (the datasheet's swing). An error amplifier compares the foot of R_REP with VCM and drives a PMOS pass device with Miller compensation. The pass device, W 240 in L 0.35 fingers, keeps at least 50 mV above its V_dsat at ss_hot and 1.62 V (`vddsweep`, row `pass_saturation`), and the `regulator` bench breaks the loop at the amplifier's input with every other loop closed (at least 62 degrees, 650 kHz to 1.4 MHz, well above the offset loops). While EN is low the pass device is held on, the amplifier is cut off VDD and the replica's copy of VTOP is opened.
 
 The other levers of the plan were combined with the top:
 

@@ -100,10 +100,10 @@ The tables below come from the two runs that `make datasheet-results` makes at t
 
 | Column | Run | Netlists |
 |---|---|---|
-| Extracted | `signoff sim signoff/hoalif.toml ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 --out build/datasheet/extracted` | input quad, boosters and offset loops from their extracted layout (capacitance only), the rest from schematics |
+| Extracted | `signoff sim signoff/hoalif.toml ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep swing psrr --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 --out build/datasheet/extracted` | every analog block from its extracted layout (capacitance only), the kit's logic buffers from their schematics |
 | Schematic | the same with `--schematic --out build/datasheet/schematic` | every cell from its schematic |
 
-The load, the load top, the bias and the window detector are not drawn, so they are simulated from their schematics in both runs. The real-number model takes no part in these figures. Every testbench that starts from an operating point reaches it from a woken channel, and the row for the largest output offset from VCM shows that the ac testbench measured the working state.
+The real-number model takes no part in these figures. Every testbench that starts from an operating point reaches it from a woken channel, and the row for the largest output offset from VCM shows that the ac testbench measured the working state.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
