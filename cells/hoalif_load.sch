@@ -114,7 +114,7 @@ spreads less over the corners, so the CG current V_TOP - VCM over R_L
 spreads less too.} 1500 -920 0 0 0.2 0.2 {}
 
 T {Gate capacitors} -60 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=CGIP W=29.2 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=CGIP W=28.6 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 20 -730 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l15 lab=VSS}
 N 20 -700 100 -700 {lab=VSS}
 C {devices/lab_pin.sym} 100 -700 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=CGIN W=29.2 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=CGIN W=28.6 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 420 -730 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l19 lab=VSS}
 N 420 -700 500 -700 {lab=VSS}
 C {devices/lab_pin.sym} 500 -700 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=CGQP W=29.2 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=CGQP W=28.6 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 820 -730 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l23 lab=VSS}
 N 820 -700 900 -700 {lab=VSS}
 C {devices/lab_pin.sym} 900 -700 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=CGQN W=29.2 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=CGQN W=28.6 L=8 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -152,8 +152,9 @@ N 1220 -700 1300 -700 {lab=VSS}
 C {devices/lab_pin.sym} 1300 -700 0 1 {name=l28 lab=VSS}
 T {About 2.0 pF of gate oxide, some 70 % of the output
 capacitance, because its oxide has no corner in the kit.
-With R_L it sets the bandwidth. W is 29.2, not 32, to
-make room for the offset loop's larger sense gate.} 1500 -720 0 0 0.2 0.2 {}
+With R_L it sets the bandwidth. W is 28.6, not 32, to
+make room for the offset loop's larger sense gate and
+to centre the band again after it.} 1500 -720 0 0 0.2 0.2 {}
 
 
 T {Followers} -60 -420 0 0 0.3 0.3 {}

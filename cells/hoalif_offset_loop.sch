@@ -58,7 +58,7 @@ T {Mirror load of both pairs, as large as they are,
 because its mismatch adds to theirs.} 680 -320 0 0 0.2 0.2 {}
 
 T {Main pair, OUT against VCM} 140 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1 W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1 W=4 L=16 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 220 -130 0 1 {name=l10 lab=DIO}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l11 lab=TL1}
 N 220 -100 300 -100 {lab=VSS}
 C {devices/lab_pin.sym} 300 -100 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 1 {name=M2 W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 1 {name=M2 W=4 L=16 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -91,10 +91,12 @@ nfet gives NaN at zero V_DS at ss and 85 C.} 560 40 0 0 0.2 0.2 {}
 T {About 20 nA a side in weak inversion
 for about 0.5 uS. 16 times the gate area of a W 1,
 L 4 pair, which quarters the offset that each
-output carries.} 140 140 0 0 0.2 0.2 {}
+output carries, at its W/L, because a wider pair's
+lower V_GS left the output device in triode at sf,
+-40 C and 1.62 V.} 140 140 0 0 0.2 0.2 {}
 
 T {Rotation pair, twice the tail} 840 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M3 W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M3 W=4 L=16 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -103,7 +105,7 @@ C {devices/lab_pin.sym} 920 -130 0 1 {name=l22 lab=DIO}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l23 lab=TL2}
 N 920 -100 1000 -100 {lab=VSS}
 C {devices/lab_pin.sym} 1000 -100 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -100 0 1 {name=M4 W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -100 0 1 {name=M4 W=4 L=16 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
