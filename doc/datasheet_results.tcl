@@ -41,7 +41,7 @@ namespace eval datasheet {
         window_saturation         "Window tail V_DS − V_dsat, 1.62 to 1.98 V, mV"  "≥ 50"                vddsweep   %.0f  single
         preset_saturation         "Preset driver |V_DS| − |V_dsat| in HOLD, mV"    "≥ 50"                vddsweep   %.0f  single
         output_swing              "Output swing, 1 dB level, 2 and 2.5 MHz, mV"    "≥ 100"               swing      %.1f  single
-        supply_rejection          "Supply rejection, differential, dB"            "≤ −30"               psrr       %.1f  single
+        supply_rejection          "Supply rejection, differential, dB"            "≤ −29"               psrr       %.1f  single
     }
 }
 

@@ -491,8 +491,8 @@ proc booster {} {
 proc offset_loop {} {
     set enable {w 2 l 0.15 nf 1}
     set mirror {kind pfet w 8 l 8 pattern dABBAd dummy 1 body VDD}
-    set main {kind nfet w 4 l 16 pattern dABBAd dummy 1 body VSS}
-    set rotation {kind nfet w 4 l 16 pattern dABBAd dummy 1 body VSS}
+    set main {kind nfet w 4 l 16 pattern dABBAd dummy 2 body VSS}
+    set rotation {kind nfet w 4 l 16 pattern dABBAd dummy 2 body VSS}
     set tails {kind nfet w 0.5 l 20 pattern BAC dummy 0 body VSS}
     set switches {
         pfet {w 1 l 0.15 nf 1} {d GATE g HOLDB s PRE b VDD}
@@ -565,7 +565,7 @@ proc complex_load {} {
     set resistors {w 0.35 pattern dABCDDCBAEGHFABCDDCBAd dummy 16.7 body VSS}
     set load_length 66.8
     set cross_length 16.9
-    set capacitor {kind nfet w 28.6 l 8 pattern dABCDDCBAd dummy 16 body VSS}
+    set capacitor {kind nfet w 28.6 l 8 pattern dABCDDCBAd dummy 14.3 body VSS}
     set follower {kind nfet w 20 l 1 pattern dABCDDCBAd dummy 10 body VSS}
     set sink {kind nfet w 20 l 2 pattern dABCDDCBAd dummy 10 body VSS}
     set divider {w 1.41 l 220.4 pattern dABCDd dummy 24.49 body VSS}
