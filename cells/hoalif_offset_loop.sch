@@ -36,7 +36,7 @@ pulled down, both pairs would otherwise pass microamps from
 the mirror into the pull-down.} 480 -520 0 0 0.2 0.2 {}
 
 T {Mirror load} 140 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPD W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPD W=1 L=4 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 220 -330 0 1 {name=l2 lab=MSRC}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l3 lab=DIO}
 N 220 -300 300 -300 {lab=VDD}
 C {devices/lab_pin.sym} 300 -300 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 1 {name=MPO W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 1 {name=MPO W=1 L=4 nf=1 mult=1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -54,8 +54,9 @@ C {devices/lab_pin.sym} 540 -330 0 0 {name=l6 lab=MSRC}
 C {devices/lab_pin.sym} 540 -270 0 0 {name=l7 lab=GATE}
 N 540 -300 460 -300 {lab=VDD}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l8 lab=VDD}
-T {Mirror load of both pairs, as large as they are,
-because its mismatch adds to theirs.} 680 -320 0 0 0.2 0.2 {}
+T {Mirror load of both pairs, W 1, L 4. At W 8, L 8
+its 0.6 pF on DIO, charged at 35 nA a side, left the
+common mode still moving at HOLD's release at ss_cold.} 680 -320 0 0 0.2 0.2 {}
 
 T {Main pair, OUT against VCM} 140 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1 W=4 L=16 nf=1 mult=1

@@ -490,7 +490,7 @@ proc booster {} {
 # Offset loop
 proc offset_loop {} {
     set enable {w 2 l 0.15 nf 1}
-    set mirror {kind pfet w 8 l 8 pattern dABBAd dummy 1 body VDD}
+    set mirror {kind pfet w 1 l 4 pattern dABBAd dummy 0.5 body VDD}
     set main {kind nfet w 4 l 16 pattern dABBAd dummy 2 body VSS}
     set rotation {kind nfet w 4 l 16 pattern dABBAd dummy 2 body VSS}
     set tails {kind nfet w 0.5 l 20 pattern BAC dummy 0 body VSS}
