@@ -84,7 +84,21 @@ The figures below come from the sign-off run that `make test` makes (`signoff ru
 | Routing violations, routed sequencer | 0 | 0 | — | — | — | flow |
 | Least setup or hold slack, slow and fast, 5 % derate, ns | ≥ 0 | 0.189 | — | — | — | flow |
 
-The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`, which also holds one row on each drawn block at the four corners. The core measures 677.7 by 177.5 µm (120,300 µm², `make layout`), of which the four offset loops take 44 % and the four boosters 26 %.
+The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`, which also holds one row on each drawn block at the four corners, from its extracted layout, in the same CI run:
+
+| Block row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
+|---|---|---|---|---|---|---|
+| CG transconductance, least of four, µS | ≥ 70 | 115.7 | 80.5 | 160.3 | 106.7 | core_quad |
+| Booster gain at 2 MHz | ≥ 2.8 | 5.99 | 5.29 | 7.67 | 6.76 | core_booster |
+| Offset loop crossover, kHz | 30 to 160 | 77.4 | 46.5 | 132.4 | 75.4 | core_offset |
+| R_X over R_L | 0.24 to 0.27 | 0.253 | 0.253 | 0.253 | 0.253 | core_load |
+| Booster tail current from PB, µA | 16 to 30 | 21.8 | 22.0 | 21.5 | 20.6 | core_bias |
+| VTOP above VCM, mV | 400 to 500 | 446.9 | 492.2 | 404.8 | 425.4 | core_top |
+| Window detector's upper trip above VREP, mV | 100 to 200 | 167.3 | 184.4 | 150.4 | 158.1 | core_window |
+
+`core_window` also prints the lower trip, 168.8, 186.9, 151.5 and 172.6 mV below VREP, and a hold of 4.75, 5.16, 4.26 and 5.34 µs after the fault ends, at the same corners.
+
+The placed core measures 842.2 by 345.9 µm (291,341 µm², the stretch row `core_area`, `make layout`). Its blocks cover 223,700 µm², of which the four offset loops take 39 %, the bias 19 %, the four boosters 14 %, the load top and the load 11 % each and the window detector 5 %.
 
 ![Wanted and image transimpedance at the four corners](doc/plots/ac_response.png)
 

@@ -430,4 +430,10 @@ The sense and rotation pairs are now W 4, L 16: the same 64 µm² of gate, so th
 
 ## The supply rejection row moved with the offset loop's pairs
 
-The row `supply_rejection` was first set at −30 dB, at the worst of the 80 samples with the W 8, L 8 pairs (−30.27 dB at tt, `psrr` over 20 samples a corner). With the W 4, L 16 pairs the same runs read −29.27 dB at tt, −30.27 dB at ss_hot, −30.06 dB at ff_cold and −29.99 dB at ss_cold, two samples at tt and one at ss_cold past −30 dB. The row holds the measured worst of the design as built, so it now stands at −29 dB. It had not yet been met in a sign-off run.
+The row `supply_rejection` was first set at −30 dB, at the worst of the 80 samples with the W 8, L 8 pairs (−30.27 dB at tt, `psrr` over 20 samples a corner). With the W 4, L 16 pairs the same runs read −29.27 dB at tt, −30.27 dB at ss_hot, −30.06 dB at ff_cold and −29.99 dB at ss_cold, two samples at tt and one at ss_cold past −30 dB. The row holds the measured worst of the design as built, so it now stands at −29 dB. It had not yet been met in a sign-off run. With the mirror back at W 1, L 4 (below) the runs read −29.17, −34.17, −29.97 and −29.77 dB at tt, ss_hot, ff_cold and ss_cold.
+
+## The common mode still moved at HOLD's release at ss_cold
+
+The sign-off run of the channel with every block drawn stopped the model bench at ss_cold: "the common mode is still moving when HOLD is released". In its woken record the outputs' common mode fell from 1.056 to 1.014 V over the last 1.8 µs of HOLD while PRE, VTOP and the CG sources stood still, and the offset transconductors' mirror diode DIO still drifted from 0.57 to 0.49 V (the record rerun by hand with those nodes written). The same failure came with the schematics, with the W 80 pass device and with the W 8, L 8 pairs, and went away with the offset loop's mirror back at W 1, L 4, with the pairs at either W 1, L 4 or W 4, L 16 (`model` at ss_cold, `--schematic`). At W 8, L 8 the mirror puts about 0.6 pF on DIO, which its 35 nA a side charge at some 0.06 V/µs.
+
+The mirror is W 1, L 4 again and the pairs W 4, L 16. The mirror's mismatch adds to the pairs', so the output offset over mismatch is larger than with the W 8 mirror: over 20 samples a corner the outputs lie at most 9.9, 10.1, 11.2 and 14.7 mV from VCM at tt, ss_hot, ff_cold and ss_cold (`psrr`, which reaches the same working point as `ac`), against the row's 15 mV. The model bench at ss_cold reads a gain error of +0.16 dB and a model wake-up of 8.02 µs.
