@@ -241,7 +241,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 Review of the signed-off channel
 --------------------------------
 
-The signed-off channel was read again from its netlists and its sign-off run (S1 to S8, the plan's section "Beyond the specification"). The repairs were made before the load, load top, bias and window detector were drawn, and the figures below come from the channel with every analog block drawn and extracted: the nominal figures from the extracted run of ``make datasheet-results`` (``signoff sim signoff/hoalif.toml ... --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 --out build/datasheet/extracted``), the mismatch figures from the sign-off run of ``make test``.
+The signed-off channel was read again from its netlists and its sign-off run (S1 to S8, the plan's section "Beyond the specification"). The repairs were made before the load, load top, bias and window detector were drawn, and the figures below come from the channel with every analog block drawn and extracted: all from the sign-off run of ``make test`` (``signoff run signoff/hoalif.toml`` and ``signoff run signoff/hoalif_core.toml``) on the final sources, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -256,39 +256,39 @@ The signed-off channel was read again from its netlists and its sign-off run (S1
      - The stated ±0.2 V swing is not there: at ss_cold a nominal ±0.2 V tone compresses 1.1 dB with HD3 of −33 dBc, because the CG bias (5.7 to 6.9 µA) is smaller than the load's signal current at the peaks.
      - Serious
      - A bleed source for the full swing needs 18 to 24 µA, which the 200 µA row cannot hold, so the datasheet states the swing the circuit has, and the reason: the CG current, not the follower sinks.
-     - ``swing``: a post prints the output level at which the gain of a 2 and a 2.5 MHz tone first moves by 1 dB, HD3 at half that level, and the CG, follower and sink headroom there; row ``output_swing`` (at least 100 mV) at every corner. SWING_RESULT
+     - ``swing``: a post prints the output level at which the gain of a 2 and a 2.5 MHz tone first moves by 1 dB, HD3 at half that level, and the CG, follower and sink headroom there; row ``output_swing`` (at least 100 mV) at every corner. 1 dB levels of 116.9, 108.0, 159.8 and 109.1 mV at tt, ss_hot, ff_cold and ss_cold (the lower of the two tones), HD3 at half that level of −49.1 dBc or lower; at the 1 dB level the CG current falls to 0.23 to 1.6 µA at its trough, while the sinks keep at least 81 mV and the followers at least 3.8 µA.
    * - S2
      - Mismatch left outputs up to 26.4 mV from VCM, from the offset loop's W 1, L 4 sense pair, rotation pair and mirror.
      - Serious
-     - Those devices are W 8, L 8, the offset loop is redrawn, and the load's gate capacitors went from W 32 to W 29.2 to keep each output's total capacitance.
-     - ``ac`` over 20 samples a corner, row ``output_offset_mismatch`` (at most 15 mV, 15 % of the swing row). OFFSET_RESULT The offset loops settle more slowly after HOLD's release (``offsetstep``: OFFSETSTEP_RESULT, limit 10 µs).
+     - The pairs are W 4, L 16 (16 times the gate area at the old W/L) and the mirror W 1, L 4; the offset loop is redrawn, and the load's gate capacitors went from W 32 to W 28.6 to keep each output's capacitance and centre the band.
+     - ``ac`` over 20 samples a corner, row ``output_offset_mismatch`` (at most 15 mV, 15 % of the swing row). At most 9.9, 10.1, 11.2 and 14.7 mV. The mirror went back to W 1, L 4 and the pairs to W 4, L 16 (the design notes give why), so the mirror's mismatch still adds to the figure. The offset loops settle more slowly after HOLD's release than before (3.8 to 5.5 µs) (``offsetstep``: 5.9, 7.5, 5.0 and 6.3 µs, limit 10 µs).
    * - S3
      - VTOP left the regulator's pass device 124 mV at ss_hot, against a V_dsat near 110 mV.
      - Serious
      - ``vddsweep`` reads every device group that must stay saturated, with a 50 mV row on each. The pass device missed its row (24.8 mV at ss_hot), and was widened to W 240 in L 0.35 fingers rather than lowering VTOP, which would have cut the swing at ss_hot.
-     - ``vddsweep``, rows ``cg_saturation``, ``follower_saturation``, ``sink_saturation``, ``mirror_saturation``, ``pass_saturation``, ``window_saturation`` and ``preset_saturation``: MARGIN_RESULT ``regulator``: REGULATOR_RESULT
+     - ``vddsweep``, rows ``cg_saturation``, ``follower_saturation``, ``sink_saturation``, ``mirror_saturation``, ``pass_saturation``, ``window_saturation`` and ``preset_saturation``: every group keeps at least 50 mV at every corner; the least are the pass device's 51.8 mV at ss_hot and the shunts' 68.7 mV at ss_cold. ``regulator``: 57.6 to 63.1 degrees, 632 kHz to 1.26 MHz.
    * - S4
      - The model's planted fault moved no figure of the model.
      - Serious
      - Row ``model_centre_frequency`` (1.5 to 2.5 MHz) on the model bench, and a second named fault on the half-size load capacitor patch, which now halves the capacitors in the schematic and in the drawn load alike.
-     - ``model``: MODEL_RESULT With the patch, a run by hand at tt read 2.68 MHz for the channel and 2.74 MHz for the model; the sign-off run's fault check FAULT_RESULT
+     - ``model``: 1.927, 1.595, 2.384 and 1.865 MHz. With the patch, a run by hand at tt read 2.68 MHz for the channel and 2.74 MHz for the model; the sign-off run's fault check catches a W 21 capacitor fault (``fault_model_centre_small``); the half-size case moves the model's peak past 3 MHz at ff_cold, where the model bench stops with an error instead of a failing figure, and it stands in ``signoff/pending``.
    * - S5
      - At sf, −40 °C and 1.62 V the stability post refused the break of all four offset loops, whose return ratio starts negative.
      - Minor
      - The post takes a return ratio that starts within 45 degrees of ±180 and judges it by its encirclement count, which must be odd and positive.
-     - ``tests/measure_test.tcl``: a negative start with an open-loop pole gives its known margin, and a negative start without one, or an inverted return ratio, fails. ``make crossings``: CROSSING_RESULT
+     - ``tests/measure_test.tcl``: a negative start with an open-loop pole gives its known margin, and a negative start without one, or an inverted return ratio, fails. ``make crossings``: not run on the final sources. Its run on the W 8, L 8 offset loop found the loops without gain at sf_cold_low_supply, the break of all four refused again (−17.5 dB at 100 Hz); with W 4, L 16 pairs the stability testbench run there alone measured every margin (the four loops together 62.7 degrees). ``doc/corners.md`` says what was run.
    * - S6
      - Figures in the documents traced to no run: the CG source level, the window detector's threshold and timer, the current split at tt.
      - Minor
      - Every woken bench prints the CG sources' level; the window detector's trip points and hold come from ``core_window``; the split comes from the model bench's ``model_k_ip``.
-     - ``ac``: CG_RESULT ``core_window`` in ``signoff run signoff/hoalif_core.toml``: WINDOW_RESULT ``model``: SPLIT_RESULT
+     - ``ac``: the CG sources sit at 0.278, 0.289, 0.261 and 0.234 V. ``core_window`` in ``signoff run signoff/hoalif_core.toml``: upper trip 167.3, 184.4, 150.4 and 158.1 mV above VREP, lower trip 168.8, 186.9, 151.5 and 172.6 mV below, hold 4.75, 5.16, 4.26 and 5.34 µs. ``model``: 0.885 at −13.3° at tt.
    * - S7
      - The stretch row ``core_area`` sat in the channel's configuration, which lists no ``hoalif_core``, so it read nothing.
      - Minor
      - The lock moved the row to the core's configuration, and the project copies the lock.
-     - ``signoff run signoff/hoalif_core.toml``: AREA_RESULT
+     - ``signoff run signoff/hoalif_core.toml``: 274,737 µm² for the placed core with every block drawn.
    * - S8
      - Supply rejection was not characterised.
      - Minor
      - A ``psrr`` bench puts 1 V of AC on VDD alone, with the channel woken as in ``ac``, and prints the differential and common-mode output at 100 kHz and 2 MHz.
-     - Row ``supply_rejection`` (at most −30 dB, the measured worst) over 20 samples a corner. PSRR_RESULT
+     - Row ``supply_rejection`` (at most −30 dB, the measured worst) over 20 samples a corner. At most −29.2, −34.2, −30.0 and −29.8 dB; the common mode −15.3 to −22.2 dB at 100 kHz and −6.4 to −8.5 dB at 2 MHz.

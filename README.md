@@ -29,7 +29,7 @@ The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by it
 | Input quad | `cells/hoalif_input_quad.sch` | four nfet_01v8 CG devices, 20/1 µm | drawn, common centroid with dummies |
 | Booster (x4) | `cells/hoalif_booster.sch` | 300/1 µm pfet pair with its well on the tail, degenerated 16/4 µm nfet mirror, 2.05 pF compensation with a 22.7 kΩ lead resistor | drawn, interdigitated pair and mirror |
 | Complex load | `cells/hoalif_load.sch` | 70 kΩ R_L from VTOP as four 16.7 µm units, nfet gate load capacitors, followers with drain and sink switches, 17.8 kΩ R_X, the follower-mean divider with its δ sink and HOLD selector | drawn, the four R_L and four R_X in one interdigitated array with dummies, the gate capacitors, followers and sinks common centroid, the divider as one array |
-| Offset loop (x4) | `cells/hoalif_offset_loop.sch` | transconductor with W 8, L 8 pairs and mirror at 70 nA tails, 3.9 pF loop capacitor, HOLD preset switch, 32/2 µm shunt with 12 kΩ degeneration, 300 kHz low-pass of its own output | drawn, common-centroid pairs |
+| Offset loop (x4) | `cells/hoalif_offset_loop.sch` | transconductor with W 4, L 16 pairs and a W 1, L 4 mirror at 70 nA tails, 3.9 pF loop capacitor, HOLD preset switch, 32/2 µm shunt with 12 kΩ degeneration, 300 kHz low-pass of its own output | drawn, common-centroid pairs |
 | Load top | `cells/hoalif_top.sch` | regulator (error amplifier and a W 240, L 0.35 PMOS pass device) for VTOP, its fixed and temperature-rising parts, the switched copy for the preset replica | drawn, interdigitated amplifier pair and mirror, the replica string's segments turned to meet on one side |
 | Bias | `cells/hoalif_bias.sch` | IREF mirrors, the HOLD reference replica, the 10 µA HOLD preset driver with its replica shunt, the HOLD feed into the CG sources, EN and HOLD inverters, power-down switches | drawn, the IREF mirror interdigitated in 5 µm units, the driver pair, driver mirror and HOLD feeds interdigitated |
 | Window detector | `cells/hoalif_window.sch` | two comparators on REF against VREP that trip 150 to 190 mV from it, a timer of 4.3 to 5.3 µs with a Schmitt trigger, the internal HOLD (`core_window`) | drawn |
@@ -47,8 +47,8 @@ The layout plot is drawn by `make layout-plot` from the GDS that `make layout` b
 | Port | Type | Level | Meaning |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | analog supply |
-| IIP, IIN, IQP, IQN | analog in | about 0.29 to 0.45 V DC | mixer currents into the CG sources |
-| OIP, OIN, OQP, OQN | analog out | VCM ± 0.2 V | to the ADC inputs |
+| IIP, IIN, IQP, IQN | analog in | 0.23 to 0.29 V DC at the four corners (ac) | mixer currents into the CG sources |
+| OIP, OIN, OQP, OQN | analog out | VCM ± 0.1 V (the gain moves 1 dB at 108 mV, ss_hot, swing) | to the ADC inputs |
 | VCM | analog in | 1.00 V | output common-mode reference, gates only |
 | IREF | analog in | 5 µA into the pin | reference current |
 | EN | digital in | 1.8 V CMOS | bias enable, low for power-down |
@@ -56,29 +56,34 @@ The layout plot is drawn by `make layout-plot` from the GDS that `make layout` b
 
 ## Results
 
-The figures below come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`) on the committed sources, at the specification's four corners. The input quad, the boosters and the offset loops are simulated from their extracted layout (capacitance only), and the load, load top, bias, window detector and the kit's logic buffers from their schematics. Every bench that starts from an operating point reaches it from a woken channel, and at the four corners each output lies within 20 mV of VCM (at most 5.8 mV in this run). No row holds the operating point of the 80 mismatch samples behind the image-rejection row. In this run their outputs lie up to 26.4 mV from VCM (6 samples above 20 mV, the worst at ff_cold) and their common mode within 14.3 mV of it, an offset left by mismatch and far from the latched states near a rail.
+The figures below come from the sign-off run that `make test` makes (`signoff run signoff/hoalif.toml`) on the committed sources, at the specification's four corners, with every analog block simulated from its extracted layout (capacitance only) and the kit's logic buffers from their schematics. Every bench that starts from an operating point reaches it from a woken channel, and at the four corners each output lies within 4.8 mV of VCM in this run. Over the 20 fixed-seed mismatch samples of each corner the outputs lie at most 14.7 mV from VCM (ss_cold), held by the project's row `output_offset_mismatch`. Rows marked "own" are the project's, from its design reviews; the rest are the specification's.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| Centre frequency, MHz | 1.5 to 2.5 | 1.907 | 1.577 | 2.373 | 1.824 | ac |
-| Image rejection, dB | ≥ 14 | 17.9 | 17.8 | 17.5 | 17.5 | ac |
-| Image rejection over 20 mismatch samples, dB | ≥ 14 | 17.6 to 18.3 | 17.5 to 18.2 | 17.2 to 18.0 | 17.2 to 17.9 | ac |
-| Centre gain, dBΩ | ≥ 98 (≥ 100 at tt) | 106.4 | 107.3 | 104.7 | 106.3 | ac |
-| -3 dB bandwidth, MHz (own row) | 0.7 to 1.4 | 0.89 | 0.74 | 1.17 | 0.91 | ac |
-| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7 (stretch 5 at tt) | 6.54 | 6.54 | 6.37 | 5.94 | noise |
-| Gain shift, 5 mV on one leg, worst, dB | ±0.5 | 0.0001 | 0.0002 | < 0.0001 | 0.0001 | offset |
+| Centre frequency, MHz | 1.5 to 2.5 | 1.907 | 1.576 | 2.363 | 1.826 | ac |
+| Image rejection, dB | ≥ 14 | 18.4 | 18.3 | 18.1 | 18.0 | ac |
+| Image rejection over 20 mismatch samples, dB | ≥ 14 | 18.1 to 18.8 | 18.0 to 18.6 | 17.7 to 18.5 | 17.6 to 18.3 | ac |
+| Centre gain, dBΩ | ≥ 98 (≥ 100 at tt) | 106.8 | 107.7 | 105.2 | 106.6 | ac |
+| -3 dB bandwidth, MHz (own row) | 0.7 to 1.4 | 0.84 | 0.704 | 1.10 | 0.87 | ac |
+| Largest output offset from VCM, 20 mismatch samples, mV (own row) | ≤ 15 | 9.9 | 10.1 | 11.2 | 14.7 | ac |
+| Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7 (stretch 5 at tt) | 6.46 | 6.45 | 6.32 | 5.82 | noise |
+| Gain shift, 5 mV on one leg, worst, dB | ±0.5 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | offset |
 | Wake-up time, µs | ≤ 25 | 8.0 | 8.0 | 7.5 | 8.0 | wakeup |
 | Ready after wake, µs (own rows) | ≤ 25, after settling | 19.3 | 19.3 | 19.3 | 19.3 | wakeup |
-| Supply current, µA | ≤ 200 at tt | 184.5 | — | — | — | supply |
-| Power-down current at 85 °C, µA | ≤ 1 | 0.048 | 0.011 | 0.38 | 0.011 | powerdown |
-| Booster phase margin, both boosters of a path, deg | ≥ 45 | 53.8 | 62.0 | 48.0 | 56.5 | stability |
-| Offset-loop phase margin, all four together, deg | ≥ 45 | 81.8 | 84.2 | 79.1 | 82.8 | stability |
-| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.80, 0.84 | 0.72, 0.86 | 0.66, 0.82 | 0.74, 0.85 | stability |
-| Return from the latched states, µs (own row) | ≤ 25 | 5 | 3.5 | 3 | 5 | recover |
-| Settling after HOLD's release, 5 mV on one leg, µs (own row) | ≤ 10 | 3.8 | 5.5 | 2.6 | 4.7 | offsetstep |
-| Load-top regulator margin, deg (own row) | ≥ 45 | 67.5 | 68.5 | 67.8 | 62.9 | regulator |
-| HOLD preset driver margin, deg (own row) | ≥ 45 | 95.2 | 99.7 | 93.5 | 114.6 | preset |
-| Model against the extracted channel, centre gain, dB | ±0.5 | +0.067 | −0.013 | +0.149 | +0.024 | model |
+| Supply current, µA | ≤ 200 at tt | 192.7 | — | — | — | supply |
+| Power-down current at 85 °C, µA | ≤ 1 | 0.051 | 0.014 | 0.39 | 0.014 | powerdown |
+| Booster phase margin, both boosters of a path, deg | ≥ 45 | 55.9 | 66.0 | 50.3 | 59.2 | stability |
+| Offset-loop phase margin, all four together, deg | ≥ 45 | 75.7 | 78.2 | 72.2 | 76.1 | stability |
+| Kick damping, common and I against Q (own rows) | ≥ 0.3 | 0.83, 0.83 | 0.68, 0.85 | 0.68, 0.81 | 0.76, 0.84 | stability |
+| Return from the latched states, µs (own row) | ≤ 25 | 5.5 | 6 | 4 | 7 | recover |
+| Settling after HOLD's release, 5 mV on one leg, µs (own row) | ≤ 10 | 5.9 | 7.5 | 5.0 | 6.3 | offsetstep |
+| Output swing, 1 dB level, the lower of 2 and 2.5 MHz, mV (own row) | ≥ 100 | 116.9 | 108.0 | 159.8 | 109.1 | swing |
+| Supply rejection, differential, worst of 20 samples, dB (own row) | ≤ −29 | −29.2 | −34.2 | −30.0 | −29.8 | psrr |
+| Least V_DS − V_dsat of any saturated group, 1.62 to 1.98 V, mV (own rows) | ≥ 50 | 99 (shunt) | 51.8 (pass device) | 103.7 (preset) | 68.7 (shunt) | vddsweep |
+| Load-top regulator margin, deg (own row) | ≥ 45 | 61.8 | 63.1 | 61.5 | 57.6 | regulator |
+| HOLD preset driver margin, deg (own row) | ≥ 45 | 94.1 | 98.7 | 92.6 | 104.5 | preset |
+| Model against the extracted channel, centre gain, dB | ±0.5 | +0.142 | +0.095 | +0.195 | +0.163 | model |
+| Model's own centre frequency, MHz (own row) | 1.5 to 2.5 | 1.927 | 1.595 | 2.384 | 1.865 | model |
 | Sequencer testbench failures | 0 | 0 | — | — | — | logic |
 | Unknown sequencer outputs after reset | 0 | 0 | — | — | — | reset |
 | Routing violations, routed sequencer | 0 | 0 | — | — | — | flow |
@@ -98,7 +103,7 @@ The drawn cells alone pass DRC and LVS in `signoff run signoff/hoalif_core.toml`
 
 `core_window` also prints the lower trip, 168.8, 186.9, 151.5 and 172.6 mV below VREP, and a hold of 4.75, 5.16, 4.26 and 5.34 µs after the fault ends, at the same corners.
 
-The placed core measures 842.2 by 345.9 µm (291,341 µm², the stretch row `core_area`, `make layout`). Its blocks cover 223,700 µm², of which the four offset loops take 39 %, the bias 19 %, the four boosters 14 %, the load top and the load 11 % each and the window detector 5 %.
+The placed core measures 794.2 by 345.9 µm (274,737 µm², the stretch row `core_area`, `make layout`). Its blocks cover 218,600 µm², of which the four offset loops take 38 %, the bias 20 %, the four boosters 14 %, the load top and the load 11 % each and the window detector 5 %.
 
 ![Wanted and image transimpedance at the four corners](doc/plots/ac_response.png)
 
@@ -106,7 +111,7 @@ The plot is the ac bench at the four corners with the core extracted, drawn by `
 
 The sequencer's rows run once, in Icarus and in the flow, and no analog corner bears on them. The model row compares the model with the extracted channel, both simulated in the same run at each corner.
 
-Only `SIGNOFF PASS` is signed off, and the CI run ends with it for both configurations. `signoff/pending` is empty. The noise figure's 5 dB stretch goal is printed as missed at tt and gates nothing.
+Only `SIGNOFF PASS` is signed off. The core's configuration ends with it. The channel's configuration ends with `SIGNOFF OPEN`: every row is met, and `signoff/pending` holds one planted fault, the half-size load capacitor for the model's centre-frequency row, which moves the peak past the 3 MHz over which the model places it, so the model bench stops at ff_cold instead of printing a failing figure; a W 21 capacitor fault, which the row catches, stands beside it. The noise figure's 5 dB stretch goal is printed as missed at tt and gates nothing.
 
 ## Using it
 

@@ -34,7 +34,7 @@ The centre frequency is f_c ≈ |k|·a·G_X/(2π·C_L), where k is the share of 
 
     VTOP − VCM = VCM · R_REP / R_FIX + I_T · R_REP
 
-R_REP is four 80 kΩ segments of res_high_po in series and R_FIX a 3.8 MΩ res_high_po. I_T is the current of a weak-inversion pair whose ΔV_GS sits across a poly resistor, so the second term rises with temperature. Both terms are close to a resistor ratio times a voltage, so VTOP − VCM follows neither VDD nor the resistor corner, and it stays between 0.40 V (ff_cold) and 0.50 V (ss_hot). Over R_L it sets the CG current, which limits the output swing to about ±0.1 V (the datasheet's swing). An error amplifier compares the foot of R_REP with VCM and drives a PMOS pass device with Miller compensation. The pass device, W 240 in L 0.35 fingers, keeps at least 50 mV above its V_dsat at ss_hot and 1.62 V (`vddsweep`, row `pass_saturation`), and the `regulator` bench breaks the loop at the amplifier's input with every other loop closed (at least 62 degrees, 650 kHz to 1.4 MHz, well above the offset loops). While EN is low the pass device is held on, the amplifier is cut off VDD and the replica's copy of VTOP is opened.
+R_REP is four 80 kΩ segments of res_high_po in series and R_FIX a 3.8 MΩ res_high_po. I_T is the current of a weak-inversion pair whose ΔV_GS sits across a poly resistor, so the second term rises with temperature. Both terms are close to a resistor ratio times a voltage, so VTOP − VCM follows neither VDD nor the resistor corner, and it stays between 0.40 V (ff_cold) and 0.50 V (ss_hot). Over R_L it sets the CG current, which limits the output swing to about ±0.1 V (the datasheet's swing). An error amplifier compares the foot of R_REP with VCM and drives a PMOS pass device with Miller compensation. The pass device, W 240 in L 0.35 fingers, keeps at least 50 mV above its V_dsat at ss_hot and 1.62 V (`vddsweep`, row `pass_saturation`), and the `regulator` bench breaks the loop at the amplifier's input with every other loop closed (57.6 to 63.1 degrees, 632 kHz to 1.26 MHz in the sign-off run of the drawn channel, well above the offset loops). While EN is low the pass device is held on, the amplifier is cut off VDD and the replica's copy of VTOP is opened.
 
 The other levers of the plan were combined with the top:
 

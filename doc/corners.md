@@ -31,3 +31,9 @@ Every row that these benches measure is met at six of the seven crossings. The l
 ## Open
 
 At sf_cold_low_supply the stability post stopped at the break of all four offset loops together. Its return ratio starts at 43.9 dB and −171 degrees at 100 Hz, so the open loop with the four offset loops broken has a pole in the right half-plane there, and the post refuses a return ratio that is not positive at its start. The post stops at that file, so the stability rows are not measured at this crossing. The same record, read by the post by hand without that file, gives booster margins of 70.4 degrees for one booster and 52.9 for a path pair, 158 degrees for each offset loop broken alone, and kick damping of 0.72 (common), 0.82 (I against Q), 0.23 (wanted) and 0.29 (image), so the closed channel is well damped there. A margin for that break needs the encirclement count to accept a return ratio that starts negative, which is not done yet.
+
+## The drawn channel
+
+`make crossings` was started again on the channel with every block drawn, with the offset loop's pairs and mirror at W 8, L 8, and with the regulator and swing testbenches added; it was stopped before its last swing runs, when its figures showed the channel out of its working state at one crossing. The `ac` testbench put the outputs 74 mV above VCM at sf_cold_low_supply (71 to 141 mV in the other testbenches there), and the stability post refused the break of the four offset loops, whose return ratio was −17.5 dB at 100 Hz. At the other six crossings the outputs lay within 6.5 mV of VCM and every stability margin was measured (boosters 52.5 to 76.6 degrees, offset loops 65.7 to 75.2 degrees), and the regulator kept 56.7 to 66.5 degrees. In the supply sweep the window detector's tails kept 48.1 mV and the booster tails 59.0 mV at ss_cold_high_supply, and the followers' margin read −212 mV there at one step of the sweep, where the DC sweep left the working state.
+
+The cause and the repair are in the design notes ("The offset loops lost their gain at sf, −40 °C and 1.62 V"): the pairs are now W 4, L 16, and with them the `ac` testbench at sf_cold_low_supply put the outputs within 9.3 mV of VCM and the stability testbench measured every margin there, both with the W 8 mirror. The final sources, with the mirror back at W 1, L 4, were not run at the crossings, so the table above is still that of the channel before the blocks were drawn, and a full `make crossings` of the drawn channel remains to be done.

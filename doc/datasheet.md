@@ -36,8 +36,8 @@ Each output node carries its load resistor R_L to the regulated top and its load
 | Port | Type | Level | Meaning |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | analog supply |
-| IIP, IIN, IQP, IQN | analog in | about 0.29 to 0.45 V DC | mixer currents into the CG sources |
-| OIP, OIN, OQP, OQN | analog out | VCM ± 0.2 V | to the ADC inputs |
+| IIP, IIN, IQP, IQN | analog in | 0.23 to 0.29 V DC at the four corners | mixer currents into the CG sources |
+| OIP, OIN, OQP, OQN | analog out | VCM ± 0.1 V | to the ADC inputs |
 | VCM | analog in | 1.00 V | output common-mode reference, gates only |
 | IREF | analog in | 5 µA into the pin | reference current from the chip's bias generator |
 | EN | digital in | 1.8 V CMOS | bias enable, low for power-down |
@@ -64,11 +64,11 @@ The sequencer has its own ports:
 | IREF | 5 µA into the pin while EN is high |
 | Source, each path | 10 kΩ differential between the two inputs, and 2 pF from each input to VSS |
 | Load, each output | 0.5 pF to VSS (the ADC's sampling capacitor) |
-| Output swing | within VCM ± 0.2 V |
+| Output swing | within VCM ± 0.1 V; the gain of a 2.5 MHz tone moves 1 dB at 108 mV (ss_hot) to 162 mV (ff_cold) |
 | Sequencer clock | 1 MHz |
 | Digital inputs | 1.8 V CMOS with edges of about 1 ns (sky130_fd_sc_hd buffers) |
 
-The testbenches model the mixer as a Norton source with the 10 kΩ and 2 pF above, drive IREF from a 5 µA source with 10 MΩ in parallel, and feed VCM from an ideal 1.00 V source through 10 kΩ. Outside VCM ± 0.2 V the follower sinks and the CG devices leave saturation, so keep the signal within that swing.
+The testbenches model the mixer as a Norton source with the 10 kΩ and 2 pF above, drive IREF from a 5 µA source with 10 MΩ in parallel, and feed VCM from an ideal 1.00 V source through 10 kΩ. Keep each output within VCM ± 0.1 V. The CG current, not the follower sinks, sets that swing: each CG device carries 5.7 to 6.9 µA, and a 2.5 MHz tone at the output needs about 2.8 times its peak over VTOP − VCM of that current, so the CG current nearly cuts off at the peaks. The `swing` testbench of the sign-off run (`signoff run signoff/hoalif.toml`) finds the level at which the gain first moves by 1 dB at 117, 108, 160 and 109 mV (the lower of 2 and 2.5 MHz) at tt, ss_hot, ff_cold and ss_cold, with HD3 at half that level of −49.1 dBc or lower. At that level the CG current falls to 0.23 to 1.6 µA at its trough, while the follower sinks keep at least 81 mV of margin and the followers at least 3.8 µA.
 
 While EN is low, every bias and shunt gate is pulled off whatever HOLD is, and the IREF pin is opened and held at VDD by a PMOS device. Your bias generator must therefore tolerate VDD at its output and carries no current into the pin during power-down. The power-down testbench keeps the reference on through a source that saturates within 0.1 V of its supply.
 
@@ -86,7 +86,7 @@ The sequencer `hoalif_seq` (`rtl/hoalif_seq.sv`) counts clocks at 1 MHz:
 
 While EN is high and HOLD is high, the followers are off, the boosters take a bias replica as their reference, and a 10 µA driver presets every offset-loop capacitor to the gate voltage of a replica shunt. At HOLD's release the offset loops take over from that preset and settle the outputs to VCM.
 
-The channel also holds itself. The window detector compares the boosters' reference REF with its bias replica, and if REF leaves that replica by more than 0.12 V (which happens only in a latched state) it raises the internal HOLD (HOLDI) for about 7 µs. HOLDI is the OR of the HOLD pin and that timer, and it drives every HOLD switch in the channel. In normal operation HOLDI follows the HOLD pin, as the diagram shows.
+The channel also holds itself. The window detector compares the boosters' reference REF with its bias replica, and if REF leaves that replica by more than 150 to 187 mV over the corners (which happens only in a latched state) it raises the internal HOLD (HOLDI) until 4.3 to 5.3 µs after REF returns (`core_window` in `signoff run signoff/hoalif_core.toml`, extracted). HOLDI is the OR of the HOLD pin and that timer, and it drives every HOLD switch in the channel. In normal operation HOLDI follows the HOLD pin, as the diagram shows.
 
 ![Wake-up timing at tt](plots/wakeup.png)
 
@@ -100,10 +100,10 @@ The tables below come from the two runs that `make datasheet-results` makes at t
 
 | Column | Run | Netlists |
 |---|---|---|
-| Extracted | `signoff sim signoff/hoalif.toml ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep swing psrr --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 --out build/datasheet/extracted` | every analog block from its extracted layout (capacitance only), the kit's logic buffers from their schematics |
+| Extracted | `signoff sim signoff/hoalif.toml ac noise offset wakeup supply powerdown stability recover offsetstep regulator preset vddsweep --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 --out build/datasheet/extracted` | input quad, boosters and offset loops from their extracted layout (capacitance only), the rest from schematics |
 | Schematic | the same with `--schematic --out build/datasheet/schematic` | every cell from its schematic |
 
-The real-number model takes no part in these figures. Every testbench that starts from an operating point reaches it from a woken channel, and the row for the largest output offset from VCM shows that the ac testbench measured the working state.
+These tables were made before the load, the load top, the bias and the window detector were drawn, with the offset loop's pairs and mirror at W 1, L 4, the load's gate capacitors at W 32 and the pass device at W 80, and they were not made again for this release: `make datasheet-results` now runs the swing and supply-rejection benches too, about 90 minutes in all, and was not run on the final sources. The sign-off run of the drawn channel, with every row at every corner and over mismatch, is the README's results table, and the sections below quote it. The load, the load top, the bias and the window detector are simulated from their schematics in both runs of these tables. The real-number model takes no part in these figures. Every testbench that starts from an operating point reaches it from a woken channel, and the row for the largest output offset from VCM shows that the ac testbench measured the working state.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -244,7 +244,7 @@ The power-down current is simulated at 85 °C at each corner's process, supply a
 
 The specification's rows hold the extracted figures. Against the schematics, the extracted core reads a centre frequency 2 to 2.5 % lower and an image rejection 0.6 to 0.7 dB higher at every corner.
 
-The image rejection over 20 fixed-seed mismatch samples at each corner is held by the sign-off run (`signoff run signoff/hoalif.toml`, extracted core) and is not repeated here, because these runs have no mismatch. In that run the outputs of the mismatch samples lie up to 26.4 mV from VCM and their common mode within 14.3 mV of it, so the samples are in the working state, with an offset that mismatch leaves.
+The image rejection over 20 fixed-seed mismatch samples at each corner is held by the sign-off run (`signoff run signoff/hoalif.toml`, extracted core) and is not repeated here, because these runs have no mismatch. In that run the outputs of the 20 mismatch samples of each corner lie at most 9.9, 10.1, 11.2 and 14.7 mV from VCM at tt, ss_hot, ff_cold and ss_cold (row `output_offset_mismatch`, at most 15 mV, 15 % of the 100 mV swing row), so the samples are in the working state, with an offset that mismatch leaves.
 
 ![Wanted and image response at the four corners](plots/ac_response.png)
 
@@ -261,7 +261,7 @@ The noise plot comes from the `noise` testbench of the same run, at the same fou
     (1/R_L + g_ds + jωC_L) v_k = Y_CG s_k
     (Y_IN + G_X + Y_MIX) s_k = i_k + a G_X v_(k−1) + g_ds v_k − i_OL
 
-The split k = Y_CG/(Y_IN + G_X + Y_MIX) of the boosted CG multiplies the mixer's current and the current that R_X returns from the previous output alike. The boosters lag at 2 MHz, so k is complex (0.88 at −14° at tt), and that lag lowers the damping of the complex pole. This is why the centre gain lies several dB above 2·R_L. Every parameter is given per output, so mismatch can enter, and each is measured on its block alone at the corner: R_L, C_L, g_ds, the follower gain a and G_X = 1/R_X′ on the load, Y_CG and Y_IN on the boosted CG with the mixer's 10 kΩ and 2 pF at 1, 2 and 3 MHz, and the offset loop's unity-gain frequency and rotation input. The model is fitted between 1 and 3 MHz and stops outside that range.
+The split k = Y_CG/(Y_IN + G_X + Y_MIX) of the boosted CG multiplies the mixer's current and the current that R_X returns from the previous output alike. The boosters lag at 2 MHz, so k is complex (0.885 at −13.3° at tt, as the model bench prints it in the sign-off run), and that lag lowers the damping of the complex pole. This is why the centre gain lies several dB above 2·R_L. Every parameter is given per output, so mismatch can enter, and each is measured on its block alone at the corner: R_L, C_L, g_ds, the follower gain a and G_X = 1/R_X′ on the load, Y_CG and Y_IN on the boosted CG with the mixer's 10 kΩ and 2 pF at 1, 2 and 3 MHz, and the offset loop's unity-gain frequency and rotation input. The model is fitted between 1 and 3 MHz and stops outside that range.
 
 For the wake-up the model takes `en` and `hold` from the sequencer and raises `settled` while its tone gain is within 1 dB of final and its output common mode within 10 mV of VCM. The bias settling, the HOLD preset and the offset loops' release are first-order steps whose time constants come from the channel's woken record at the corner. `model/hoalif_model_corners.svh` holds each corner's parameter set as a macro (`` hoalif_model `HOALIF_MODEL_SS_HOT name (...) ``), and the module's defaults are the tt set.
 
@@ -297,7 +297,11 @@ The self-checking testbench (`tb/hoalif_seq_tb.sv`, the `logic` testbench) drive
 
 ## Keeping the shunt in saturation
 
-SKY130 offers no high-threshold NMOS, so the shunt device that sinks the mixer's DC current cannot simply be given a higher threshold than the devices around it. Instead, its drain is the CG source, which the boosters hold a follower V_GS below VCM. The follower and the shunt are both nfet_01v8 devices, so the shunt's drain voltage moves with the same threshold that sets its own gate voltage, at every corner and temperature. The CG source, and with it the shunt's drain, sits about 0.29 V (ss, −40 °C) to 0.45 V (ff, 85 °C) above VSS. That must cover the drop across the shunt's 12 kΩ source degeneration and its V_dsat, so each shunt is a 32/2 µm device in weak inversion, where V_dsat is small. The `vddsweep` testbench reads the least margin of V_DS over V_dsat across 1.62 to 1.98 V (row `shunt_saturation`, at least 50 mV), and the results tables give it per corner.
+SKY130 offers no high-threshold NMOS, so the shunt device that sinks the mixer's DC current cannot simply be given a higher threshold than the devices around it. Instead, its drain is the CG source, which the boosters hold a follower V_GS below VCM. The follower and the shunt are both nfet_01v8 devices, so the shunt's drain voltage moves with the same threshold that sets its own gate voltage, at every corner and temperature. The CG source, and with it the shunt's drain, sits 0.234 V (ss_cold) to 0.289 V (ss_hot) above VSS at the four corners (every woken bench prints it; these are the `ac` bench's figures in the sign-off run). That must cover the drop across the shunt's 12 kΩ source degeneration and its V_dsat, so each shunt is a 32/2 µm device in weak inversion, where V_dsat is small. The `vddsweep` testbench reads the least margin of V_DS over V_dsat across 1.62 to 1.98 V (row `shunt_saturation`, at least 50 mV), and the results tables give it per corner.
+
+## Supply rejection
+
+The `psrr` testbench puts 1 V of AC on VDD alone, with the channel woken as in the `ac` testbench, and reads the outputs over 20 fixed-seed mismatch samples at each corner of the sign-off run. The worse of the I and Q differential outputs lies at or below −36.1 dB at 100 kHz and −29.2 dB at 2 MHz, the worst at tt (row `supply_rejection`, at most −29 dB); without mismatch the differential output carries only what the layout's asymmetry leaves. The common mode of the four outputs follows the supply far more: −15.3 to −22.2 dB at 100 kHz and −6.4 to −8.5 dB at 2 MHz over the corners, because the regulated top's rejection falls with frequency. An ADC that samples the outputs differentially sees the first figure.
 
 ## Centre frequency
 
@@ -305,7 +309,7 @@ The centre frequency is set by R_X, the follower gain and the load capacitance, 
 
 ## Area
 
-The drawn core measures 677.7 by 177.5 µm (120,300 µm², `make layout`). It holds the input quad, the four boosters and the four offset loops, of which the offset loops take 44 % and the boosters 26 %. The load, the load top, the bias and the window detector are not drawn yet, so the macro's final area will be larger.
+The drawn core measures 794.2 by 345.9 µm (274,737 µm², `make layout`). It holds every analog block of the channel, placed side by side without routing between them: the input quad, the four boosters, the four offset loops, the load, the load top, the bias and the window detector. The blocks cover 218,600 µm², of which the offset loops take 38 %, the bias 20 %, the boosters 14 %, the load top and the load 11 % each and the window detector 5 %. The nets between the blocks are not drawn yet; the channel's benches carry estimated wire loads on them.
 
 ![Drawn core](plots/layout.png)
 
@@ -313,9 +317,11 @@ The plot is drawn by `make layout-plot` from the GDS that `make layout` builds.
 
 ## Open items
 
-No row of the specification stands open in `signoff/pending`. The limits of this release are these:
+No row of the specification stands open in `signoff/pending`; it holds one planted fault (below). The limits of this release are these:
 
 - The noise figure misses the specification's 5 dB stretch goal at tt. That row is printed and gates nothing.
-- At the crossing of the sf process with 1.62 V and −40 °C (`make crossings`) the stability margins are not measured, because the open loop of the four offset loops broken together is unstable there and the stability post rejects it. The kicks show the closed channel well damped at that crossing.
-- No row holds the output swing. In the `swing` testbench a ±0.2 V tone at tt and ff_cold takes the CG current close to zero at its peaks.
+- `make crossings` was not run on the final sources. Its last run, on the channel with the offset loop's pairs and mirror at W 8, L 8, found the offset loops without gain at sf, −40 °C and 1.62 V, and the pairs at W 4, L 16 brought the outputs back within 9.3 mV of VCM in the `ac` testbench run there alone, still with the W 8 mirror. The final sources, with the W 1, L 4 mirror, were not run at any crossing; `doc/corners.md` says what was.
+- The output swing is about ±0.1 V, not ±0.2 V: a bleed current for the full swing needs 18 to 24 µA that the 200 µA budget does not hold (192.7 µA at tt).
+- The bandwidth at ss_hot is 0.704 MHz, within 0.6 % of its 0.7 MHz row.
+- The planted half-size load capacitor is listed as pending for the model's centre-frequency row (see the README).
 - A full-scale tone during the wake-up is not simulated.

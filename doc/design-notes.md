@@ -402,7 +402,7 @@ Runs named here are `signoff sim signoff/hoalif.toml BENCH --corner CORNER --sam
 
 ## The offset loop's small devices left outputs 26 mV from VCM
 
-Over 80 mismatch samples the outputs lay up to 26.4 mV from VCM, from the offset transconductor's W 1, L 4 sense pair, rotation pair and mirror. They were made W 8, L 8, which keeps them in weak inversion at their 70 nA tails (the pairs are now W 4, L 16, see below). The larger sense gate adds about 0.13 pF to each output, so the load's gate capacitors went from W 32 to W 29.2 to keep each output's total. With the load still a schematic, the ac bench over 20 samples put the outputs at most 5.5 mV (tt), 6.6 mV (ff_cold) and 11.2 mV (ss_cold) from VCM, of which 6.0 mV at ss_cold is the nominal's own.
+Over 80 mismatch samples the outputs lay up to 26.4 mV from VCM, from the offset transconductor's W 1, L 4 sense pair, rotation pair and mirror. They were made W 8, L 8, which keeps them in weak inversion at their 70 nA tails (the pairs are now W 4, L 16 and the mirror W 1, L 4 again, see below). The larger sense gate adds about 0.13 pF to each output, so the load's gate capacitors went from W 32 to W 29.2 to keep each output's total. With the load still a schematic, the ac bench over 20 samples put the outputs at most 5.5 mV (tt), 6.6 mV (ff_cold) and 11.2 mV (ss_cold) from VCM, of which 6.0 mV at ss_cold is the nominal's own.
 
 The larger devices slowed the offset loops' settling after HOLD's release from 3.8, 5.5, 2.6 and 4.7 µs to 6.5, 8.2, 5.6 and 7.3 µs at tt, ss_hot, ff_cold and ss_cold (offsetstep, limit 10 µs), and the wake-up at ss_cold from 8 to 11 µs. The mirror's gate capacitance at its 70 nA is a pole near the loop's crossover; that is an estimate from the sizes and was not run apart.
 
@@ -437,3 +437,7 @@ The row `supply_rejection` was first set at −30 dB, at the worst of the 80 sam
 The sign-off run of the channel with every block drawn stopped the model bench at ss_cold: "the common mode is still moving when HOLD is released". In its woken record the outputs' common mode fell from 1.056 to 1.014 V over the last 1.8 µs of HOLD while PRE, VTOP and the CG sources stood still, and the offset transconductors' mirror diode DIO still drifted from 0.57 to 0.49 V (the record rerun by hand with those nodes written). The same failure came with the schematics, with the W 80 pass device and with the W 8, L 8 pairs, and went away with the offset loop's mirror back at W 1, L 4, with the pairs at either W 1, L 4 or W 4, L 16 (`model` at ss_cold, `--schematic`). At W 8, L 8 the mirror puts about 0.6 pF on DIO, which its 35 nA a side charge at some 0.06 V/µs.
 
 The mirror is W 1, L 4 again and the pairs W 4, L 16. The mirror's mismatch adds to the pairs', so the output offset over mismatch is larger than with the W 8 mirror: over 20 samples a corner the outputs lie at most 9.9, 10.1, 11.2 and 14.7 mV from VCM at tt, ss_hot, ff_cold and ss_cold (`psrr`, which reaches the same working point as `ac`), against the row's 15 mV. The model bench at ss_cold reads a gain error of +0.16 dB and a model wake-up of 8.02 µs.
+
+## Sign-off run time
+
+The CI run on a clean clone (`bash .ci/run`, 8 cores, nothing else running) took 18 min 46 s with every block drawn, the `swing` and `psrr` benches, 20 mismatch samples of `psrr` and five planted faults of the channel. The channel's configuration ended `SIGNOFF OPEN` with the half-size capacitor fault pending, and the core's `SIGNOFF PASS`.
