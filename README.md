@@ -2,7 +2,7 @@
 
 Hoalif is the quadrature low-IF baseband of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It takes the I and Q currents of a passive mixer into four gm-boosted common-gate (CG) inputs and forms a first-order complex band-pass at 2 MHz with 1 MHz of bandwidth on a resistor and capacitor load. A slow offset loop per output sinks the mixer's DC current in a shunt device at the CG source, so that a few millivolts at an input do not unbalance the loads. A SystemVerilog sequencer wakes the channel from power-down in a defined time.
 
-The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by itself from its latched states, and meets every transistor row of the specification at the four corners and over 20 mismatch samples each, with every analog block drawn in Magic and simulated from its extracted layout. A real-number model of the channel agrees with the extracted transistors on centre gain within 0.15 dB at every corner, and the sequencer is routed on sky130_fd_sc_hd and co-simulated as a gate-level netlist in the wake-up bench. The [datasheet](doc/datasheet.md) is the user guide.
+The channel wakes and operates at tt, ss_hot, ff_cold and ss_cold, returns by itself from its latched states, and meets every transistor row of the specification at the four corners and over 20 mismatch samples each, with every analog block drawn in Magic and simulated from its extracted layout. A real-number model of the channel agrees with the extracted transistors on centre gain within 0.2 dB at every corner, and the sequencer is routed on sky130_fd_sc_hd and co-simulated as a gate-level netlist in the wake-up bench. The [datasheet](doc/datasheet.md) is the user guide.
 
 ## Block diagram
 
