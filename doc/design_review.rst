@@ -256,7 +256,7 @@ The signed-off channel was read again from its netlists and its sign-off run (S1
      - The stated ±0.2 V swing is not there: at ss_cold a nominal ±0.2 V tone compresses 1.1 dB with HD3 of −33 dBc, because the CG bias (5.7 to 6.9 µA) is smaller than the load's signal current at the peaks.
      - Serious
      - A bleed source for the full swing needs 18 to 24 µA, which the 200 µA row cannot hold, so the datasheet states the swing the circuit has, and the reason: the CG current, not the follower sinks.
-     - ``swing``: a post prints the output level at which the gain of a 2 and a 2.5 MHz tone first moves by 1 dB, HD3 at half that level, and the CG, follower and sink headroom there; row ``output_swing`` (at least 100 mV) at every corner. 1 dB levels of 116.9, 108.0, 159.8 and 109.1 mV at tt, ss_hot, ff_cold and ss_cold (the lower of the two tones), HD3 at half that level of −49.1 dBc or lower; at the 1 dB level the CG current falls to 0.23 to 1.6 µA at its trough, while the sinks keep at least 81 mV and the followers at least 3.8 µA.
+     - ``swing``: a post prints the output level at which the gain of a 2 and a 2.5 MHz tone first moves by 1 dB, HD3 at half that level, and the CG, follower and sink headroom there; row ``output_swing`` (at least 100 mV) at every corner. 1 dB levels of 116.9, 108.0, 159.8 and 109.1 mV at tt, ss_hot, ff_cold and ss_cold (the lower of the two tones), HD3 at half that level of −49.1 dBc or lower; at the 1 dB level the CG current falls to 0.23 to 1.6 µA at its trough, while the sinks keep at least 80 mV and the followers at least 3.7 µA.
    * - S2
      - Mismatch left outputs up to 26.4 mV from VCM, from the offset loop's W 1, L 4 sense pair, rotation pair and mirror.
      - Serious

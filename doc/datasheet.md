@@ -64,11 +64,11 @@ The sequencer has its own ports:
 | IREF | 5 µA into the pin while EN is high |
 | Source, each path | 10 kΩ differential between the two inputs, and 2 pF from each input to VSS |
 | Load, each output | 0.5 pF to VSS (the ADC's sampling capacitor) |
-| Output swing | within VCM ± 0.1 V; the gain of a 2.5 MHz tone moves 1 dB at 108 mV (ss_hot) to 162 mV (ff_cold) |
+| Output swing | within VCM ± 0.1 V; the gain of a 2.5 MHz tone moves 1 dB at 108 mV (ss_hot) to 162 mV (ff_cold) in the sign-off run's `swing` testbench |
 | Sequencer clock | 1 MHz |
 | Digital inputs | 1.8 V CMOS with edges of about 1 ns (sky130_fd_sc_hd buffers) |
 
-The testbenches model the mixer as a Norton source with the 10 kΩ and 2 pF above, drive IREF from a 5 µA source with 10 MΩ in parallel, and feed VCM from an ideal 1.00 V source through 10 kΩ. Keep each output within VCM ± 0.1 V. The CG current, not the follower sinks, sets that swing: each CG device carries 5.7 to 6.9 µA, and a 2.5 MHz tone at the output needs about 2.8 times its peak over VTOP − VCM of that current, so the CG current nearly cuts off at the peaks. The `swing` testbench of the sign-off run (`signoff run signoff/hoalif.toml`) finds the level at which the gain first moves by 1 dB at 117, 108, 160 and 109 mV (the lower of 2 and 2.5 MHz) at tt, ss_hot, ff_cold and ss_cold, with HD3 at half that level of −49.1 dBc or lower. At that level the CG current falls to 0.23 to 1.6 µA at its trough, while the follower sinks keep at least 81 mV of margin and the followers at least 3.8 µA.
+The testbenches model the mixer as a Norton source with the 10 kΩ and 2 pF above, drive IREF from a 5 µA source with 10 MΩ in parallel, and feed VCM from an ideal 1.00 V source through 10 kΩ. Keep each output within VCM ± 0.1 V. The CG current, not the follower sinks, sets that swing: each CG device carries 5.7 to 6.9 µA, and a 2.5 MHz tone at the output needs about 2.8 times its peak over VTOP − VCM of that current, so the CG current nearly cuts off at the peaks. The `swing` testbench of the sign-off run (`signoff run signoff/hoalif.toml`) finds the level at which the gain first moves by 1 dB at 117, 108, 160 and 109 mV (the lower of 2 and 2.5 MHz) at tt, ss_hot, ff_cold and ss_cold, with HD3 at half that level of −49.1 dBc or lower. At that level the CG current falls to 0.23 to 1.6 µA at its trough, while the follower sinks keep at least 80 mV of margin and the followers at least 3.7 µA.
 
 While EN is low, every bias and shunt gate is pulled off whatever HOLD is, and the IREF pin is opened and held at VDD by a PMOS device. Your bias generator must therefore tolerate VDD at its output and carries no current into the pin during power-down. The power-down testbench keeps the reference on through a source that saturates within 0.1 V of its supply.
 

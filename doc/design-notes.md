@@ -441,3 +441,15 @@ The mirror is W 1, L 4 again and the pairs W 4, L 16. The mirror's mismatch adds
 ## Sign-off run time
 
 The CI run on a clean clone (`bash .ci/run`, 8 cores, nothing else running) took 18 min 46 s with every block drawn, the `swing` and `psrr` benches, 20 mismatch samples of `psrr` and five planted faults of the channel. The channel's configuration ended `SIGNOFF OPEN` with the half-size capacitor fault pending, and the core's `SIGNOFF PASS`.
+
+## Narrow pair units broke the contact grid (DRC mcon.2 and ct.2)
+
+The group proc draws each letter of a pattern as a unit of W over its count, so the W 4, L 16 pairs became units of 2 µm beside dummies of 1 µm, and the load's W 28.6 capacitors units of 14.3 µm beside dummies of 16 µm. Neighbouring units share their guard-ring sides, and units of unequal width put their mcon columns 0.01 µm apart: 72 mcon.2 errors in the offset loop and 174 in the load. Each dummy is now as wide as its group's unit (2 µm and 14.3 µm), and DRC passes.
+
+## Operating points under 1 mV read as a missing unit
+
+With every block drawn the outputs at ss_hot lie 0.06 to 0.3 mV from VCM, and the sign-off tool took an `op_worst_mv` that small against a 20 mV limit as a figure printed without its unit, and left the row unmeasured. The same happened to the common kick's residual at a crossing. Each bench that prints these figures now lists them as printed in mV.
+
+## The half-size capacitor fault leaves the model's range
+
+With the half-size load capacitors the channel peaks near 3.3 MHz at ff_cold, past the 1 to 3 MHz over which the model places its peak, and the model bench stops there with an error. The model's centre-frequency row then errors rather than fails, and the fault check does not count it as caught. The case stays in `signoff/pending`, and a W 21 capacitor fault, which moves the model to 2.84 MHz at ff_cold, is caught beside it.
