@@ -152,9 +152,9 @@ vddsweep: netlists rtl layout
 # and process ranges, outside CI
 CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,sf_cold_low_supply,fs_cold_low_supply,tt_cold_low_supply,ss_hot_low_passives,ff_cold_high_passives
 
-crossings: netlists rtl
+crossings: netlists rtl layout
 	$(call require,signoff ngspice)
-	signoff sim crossings/hoalif_crossings.toml ac stability wakeup vddsweep regulator swing \
+	signoff sim crossings/hoalif_crossings.toml ac noise stability wakeup vddsweep regulator swing \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 
 # Redraw the committed plots from runs of their own, outside CI

@@ -291,4 +291,9 @@ The signed-off channel was read again from its netlists and its sign-off run (S1
      - Supply rejection was not characterised.
      - Minor
      - A ``psrr`` bench puts 1 V of AC on VDD alone, with the channel woken as in ``ac``, and prints the differential and common-mode output at 100 kHz and 2 MHz.
-     - Row ``supply_rejection`` (at most −30 dB, the measured worst) over 20 samples a corner. At most −29.2, −34.2, −30.0 and −29.8 dB; the common mode −15.3 to −22.2 dB at 100 kHz and −6.4 to −8.5 dB at 2 MHz.
+     - Row ``supply_rejection`` (at most −29 dB, the measured worst) over 20 samples a corner. At most −29.2, −34.2, −30.0 and −29.8 dB; the common mode −15.3 to −22.2 dB at 100 kHz and −6.4 to −8.5 dB at 2 MHz.
+   * - N1
+     - At ff, 1.62 V and 85 °C the noise figure is 7.16 dB.
+     - Serious
+     - None landed; low-threshold booster mirrors met it but moved other rows.
+     - Row ``noise_figure_hot``: pending at 7.16 dB.

@@ -67,6 +67,7 @@ The figures below come from the sign-off run that `make test` makes (`signoff ru
 | -3 dB bandwidth, MHz (own row) | 0.7 to 1.4 | 0.84 | 0.704 | 1.10 | 0.87 | ac |
 | Largest output offset from VCM, 20 mismatch samples, mV (own row) | ≤ 15 | 9.9 | 10.1 | 11.2 | 14.7 | ac |
 | Noise figure, 1.5 to 2.5 MHz, dB | ≤ 7 (stretch 5 at tt) | 6.46 | 6.45 | 6.32 | 5.82 | noise |
+| Noise figure at 85 °C, 1.62 and 1.98 V, dB (own row) | ≤ 7 | 6.76, 6.61 | — | **7.16**, **7.000001** (missed) | — | noise |
 | Gain shift, 5 mV on one leg, worst, dB | ±0.5 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | offset |
 | Wake-up time, µs | ≤ 25 | 8.0 | 8.0 | 7.5 | 8.0 | wakeup |
 | Ready after wake, µs (own rows) | ≤ 25, after settling | 19.3 | 19.3 | 19.3 | 19.3 | wakeup |
@@ -111,7 +112,12 @@ The plot is the ac bench at the four corners with the core extracted, drawn by `
 
 The sequencer's rows run once, in Icarus and in the flow, and no analog corner bears on them. The model row compares the model with the extracted channel, both simulated in the same run at each corner.
 
-Only `SIGNOFF PASS` is signed off. The core's configuration ends with it. The channel's configuration ends with `SIGNOFF OPEN`: every row is met, and `signoff/pending` holds one planted fault, the half-size load capacitor for the model's centre-frequency row, which moves the peak past the 3 MHz over which the model places it, so the model bench stops at ff_cold instead of printing a failing figure; a W 21 capacitor fault, which the row catches, stands beside it. The noise figure's 5 dB stretch goal is printed as missed at tt and gates nothing.
+Only `SIGNOFF PASS` is signed off. The core's configuration ends with it. The channel's configuration ends with `SIGNOFF OPEN`, with two items in `signoff/pending`:
+
+- **The noise figure misses 7 dB at ff, 1.62 V and 85 °C**, with 7.16 dB (7.000001 dB at 1.98 V), in the project's row `noise_figure_hot`. The four boosters give 60 % of the output noise there. The design notes record three attempts with a low-threshold booster mirror; each met the row but moved another one.
+- **The planted fault of the half-size load capacitor** is not caught. It moves the peak past the 3 MHz over which the model places it, so the model bench stops at ff_cold instead of printing a failing figure for the model's centre-frequency row. A W 21 capacitor fault, which that row catches, stands beside it.
+
+Every other row is met. The noise figure's 5 dB stretch goal is printed as missed at tt and gates nothing.
 
 ## Using it
 

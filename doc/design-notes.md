@@ -453,3 +453,19 @@ With every block drawn the outputs at ss_hot lie 0.06 to 0.3 mV from VCM, and th
 ## The half-size capacitor fault leaves the model's range
 
 With the half-size load capacitors the channel peaks near 3.3 MHz at ff_cold, past the 1 to 3 MHz over which the model places its peak, and the model bench stops there with an error. The model's centre-frequency row then errors rather than fails, and the fault check does not count it as caught. The case stays in `signoff/pending`, and a W 21 capacitor fault, which moves the model to 2.84 MHz at ff_cold, is caught beside it.
+
+## Noise figure at ff, 1.62 V and 85 °C
+
+The four sign-off corners hold no hot point with fast transistors, and `make crossings` ran no noise bench. The row `noise_figure_hot` (at most 7 dB at tt and ff_cold, 85 °C, 1.62 and 1.98 V) reads 6.76 and 6.61 dB at tt and 7.16 and 7.000001 dB at ff_cold (`signoff sim signoff/hoalif.toml noise --corner tt,ff_cold --at vdd=1.62,1.98 --at temp=85`). A copy of the noise bench that prints each device's share of the output noise over 1.5 to 2.5 MHz put 60 % in the four boosters at ff, 1.62 V and 85 °C with every block extracted. With the schematics, where the devices keep their names, the input pairs gave 38 %, the mirror's degeneration resistors 12 %, the mirror devices 9 % and the sources 19 %. The pairs run in weak inversion (g_m/I_D of 15.8 at 85 °C), and a wider or shorter pair gains little and takes the reference-side device's margin at ss_hot. The mirror's share falls only with more degeneration, and the pair's margin at ss_hot (70.3 mV against the row's 50 mV, at 1.98 V) leaves no room for a larger drop across it with the standard nfet.
+
+A low-threshold mirror (nfet_01v8_lvt) sits about 110 mV lower and buys that room. Three attempts, each a copy of the sources:
+
+1. nfet_01v8_lvt W 16, L 4 with 28 kΩ (120.5 µm): 6.89 dB at ff, 1.62 V and 85 °C with the schematics, where the committed schematics read 7.19 dB. The bandwidth at ss_hot fell by 1.5 % in the schematics (0.775 against 0.787 MHz), where the drawn channel has 0.6 % to spare. Not drawn.
+2. W 12 with 25.6 kΩ (110 µm), drawn: the noise figure was 6.89 dB there and 6.75 dB at 1.98 V, and 6.25, 6.25, 6.13 and 5.66 dB at the four corners (`signoff run signoff/hoalif.toml` on the working tree). The bandwidth at ss_hot read 0.6999 MHz, under its row, and the outputs lay up to 19.2 mV from VCM over the mismatch samples (6 of 80 past 15 mV; row `output_offset_mismatch`).
+3. W 10 with 24.0 kΩ (104 µm), drawn: 6.89 dB at ff, 1.62 V and 85 °C, 0.7066 MHz at ss_hot, a pair margin of 64.0 mV at ss_hot and a path-pair booster margin of 51.2 degrees at ff_cold. Its mismatch samples are those of attempt 2.
+
+The offsets of attempts 2 and 3 do not come from the booster. The kit draws mismatch per device in netlist order, and the low-threshold model draws a different number of values, so every device after the boosters, the offset loops among them, takes other values for the same seed. The committed channel and a copy with a standard W 12 mirror and 25.6 kΩ gave the same offsets in all 12 samples at tt (9.9 mV and under), while the low-threshold copies put sample 12 at 17.3 mV. The offset loop's W 1, L 4 mirror sets most of it: with that mirror at W 2, L 8 the worst of the same 12 samples at tt fell from 17.3 to 7.8 mV, at W 1, L 8 to 7.2 mV and at W 0.5, L 8 to 10.2 mV. Each of the three left the common mode still moving at HOLD's release at ss_cold (14 mV in the last 0.5 µs at W 1, L 8, against 2.4 mV with the committed mirror and the model bench's 5 mV), so the model bench stopped there. The row `output_offset_mismatch` therefore holds on the committed draw with 0.3 mV to spare, and any change of a device model ahead of the offset loops redraws it.
+
+No attempt kept every row where it held, so the boosters are unchanged and `noise_figure_hot` is pending with its best figure, 7.16 dB. Attempt 3 is the booster to take up again once the offset loop's mirror keeps the outputs within the row on any draw and still settles within HOLD.
+
+Screens of the booster alone (`boostnoise`-like deck, input noise at 2 MHz) ranked narrower low-threshold mirrors first; the channel ranked W 8 with 22 kΩ (6.94 dB with the schematics) behind W 12 and W 16, so the choices above came from the channel's noise bench. A tail 4 % larger gave 0.10 dB and took 16 mV of the pair's margin at ss_hot (both with the schematics); it was left out.
