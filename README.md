@@ -114,7 +114,7 @@ The sequencer's rows run once, in Icarus and in the flow, and no analog corner b
 
 Only `SIGNOFF PASS` is signed off. The core's configuration ends with it. The channel's configuration ends with `SIGNOFF OPEN`, with two items in `signoff/pending`:
 
-- **The noise figure misses 7 dB at ff, 1.62 V and 85 °C**, with 7.16 dB (7.000001 dB at 1.98 V), in the project's row `noise_figure_hot`. The four boosters give 60 % of the output noise there. The design notes record three attempts with a low-threshold booster mirror; each met the row but moved another one.
+- **The noise figure misses 7 dB at ff, 1.62 V and 85 °C**, with 7.16 dB (7.000001 dB at 1.98 V), in the project's row `noise_figure_hot`. The four boosters give 60 % of the output noise there. `make crossings` finds the same miss hot with low resistors and capacitors at ss, up to 7.23 dB at 1.62 V (`doc/corners.md`). The design notes record three attempts with a low-threshold booster mirror; each met the row but moved another one.
 - **The planted fault of the half-size load capacitor** is not caught. It moves the peak past the 3 MHz over which the model places it, so the model bench stops at ff_cold instead of printing a failing figure for the model's centre-frequency row. A W 21 capacitor fault, which that row catches, stands beside it.
 
 Every other row is met. The noise figure's 5 dB stretch goal is printed as missed at tt and gates nothing.
@@ -131,7 +131,7 @@ The sequencer also needs Yosys, OpenROAD and the stock OpenROAD flow scripts at 
 | `make test` | builds from source, runs the measurement tests, runs `signoff run` on `signoff/hoalif_core.toml` and `signoff/hoalif.toml` over every corner and prints `signoff/pending` |
 | `make layout` | draws every analog block and the core into `build/layout/` with Magic |
 | `make core` | signs off the drawn cells alone (DRC, LVS and one row on each block) |
-| `make crossings` | runs the ac, stability, wakeup, vddsweep, regulator and swing benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
+| `make crossings` | runs the ac, noise, stability, wakeup, vddsweep, regulator and swing benches at the crossings of the supply, temperature and process ranges, outside CI (`crossings/hoalif_crossings.toml`, results in `doc/corners.md`) |
 | `make vddsweep` | the supply sweep of the saturation margins, at the typical corner |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow/` and writes the routed netlist that the wake-up bench co-simulates (`make rtl` does this too) |
 | `make logic` | runs the sequencer's self-checking testbench around the model in Icarus |

@@ -1,6 +1,6 @@
 # Crossings
 
-The specification's four corners are only part of its ranges. The crossings below pair the process corners with the other ends of the supply, temperature and passive ranges, and each block's shortest bench is run there once: the ac bench for the filter, the stability bench for the boosters and loops, the wake-up bench for the bias, preset and sequencer, and the supply sweep for the saturation margins. `make crossings` runs them through `crossings/hoalif_crossings.toml`, which includes the project's configuration and adds the crossings as corners. CI does not run it.
+The specification's four corners are only part of its ranges. The crossings below pair the process corners with the other ends of the supply, temperature and passive ranges, and each block's shortest bench is run there once: the ac bench for the filter, the noise bench, the stability bench for the boosters and loops, the wake-up bench for the bias, preset and sequencer, the supply sweep for the saturation margins, the regulator bench for the load top and the swing bench for the output level. `make crossings` runs them through `crossings/hoalif_crossings.toml`, which includes the project's configuration and adds the crossings as corners. CI does not run it.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -14,26 +14,36 @@ The specification's four corners are only part of its ranges. The crossings belo
 
 ## Results
 
-The figures come from one run of `make crossings` on the committed sources, with the input quad, boosters and offset loops extracted as in sign-off. The channel wakes and reaches its working point at every crossing, with every output within 10 mV of VCM.
+The figures come from one run of `make crossings` on the committed sources, with every analog block extracted as in sign-off. The channel wakes and reaches its working point at every crossing: in every testbench that starts from an operating point, each output lies within 7.9 mV of VCM.
 
-| Crossing | f_c, MHz | Image rejection, dB | Gain, dBΩ | Bandwidth, MHz | Wake-up, µs | Booster margin, deg | Offset-loop margin, deg | Kick damping, common and I against Q | Least shunt, pair and tail margins, mV |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | 1.855 | 17.3 | 106.0 | 0.96 | 8 | 56.0 | 82.6 | 0.70, 0.85 | 79, 289, 217 |
-| ff_hot_low_supply | 2.015 | 18.1 | 106.2 | 0.90 | 8 | 50.8 | 81.3 | 0.83, 0.83 | 105, 144, 370 |
-| sf_cold_low_supply | 2.033 | 18.0 | 106.1 | 0.94 | 8 | not measured | not measured | not measured | 126, 405, 151 |
-| fs_cold_low_supply | 2.049 | 17.5 | 105.6 | 1.03 | 8 | 53.6 | 83.5 | 0.72, 0.85 | 74, 240, 279 |
-| tt_cold_low_supply | 2.042 | 17.7 | 105.8 | 0.99 | 8 | 52.8 | 81.1 | 0.72, 0.84 | 100, 337, 215 |
-| ss_hot_low_passives | 2.150 | 17.5 | 105.1 | 1.04 | 9 | 51.1 | 84.8 | 0.81, 0.85 | 97, 139, 367 |
-| ff_cold_high_passives | 1.732 | 17.8 | 107.1 | 0.82 | 8 | 56.5 | 78.3 | 0.73, 0.83 | 109, 312, 220 |
+| Crossing | f_c, MHz | Image rejection, dB | Gain, dBΩ | Bandwidth, MHz | Noise figure, dB | Wake-up, µs | Booster margin, deg | Offset-loop margin, deg | Kick damping, common and I against Q | Regulator margin, deg | 1 dB output level, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 1.857 | 17.7 | 106.4 | 0.91 | 5.65 | 8 | 59.0 | 76.4 | 0.73, 0.83 | 56.6 | 117.5 |
+| ff_hot_low_supply | 2.007 | 18.6 | 106.5 | 0.85 | **7.16** | 8 | 52.4 | 75.6 | 0.86, 0.82 | 66.2 | 120.6 |
+| sf_cold_low_supply | 2.030 | 18.2 | 106.2 | 0.93 | 6.11 | 10 | 55.9 | 69.9 | 0.73, 0.81 | 61.2 | 113.9 |
+| fs_cold_low_supply | 2.037 | 18.1 | 106.1 | 0.95 | 6.11 | 8 | 55.4 | 76.3 | 0.76, 0.83 | 59.5 | 121.5 |
+| tt_cold_low_supply | 2.038 | 18.2 | 106.2 | 0.94 | 6.11 | 8 | 55.2 | 74.0 | 0.74, 0.82 | 59.8 | 118.9 |
+| ss_hot_low_passives | 2.156 | 18.1 | 105.5 | 0.98 | **7.08** | 8 | 52.7 | 78.7 | 0.85, 0.84 | 65.5 | 143.8 |
+| ff_cold_high_passives | 1.721 | 18.3 | 107.5 | 0.77 | 5.76 | 8 | 59.4 | 71.9 | 0.61, 0.82 | 57.5 | 100.1 |
 
-Every row that these benches measure is met at six of the seven crossings. The latched crossing of the first cut (ff with high passives at −40 °C and 1.62 V) now wakes in 8 µs. The wake-up bench's release step stays within 12 mV of the final common mode at every crossing (11.9 mV at ss_hot_low_passives).
+The least V_DS − V_dsat over the supply sweep from 1.62 to 1.98 V, in mV:
 
-## Open
+| Crossing | Shunts | Booster pairs | Booster tails | Pass device | Window detector | HOLD preset driver |
+|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 68.6 | 263.7 | 42.8 (see below) | 149.0 | 31.7 (see below) | 102.6 |
+| ff_hot_low_supply | 99.8 | 134.3 | 370.9 | 90.7 | 315.5 | 208.8 |
+| sf_cold_low_supply | 116.3 | 407.2 | 151.1 | 153.6 | 106.5 | **33.6** |
+| fs_cold_low_supply | 67.5 | 228.4 | 284.9 | 149.4 | 238.9 | 169.0 |
+| tt_cold_low_supply | 91.7 | 318.3 | 218.3 | 151.9 | 172.9 | 103.3 |
+| ss_hot_low_passives | 92.7 | 142.0 | 368.0 | 86.0 | 313.2 | 200.6 |
+| ff_cold_high_passives | 100.5 | 295.7 | 223.3 | 142.7 | 177.3 | 103.5 |
 
-At sf_cold_low_supply the stability post stopped at the break of all four offset loops together. Its return ratio starts at 43.9 dB and −171 degrees at 100 Hz, so the open loop with the four offset loops broken has a pole in the right half-plane there, and the post refuses a return ratio that is not positive at its start. The post stops at that file, so the stability rows are not measured at this crossing. The same record, read by the post by hand without that file, gives booster margins of 70.4 degrees for one booster and 52.9 for a path pair, 158 degrees for each offset loop broken alone, and kick damping of 0.72 (common), 0.82 (I against Q), 0.23 (wanted) and 0.29 (image), so the closed channel is well damped there. A margin for that break needs the encirclement count to accept a return ratio that starts negative, which is not done yet.
+The CG devices, sinks and mirrors keep at least 171 mV wherever the sweep stays in the working state.
 
-## The drawn channel
+## Outside the rows
 
-`make crossings` was started again on the channel with every block drawn, with the offset loop's pairs and mirror at W 8, L 8, and with the regulator and swing testbenches added; it was stopped before its last swing runs, when its figures showed the channel out of its working state at one crossing. The `ac` testbench put the outputs 74 mV above VCM at sf_cold_low_supply (71 to 141 mV in the other testbenches there), and the stability post refused the break of the four offset loops, whose return ratio was −17.5 dB at 100 Hz. At the other six crossings the outputs lay within 6.5 mV of VCM and every stability margin was measured (boosters 52.5 to 76.6 degrees, offset loops 65.7 to 75.2 degrees), and the regulator kept 56.7 to 66.5 degrees. In the supply sweep the window detector's tails kept 48.1 mV and the booster tails 59.0 mV at ss_cold_high_supply, and the followers' margin read −212 mV there at one step of the sweep, where the DC sweep left the working state.
+- **Noise figure.** At the crossings' own supply and temperature it misses 7 dB at ff_hot_low_supply (7.16 dB) and at ss_hot_low_passives (7.08 dB). The project's row `noise_figure_hot` adds 85 °C at 1.62 and 1.98 V to every crossing in this run, and it misses at four of those fourteen points, all hot with low resistors and capacitors: ss at 1.62 V reads 7.23 dB, the worst found, ss at 1.98 V 7.08 dB, ff at 1.62 V 7.16 dB and ff at 1.98 V 7.000001 dB. The other ten read 6.25 to 6.79 dB. In sign-off the row holds tt and ff_cold only and is pending; the design notes ("Noise figure at ff, 1.62 V and 85 °C") give the cause.
+- **HOLD preset driver at sf_cold_low_supply.** Its input device keeps 33.6 mV over V_dsat at 1.62 V, under the 50 mV that the row `preset_saturation` asks at the four sign-off corners (102.6 mV at ss_cold). It keeps 55 mV at 1.64 V.
+- **The supply sweep at ss_cold_high_supply leaves the working state below 1.76 V.** The sweep starts from the channel woken at 1.98 V and steps down; from 1.74 V down the followers read about −210 mV of margin, which is a latched solution of the DC sweep, and the booster tails (42.8 mV) and the window detector (31.7 mV) are read there too. The same process, temperature and passives at 1.62 V are the sign-off corner ss_cold, whose sweep starts from its own woken state at 1.62 V and reads 220.8 mV for the booster tails and 174.7 mV for the window detector.
 
-The cause and the repair are in the design notes ("The offset loops lost their gain at sf, −40 °C and 1.62 V"): the pairs are now W 4, L 16, and with them the `ac` testbench at sf_cold_low_supply put the outputs within 9.3 mV of VCM and the stability testbench measured every margin there, both with the W 8 mirror. The final sources, with the mirror back at W 1, L 4, were not run at the crossings, so the table above is still that of the channel before the blocks were drawn, and a full `make crossings` of the drawn channel remains to be done.
+Every other row that these benches measure is met at every crossing: the centre frequency, the image rejection, the gain, the bandwidth, the wake-up and ready times, every stability margin and kick damping, the regulator margin and crossover, and the output level (100.07 mV at ff_cold_high_passives, against the row's 100 mV).

@@ -466,6 +466,8 @@ A low-threshold mirror (nfet_01v8_lvt) sits about 110 mV lower and buys that roo
 
 The offsets of attempts 2 and 3 do not come from the booster. The kit draws mismatch per device in netlist order, and the low-threshold model draws a different number of values, so every device after the boosters, the offset loops among them, takes other values for the same seed. The committed channel and a copy with a standard W 12 mirror and 25.6 kΩ gave the same offsets in all 12 samples at tt (9.9 mV and under), while the low-threshold copies put sample 12 at 17.3 mV. The offset loop's W 1, L 4 mirror sets most of it: with that mirror at W 2, L 8 the worst of the same 12 samples at tt fell from 17.3 to 7.8 mV, at W 1, L 8 to 7.2 mV and at W 0.5, L 8 to 10.2 mV. Each of the three left the common mode still moving at HOLD's release at ss_cold (14 mV in the last 0.5 µs at W 1, L 8, against 2.4 mV with the committed mirror and the model bench's 5 mV), so the model bench stopped there. The row `output_offset_mismatch` therefore holds on the committed draw with 0.3 mV to spare, and any change of a device model ahead of the offset loops redraws it.
 
+`make crossings`, which now runs the noise bench and this row's points at every crossing, finds the same miss at ss with low resistors and capacitors: 7.23 dB at 1.62 V and 7.08 dB at 1.98 V, 85 °C. Every point over 7 dB is hot with low resistors and capacitors.
+
 No attempt kept every row where it held, so the boosters are unchanged and `noise_figure_hot` is pending with its best figure, 7.16 dB. Attempt 3 is the booster to take up again once the offset loop's mirror keeps the outputs within the row on any draw and still settles within HOLD.
 
 Screens of the booster alone (`boostnoise`-like deck, input noise at 2 MHz) ranked narrower low-threshold mirrors first; the channel ranked W 8 with 22 kΩ (6.94 dB with the schematics) behind W 12 and W 16, so the choices above came from the channel's noise bench. A tail 4 % larger gave 0.10 dB and took 16 mV of the pair's margin at ss_hot (both with the schematics); it was left out.
