@@ -48,7 +48,7 @@ The layout plot is drawn by `make layout-plot` from the GDS that `make layout` b
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | analog supply |
 | IIP, IIN, IQP, IQN | analog in | 0.23 to 0.29 V DC at the four corners (ac) | mixer currents into the CG sources |
-| OIP, OIN, OQP, OQN | analog out | VCM ± 0.1 V (the gain moves 1 dB at 108 mV, ss_hot, swing) | to the ADC inputs |
+| OIP, OIN, OQP, OQN | analog out | VCM ± 0.1 V (the gain moves 1 dB at 108 mV, ss_hot, swing) | to the ADC inputs, with 0.5 pF to VSS connected at all times |
 | VCM | analog in | 1.00 V | output common-mode reference, gates only |
 | IREF | analog in | 5 µA into the pin | reference current |
 | EN | digital in | 1.8 V CMOS | bias enable, low for power-down |

@@ -63,7 +63,7 @@ The sequencer has its own ports:
 | VCM | 1.00 V |
 | IREF | 5 µA into the pin while EN is high |
 | Source, each path | 10 kΩ differential between the two inputs, and 2 pF from each input to VSS |
-| Load, each output | 0.5 pF to VSS (the ADC's sampling capacitor) |
+| Load, each output | 0.5 pF to VSS, connected at all times, because the centre frequency counts on it (a fixed capacitor that the ADC samples from, or the ADC's own capacitor if it never disconnects) |
 | Output swing | within VCM ± 0.1 V; the gain of a 2.5 MHz tone moves 1 dB at 108 mV (ss_hot) to 162 mV (ff_cold) in the sign-off run's `swing` testbench |
 | Sequencer clock | 1 MHz |
 | Digital inputs | 1.8 V CMOS with edges of about 1 ns (sky130_fd_sc_hd buffers) |
