@@ -276,7 +276,7 @@ The signed-off channel was read again from its netlists and its sign-off run (S1
      - At sf, −40 °C and 1.62 V the stability post refused the break of all four offset loops, whose return ratio starts negative.
      - Minor
      - The post takes a return ratio that starts within 45 degrees of ±180 and judges it by its encirclement count, which must be odd and positive.
-     - ``tests/measure_test.tcl``: a negative start with an open-loop pole gives its known margin, and a negative start without one, or an inverted return ratio, fails. ``make crossings`` on the committed sources measured every stability margin at all seven crossings, at sf_cold_low_supply 55.9 degrees for the boosters and 69.9 for the offset loops (``doc/corners.md``).
+     - ``tests/measure_test.tcl``: a negative start with an open-loop pole gives its known margin, and a negative start without one, or an inverted return ratio, fails. ``make crossings`` on the committed sources measured every stability margin at all seven crossings, at sf_cold_low_supply 55.9 degrees for the boosters and 69.9 for the offset loops (Crossings, "Results").
    * - S6
      - Figures in the documents traced to no run: the CG source level, the window detector's threshold and timer, the current split at tt.
      - Minor

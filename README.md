@@ -114,7 +114,7 @@ The sequencer's rows run once, in Icarus and in the flow, and no analog corner b
 
 Only `SIGNOFF PASS` is signed off. The core's configuration ends with it. The channel's configuration ends with `SIGNOFF OPEN`, with two items in `signoff/pending`:
 
-- **The noise figure misses 7 dB at ff, 1.62 V and 85 °C**, with 7.16 dB (7.000001 dB at 1.98 V), in the project's row `noise_figure_hot`. The four boosters give 60 % of the output noise there. `make crossings` finds the same miss hot with low resistors and capacitors at ss, up to 7.23 dB at 1.62 V (`doc/corners.md`). The design notes record three attempts with a low-threshold booster mirror; each met the row but moved another one.
+- **The noise figure misses 7 dB at ff, 1.62 V and 85 °C**, with 7.16 dB (7.000001 dB at 1.98 V), in the project's row `noise_figure_hot`. The four boosters give 60 % of the output noise there. `make crossings` finds the same miss hot with low resistors and capacitors at ss, up to 7.23 dB at 1.62 V (Crossings, "Outside the rows"). The design notes record three attempts with a low-threshold booster mirror; each met the row but moved another one.
 - **The planted fault of the half-size load capacitor** is not caught. It moves the peak past the 3 MHz over which the model places it, so the model bench stops at ff_cold instead of printing a failing figure for the model's centre-frequency row. A W 21 capacitor fault, which that row catches, stands beside it.
 
 Every other row is met. The noise figure's 5 dB stretch goal is printed as missed at tt and gates nothing.

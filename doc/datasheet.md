@@ -254,7 +254,7 @@ The response plot is the `ac` testbench at the four corners with the core extrac
 
 The noise plot comes from the `noise` testbench of the same run, at the same four corners with the core extracted. The spot noise figure is the output noise power over the part due to both paths' 10 kΩ sources, 4kT/R_S·(|Z_II|² + |Z_QI|²), at the corner's simulation temperature. The specification's figure is the ratio of those two powers integrated over 1.5 to 2.5 MHz (shaded), which is the noise figure in the tables.
 
-The noise figure misses 7 dB at ff, 1.62 V and 85 °C: 7.16 dB, and 7.000001 dB at 1.98 V, against 6.76 and 6.61 dB at tt and 85 °C (the sign-off run's row `noise_figure_hot`). It rises with temperature and at the low resistor corner, and the four boosters give 60 % of the output noise there. The crossings run (`doc/corners.md`) finds it over 7 dB hot with low resistors and capacitors at ss as well, up to 7.23 dB at 1.62 V.
+The noise figure misses 7 dB at ff, 1.62 V and 85 °C: 7.16 dB, and 7.000001 dB at 1.98 V, against 6.76 and 6.61 dB at tt and 85 °C (the sign-off run's row `noise_figure_hot`). It rises with temperature and at the low resistor corner, and the four boosters give 60 % of the output noise there. The crossings run (Crossings, "Outside the rows") finds it over 7 dB hot with low resistors and capacitors at ss as well, up to 7.23 dB at 1.62 V.
 
 ## Real-number model
 
@@ -323,7 +323,7 @@ The plot is drawn by `make layout-plot` from the GDS that `make layout` builds.
 
 - The noise figure misses 7 dB at ff, 1.62 V and 85 °C, with 7.16 dB (7.000001 dB at 1.98 V), and at ss, 1.62 V and 85 °C with low resistors and capacitors, with 7.23 dB (`make crossings`). The specification's row at its four corners is met (at most 6.46 dB).
 - The noise figure misses the specification's 5 dB stretch goal at tt. That row is printed and gates nothing.
-- `make crossings` runs the committed sources at seven crossings of the supply, temperature and process ranges (`doc/corners.md`). Outside the rows, the noise figure reads 7.08 dB at ss, 1.98 V and 85 °C with low resistors and capacitors, and the HOLD preset driver's input device keeps 33.6 mV over V_dsat at sf, −40 °C and 1.62 V.
+- `make crossings` runs the committed sources at seven crossings of the supply, temperature and process ranges (Crossings, "Results"). Outside the rows, the noise figure reads 7.08 dB at ss, 1.98 V and 85 °C with low resistors and capacitors, and the HOLD preset driver's input device keeps 33.6 mV over V_dsat at sf, −40 °C and 1.62 V.
 - The output swing is about ±0.1 V, not ±0.2 V: a bleed current for the full swing needs 18 to 24 µA that the 200 µA budget does not hold (192.7 µA at tt).
 - The bandwidth at ss_hot is 0.704 MHz, within 0.6 % of its 0.7 MHz row.
 - The planted half-size load capacitor is listed as pending for the model's centre-frequency row (see the README).
